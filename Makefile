@@ -1,0 +1,37 @@
+# Howtune
+
+PYTHON ?= python3
+VENV := build/venv
+VENV_PYTHON := $(abspath $(VENV))/bin/python
+STAMP := $(VENV)/installed
+
+.PHONY: all setup gds netlists test signoff clean
+
+all: signoff
+
+# Python environment
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# Layout and schematic netlists
+gds: | $(STAMP)
+	$(MAKE) -C layout PYTHON=$(VENV_PYTHON)
+
+netlists:
+	$(MAKE) -C xschem netlists
+
+# Tests and sign-off
+test: gds netlists
+	$(VENV_PYTHON) -m pytest tests
+
+signoff: gds netlists
+	signoff run signoff/lna.toml
+
+clean:
+	$(MAKE) -C layout clean
+	$(MAKE) -C xschem clean
+	rm -rf build/signoff build/extracted

@@ -1,0 +1,257 @@
+Design review
+=============
+
+The first block that Howtune sizes is a 1710 to 1980 MHz single-ended
+cascode LNA on IHP SG13G2. It has npn13G2 devices with inductive
+degeneration on a 2.5 V supply, an sg13_lv_nmos bias mirror, an enable pin
+and a precharge of the bias node. It serves time-division receivers, which
+switch their front end off between bursts and need the LNA awake within
+1 us of enable. The design review read the requirements and the first plan
+of this block and looked for three kinds of failure (ordinary operation,
+limits and mode changes, and budgets). A second review of the plan followed.
+The tables below give each finding, its fix and the row, bench, fault entry
+or test that will cover it.
+
+Nothing in these tables has been simulated by the project yet. The figures
+come from the hand calculations of the design review and from its short
+ngspice runs of a simplified core (kit VBIC devices, spirals as an inductance
+with series resistance, 150 fF pads, no extraction). The second review of the
+plan made no runs, and its figures are hand calculations only. Of the block,
+only the cascode core cells (q1_array, q2_array, cex and lna_core) are built,
+with layout, schematic, and DRC, LVS and extraction in signoff. Their DRC and
+LVS do not yet bear on any finding, so every coverage entry is planned. When
+you add the part that a finding names, you should also add the coverage
+entry given for it.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - 1
+     - The first plan fed V_B2 from a 10 uA divider with a Thevenin
+       resistance of 43 kohm, which Q2's base current (6.7 uA at tt, 17 to
+       19 uA at slow_hot) pulls down. V_B2 drops to 1.71 V at tt and 1.36 V
+       at slow_hot, and V_CE2 reaches 1.44 to 1.52 V at tt and 1.61 to
+       1.69 V at slow_hot. After a re-trim the worst point is ss at 2.625 V
+       and 85 C, with 30 mV left to the limit.
+     - high
+     - V_B2 comes from a stiff divider on VCC_SW that carries 40 to 100 uA
+       with a Thevenin resistance of 5 kohm or less. Its ratio is set from
+       loaded values. The dc rows are run at both supply ends and both
+       temperature ends of every corner.
+     - Planned. Rows vce, lv_stress and icc of the dc bench, at both supply
+       ends and both temperature ends of every corner.
+   * - 2
+     - In power-down V_B2 and the node between Q1 and Q2 are at 0 V while
+       Q2's collector stays at VCC, so V_CE2 is 2.5 to 2.625 V. After EN
+       rises, Q2 carries 4 mA at 1.66 V (tt) or 1.85 V (fast_cold) for the
+       260 to 290 ns that V_B2 needs to come up. V_CE2 exceeds 1.5 V again
+       about 30 ns after EN falls.
+     - high
+     - The core and every bias circuit are fed from VCC_SW through an
+       sg13_hv_pmos switch, and every node of the block falls to 0 V in
+       power-down. VCC_SW ramps more slowly than V_B2 settles. Q2 therefore
+       acts as a follower, and V_CE2 stays near 0.22 VCC_SW + V_BE.
+     - Planned. Row vce_wake of the wake bench over both edges, and row
+       vce_off of the pd bench.
+   * - 3
+     - The first one-shot was a capacitive differentiator. When EN falls it
+       drives the precharge gate to -2.5 V while C_zero still holds V_B2 at
+       2.1 V. The HV device, rated for 3.3 V, then sees a V_GS of -4.6 to
+       -4.8 V for about 90 ns at the end of every burst.
+     - high
+     - The one-shot is built from HV logic as EN AND NOT delayed EN. It
+       swings between 0 V and VCC only.
+     - Planned. Wake bench over both edges with row lv_stress_wake, and the
+       gate voltages of the precharge device printed for the datasheet.
+   * - 4
+     - In the first plan the planted fault that removes the precharge
+       device could not fail. The precharge served the V_B2 divider, whose
+       time constant is 0.43 us rather than the 1.5 us assumed. Without
+       precharge V_B2 is at 1.86 V 1 us after EN, and the gain error is
+       0.014 dB. A divider slow enough for 1.5 us would sag under Q2's base
+       current.
+     - high
+     - The precharge now bridges a node that is slow by design. That node
+       is M1's gate behind the low-pass filter of the LV mirror (about
+       200 kohm and 10 pF, corner near 80 kHz), which keeps supply steps and
+       the flicker noise of M0 out of the gain. Without the switch the core
+       current 1 us after enable is near 40% of its final value.
+     - Planned. Fault entry "precharge switch removed", expected to fail
+       spec:wake.
+   * - 5
+     - Halving the mirror ratio k halves g_m and also R_in = ω_T L_e ("An
+       Ultra-Linear LNA for Base Stations", section 4-2-1). S21 then falls
+       by about 3.5 dB rather than 6 dB (12.4 to 8.8 dB in a sweep of the
+       design review), and S11 rises to -6.5 dB. Where S21 has more than
+       about 3.5 dB of margin, the s21 entry is not caught.
+     - medium
+     - Each faulted copy is run at the three corners before its entry is
+       committed. The entry names spec:s11 as a second expected failure.
+     - Planned. Fault entry "bias mirror ratio k halved", expected to fail
+       spec:s21 and spec:s11.
+   * - 6
+     - I_0 follows VCC_SW - V_GS0 and the rppd sheet resistance, so at
+       fast_cold (rppd at 234 ohm/sq, V_GS0 of 0.42 V) the core current is
+       1.21 times that at tt. A typical total of 5.45 to 6.0 mA becomes 6.6
+       to 7.3 mA there, above the 6 mA row.
+     - high
+     - The typical core current is about 4.7 mA, and the spread over the
+       corners is an input to the sizing. NF and S21 are checked at
+       slow_hot, where the current is 0.82 times that at tt.
+     - Planned. Row icc at both supply ends and both temperature ends of
+       every corner, and row icc_mc.
+   * - 7
+     - With L_g at a Q of 10, which is what a 10 um wide inductor2 on
+       TopMetal2 gives, the input stage alone has an NF of 2.58 dB at
+       slow_hot before extraction. That is above the 2.5 dB row. With C_t
+       near 1.3 pF and a Q of 15 the NF is 0.97 dB at tt and 1.60 dB at
+       slow_hot.
+     - high
+     - The Q of L_g at 85 C enters the sizing with a minimum of 12, which
+       takes a trace width of 15 to 20 um. C_t is near 1.3 pF. NF is
+       predicted with the devices at the corner temperature and the source
+       at 290 K.
+     - Planned. Row nf at slow_hot (noise bench), and a test that holds the
+       howtune NF prediction against the noise bench.
+   * - 8
+     - The first-order C_t table put S21 3 to 4 dB too high and IIP3 4 to
+       6 dB too low. It left out r_e (2.85 ohm per Nx = 10 device), the loss
+       of L_d, the pads, and the second-order products at the tone spacing
+       and at 2f. Through those products an R_b of 0.5 to 20 kohm moves IIP3
+       from 0.0 to -6.0 dBm and NF from 1.80 to 1.35 dB.
+     - medium
+     - The sizing equations contain r_e, the loss of L_d, the pads, and the
+       base and emitter impedances at the tone spacing and at 2f. R_b is a
+       sizing variable, and C_ex aims at 1.0 to 1.3 pF. The IIP3 prediction
+       is calibrated against one two-tone run.
+     - Planned. Tests that hold the howtune predictions against ngspice on
+       the generated schematic within the stated tolerances.
+   * - 9
+     - The CI budget did not fit 2 cores, where the plan's own table comes
+       to 146 minutes. A tone pair at 1.975 and 1.985 GHz needs a common
+       period of 200 ns, and the wake run lasted 2 us.
+     - medium
+     - The tone pairs lie on a 10 MHz grid (1.71/1.72, 1.84/1.85 and
+       1.97/1.98 GHz) with a 100 ns window. The wake run ends 1.05 us after
+       the rise, and its enabled reference lasts 100 ns. ``signoff run`` is
+       timed under ``taskset -c 0,1`` and the budget is set from that time.
+     - Planned. CI timing printed by .ci/run, and one recorded run on
+       2 cores.
+   * - 10
+     - For a spiral drawn with d = 60 um the kit's deck reports
+       d = 84.812 um. An extracted netlist that puts in the lumped model
+       with the drawn d cannot match the schematic, and a bare RLC fails as
+       an ideal element. If 84.812 um were taken as the inner diameter, a
+       5-turn coil would come out at 8.2 nH instead of 6.9 nH, and no bench
+       would show it.
+     - medium
+     - Each spiral stays an instance of the kit's inductor device in both
+       netlists, with the deck's w, s, d and nr_r. The model is supplied
+       through the [spice] include and converts d back with the deck's
+       rule.
+     - Planned with the spiral cells, which are not drawn yet. LVS of each
+       spiral cell, and a test of the drawn geometry against the inputs of
+       the model.
+   * - 11
+     - In a simplified core with R_stab of 5 to 20 ohm, Rollett K ("An
+       Ultra-Linear LNA for Base Stations", section 2-3-2) dropped below 1
+       above about 8 GHz.
+     - low
+     - The stab bench sweeps 10 MHz to 20 GHz, and the stability network
+       (R_stab and the damping of L_d) is sized against it.
+     - Planned. Row k_stretch (stab bench).
+
+Found sound
+-----------
+
+The design review found these parts of the plan in order:
+
+- The LV mirror keeps every LV device within 1.32 V, with M1's drain at
+  0.52 to 0.84 V.
+- In power-down every LV device sees 0 V.
+- The bias starts up through its resistor reference and has no second
+  stable state.
+- Cutting a turn from L_e makes S11 fail, because R_in drops to 15 to
+  20 ohm.
+- LVS catches a short from Q2's base to its collector.
+- Q1's base settles in about 50 ns and the mirror nodes in nanoseconds. The
+  VBIC thermal time constant is 5.5 ns.
+- R_b adds about 0.01 to the noise factor.
+- The plan's expressions for L_g + L_e, G_m and the collector noise hold, as
+  does r_b of 12.1 ohm per Nx = 10 device.
+- The base-current compensation of the mirror leaves a residual of about 4% at tt.
+- The block needs about 0.45 mm2.
+
+Second review of the plan
+-------------------------
+
+The second review of the plan read the plan with the fixes above and found
+three more cases. None was simulated. The planned rows are kept in signoff/pending
+until the parts they judge are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - No.
+     - Case
+     - Severity
+     - Planned fix
+     - Coverage
+     - Status
+   * - P1
+     - At ss, 2.625 V and 85 C, VCC_SW can be up while Q1 is still off,
+       because I_0 of 20 uA takes about 200 ns to charge C_f (10 pF) to the
+       gate voltage of M0. Q2 then lifts Q1's collector with almost no
+       current. V_BE2 is 0.76 V at 4 mA and falls by 71 mV per decade, so
+       V_CE1 = 2.05 V - V_BE2 exceeds 1.5 V below about 4 uA and reaches
+       about 1.65 V at 30 nA. At tt, slow_hot and fast_cold, the only points
+       where vce_wake runs, the same sum stays at or below about 1.45 V.
+     - high
+     - In the bias, a bleed of about 20 uA draws from Q1's collector until
+       the core conducts. The wake bench runs vce_peak_v at both supply ends
+       and both temperature ends of every corner.
+     - Planned row vce_wake_ends (wake.vce_peak_v at most 1.5 V at both
+       supply ends and both temperature ends of every corner).
+     - not built yet
+   * - P2
+     - The pd bench runs at the three corners only, while the leakage of the
+       wide HV switch is highest at ff, 2.625 V and 85 C. The ``at`` ranges
+       of the specification apply to the enabled dc rows alone. A threshold
+       0.1 V lower at ff gives roughly ten times the leakage, so 0.2 uA at
+       slow_hot can become 2 uA at ff and 85 C.
+     - medium
+     - The pd bench runs ioff_ua at both supply ends and both temperature
+       ends of every corner, so the HV switches are judged where they leak
+       most.
+     - Planned row ioff_ends (pd.ioff_ua at most 1 uA at both supply ends
+       and both temperature ends of every corner).
+     - not built yet
+   * - P3
+     - The p1db bench drives one frequency (1.845 GHz), but op1db_stretch
+       asks for the lowest OP1dB over the band. The collector load changes
+       towards 1.71 and 1.98 GHz and S21 varies by up to 0.8 dB. A block
+       with +0.3 dBm at 1.845 GHz and -0.3 dBm at 1.98 GHz would pass
+       although it fails.
+     - low
+     - The p1db bench sweeps input power at 1.71, 1.845 and 1.98 GHz and
+       prints the lowest of the three as op1db_dbm.
+     - Planned. Row op1db_stretch from the p1db bench at the three
+       frequencies.
+     - not built yet
+
+Case P1 is high because it breaks a binding row. The limit of 1.5 V comes
+from BVCEO (SG13G2 process specification, section 3.1), and the three
+corner points where vce_wake runs do not reach the failing condition. Case P2 concerns a stretch
+row, but the error can be a factor of ten, so it is medium. Case P3 also
+concerns a stretch row, and its error is a fraction of a decibel, so it is
+low.

@@ -1,0 +1,102 @@
+# SG13G2 layers and rules
+#
+# Rule values are those of the SG13G2 Layout Rules (Rev. 0.4), named by rule in each comment.
+
+import klayout.db as db
+
+DBU = 0.001
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0),
+    "Activ.mask": (1, 20),
+    "Cont": (6, 0),
+    "nSD.block": (7, 21),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "TRANS": (26, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.text": (30, 25),
+    "EmWind": (33, 0),
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.text": (50, 25),
+    "HeatTrans": (51, 0),
+    "TEXT": (63, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.text": (126, 25),
+    "Vmim": (129, 0),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# Cut layers between neighbouring metals: size, space, enclosure by the metal below and above
+# Via1: V1.a, V1.b1, V1.c1; Via2 to Via4: Vn.a, Vn.b1, Vn.c1 and Mn.c1; TopVia1: TV1.a, TV1.b, TV1.c, TV1.d
+CUTS = {
+    ("Metal1", "Metal2"): ("Via1", 0.19, 0.29, 0.05, 0.05),
+    ("Metal2", "Metal3"): ("Via2", 0.19, 0.29, 0.05, 0.05),
+    ("Metal3", "Metal4"): ("Via3", 0.19, 0.29, 0.05, 0.05),
+    ("Metal4", "Metal5"): ("Via4", 0.19, 0.29, 0.05, 0.05),
+    ("Metal5", "TopMetal1"): ("TopVia1", 0.42, 0.42, 0.10, 0.42),
+}
+
+MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20, "TopMetal1": 1.64}
+
+# Contacts on Activ: Cnt.a, Cnt.b, Cnt.c, and Metal1 endcap M1.c1
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+CONT_ACTIV_ENCLOSURE = 0.07
+CONT_METAL1_ENCLOSURE = 0.05
+
+# pSD enclosure of Activ inside an NPN substrate tie (npnG2.c)
+TIE_PSD_ENCLOSURE = 0.20
+
+# MIM: MIM.c, MIM.d, MIM.g, MIM.b
+MIM_METAL5_ENCLOSURE = 0.60
+MIM_VIA_ENCLOSURE = 0.36
+MIM_MAX_AREA = 5625.0
+MIM_SPACE = 0.60
+
+
+def on_grid(value):
+    return abs(round(value / GRID) * GRID - value) < 1e-6
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(cell, name, left, bottom, right, top):
+    cell.shapes(layer(cell.layout(), name)).insert(db.DBox(left, bottom, right, top))
+
+
+def polygon(cell, name, points):
+    cell.shapes(layer(cell.layout(), name)).insert(db.DPolygon([db.DPoint(x, y) for x, y in points]))
+
+
+def label(cell, metal, text, x, y):
+    cell.shapes(layer(cell.layout(), metal + ".text")).insert(db.DText(text, x, y))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    return layout

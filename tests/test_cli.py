@@ -1,0 +1,27 @@
+# Command line
+
+import subprocess
+import sys
+
+import pytest
+
+from howtune import cli
+
+
+def test_commands_are_listed():
+    result = subprocess.run([sys.executable, "-m", "howtune.cli", "--help"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "layout" in result.stdout
+
+
+def test_unknown_command_fails(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["size"])
+    assert stop.value.code != 0
+    assert "invalid choice" in capsys.readouterr().err
+
+
+def test_missing_command_fails(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main([])
+    assert stop.value.code != 0
