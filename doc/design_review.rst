@@ -19,9 +19,9 @@ with series resistance, 150 fF pads, no extraction). The second review of the
 plan made no runs, and its figures are hand calculations only. Of the block,
 only the cascode core cells (q1_array, q2_array, cex and lna_core) are built,
 with layout, schematic, and DRC, LVS and extraction in signoff. Their DRC and
-LVS do not yet bear on any finding, so every coverage entry is planned. When
-you add the part that a finding names, you should also add the coverage
-entry given for it.
+LVS do not yet bear on any of the findings below, so every coverage entry in
+the tables is planned. When you add the part that a finding names, you
+should also add the coverage entry given for it.
 
 Findings of the design review
 -----------------------------
@@ -182,7 +182,9 @@ The design review found these parts of the plan in order:
   stable state.
 - Cutting a turn from L_e makes S11 fail, because R_in drops to 15 to
   20 ohm.
-- LVS catches a short from Q2's base to its collector.
+- LVS catches a short from Q2's base to its collector. This one is run now,
+  as the fault entry q2_base_collector_short, which signoff plants in the
+  layout of lna_core and which LVS of lna_core catches.
 - Q1's base settles in about 50 ns and the mirror nodes in nanoseconds. The
   VBIC thermal time constant is 5.5 ns.
 - R_b adds about 0.01 to the noise factor.
@@ -220,8 +222,9 @@ until the parts they judge are built.
      - In the bias, a bleed of about 20 uA draws from Q1's collector until
        the core conducts. The wake bench runs vce_peak_v at both supply ends
        and both temperature ends of every corner.
-     - Planned row vce_wake_ends (wake.vce_peak_v at most 1.5 V at both
-       supply ends and both temperature ends of every corner).
+     - Planned rows vce_wake_ends, wake_ends and lv_stress_wake_ends (the
+       wake bench's vce_peak_v, gain_error_db and lv_peak_v at both supply
+       ends and both temperature ends of every corner).
      - not built yet
    * - P2
      - The pd bench runs at the three corners only, while the leakage of the
@@ -234,7 +237,9 @@ until the parts they judge are built.
        ends of every corner, so the HV switches are judged where they leak
        most.
      - Planned row ioff_ends (pd.ioff_ua at most 1 uA at both supply ends
-       and both temperature ends of every corner).
+       and both temperature ends of every corner, a stretch row as
+       ioff_stretch is), with vce_off_ends and lv_stress_off_ends for the
+       other power-down figures.
      - not built yet
    * - P3
      - The p1db bench drives one frequency (1.845 GHz), but op1db_stretch
@@ -250,7 +255,7 @@ until the parts they judge are built.
      - not built yet
 
 Case P1 is high because it breaks a binding row. The limit of 1.5 V comes
-from BVCEO (SG13G2 process specification, section 3.1), and the three
+from BVCEO (SG13G2 Process Specification, section 3.1), and the three
 corner points where vce_wake runs do not reach the failing condition. Case P2 concerns a stretch
 row, but the error can be a factor of ten, so it is medium. Case P3 also
 concerns a stretch row, and its error is a fraction of a decibel, so it is
