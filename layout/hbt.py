@@ -58,6 +58,21 @@ def check_nx(nx):
         raise ValueError(f"npn13G2 emitter count Nx={nx} is outside 1 to {MAX_EMITTERS}")
 
 
+def collector_strip(nx):
+    overhang, bottom, top = COLLECTOR_STRIP[1 if nx == 1 else "many"]
+    return -overhang, bottom, stretch(nx) + overhang, top
+
+
+def base_strip(nx):
+    overhang, bottom, top = BASE_STRIP
+    return -overhang, bottom, stretch(nx) + overhang, top
+
+
+def emitter_strip(nx):
+    overhang, bottom, top = EMITTER_STRIP
+    return -overhang, bottom, stretch(nx) + overhang, top
+
+
 def npn13g2(layout, nx):
     """One npn13G2 with nx emitters in a cell of its own, emitter 1 centred on the origin."""
     check_nx(nx)
@@ -71,21 +86,18 @@ def npn13g2(layout, nx):
     # emitters
     for index in range(nx):
         x = EMITTER_PITCH * index
-        for name_, (left, bottom, right, top) in FINGER_BOXES:
-            tech.box(cell, name_, x + left, bottom, x + right, top)
-        for name_, points in FINGER_POLYGONS:
-            tech.polygon(cell, name_, [(x + px, py) for px, py in points])
+        for layer_name, (left, bottom, right, top) in FINGER_BOXES:
+            tech.box(cell, layer_name, x + left, bottom, x + right, top)
+        for layer_name, points in FINGER_POLYGONS:
+            tech.polygon(cell, layer_name, [(x + px, py) for px, py in points])
         for left, right in EMITTER_VIA_COLUMNS:
             for bottom in EMITTER_VIA_ROWS:
                 tech.box(cell, "Via1", x + left, bottom, x + right, bottom + VIA1)
 
     # collector, base and emitter strips
-    overhang, bottom, top = COLLECTOR_STRIP[1 if nx == 1 else "many"]
-    tech.box(cell, "Metal1", -overhang, bottom, span + overhang, top)
-    overhang, bottom, top = BASE_STRIP
-    tech.box(cell, "Metal1", -overhang, bottom, span + overhang, top)
-    overhang, bottom, top = EMITTER_STRIP
-    tech.box(cell, "Metal2", -overhang, bottom, span + overhang, top)
+    tech.box(cell, "Metal1", *collector_strip(nx))
+    tech.box(cell, "Metal1", *base_strip(nx))
+    tech.box(cell, "Metal2", *emitter_strip(nx))
 
     # device marker, name and terminal pins, which the kit's DRC deck needs to recognise the device
     overhang, bottom, top = TRANS_BOX
@@ -108,21 +120,6 @@ def npn13g2(layout, nx):
 
 def device_pitch(nx):
     return stretch(nx) + SHARED_TIE
-
-
-def collector_strip(nx):
-    overhang, bottom, top = COLLECTOR_STRIP[1 if nx == 1 else "many"]
-    return -overhang, bottom, stretch(nx) + overhang, top
-
-
-def base_strip(nx):
-    overhang, bottom, top = BASE_STRIP
-    return -overhang, bottom, stretch(nx) + overhang, top
-
-
-def emitter_strip(nx):
-    overhang, bottom, top = EMITTER_STRIP
-    return -overhang, bottom, stretch(nx) + overhang, top
 
 
 def tie_outline(nx):
