@@ -87,12 +87,12 @@ def lna_core(layout):
     upper_tie = moved(upper.tie, upper_dx, upper_dy)
     mid = (upper_tie[0], lower.collector[1], upper_tie[2], upper_emitter[3])
     tech.box(cell, "Metal3", *mid)
-    vias.cut_array(cell, "Via2", mid[0] + 0.05, lower.collector[1] + 0.05, mid[2] - 0.05, lower.collector[3] - 0.05, 0.19, 0.29)
+    vias.cuts_between(cell, "Metal2", "Metal3", mid[0], lower.collector[1], mid[2], lower.collector[3])
 
     # B1: Metal3 from Q1's base bus down to the top-plate pad
     strap = (plus[0], plus[1], plus[0] + STRAP_WIDTH, lower.base[3])
     tech.box(cell, "Metal3", *strap)
-    vias.cut_array(cell, "Via2", strap[0] + 0.05, lower.base[1] + 0.05, strap[2] - 0.05, lower.base[3] - 0.05, 0.19, 0.29)
+    vias.cuts_between(cell, "Metal2", "Metal3", strap[0], lower.base[1], strap[2], lower.base[3])
 
     # E1: Metal4 from the right end of Q1's emitter strap down to the bottom-plate pad
     emitter = lower.emitter
@@ -100,7 +100,7 @@ def lna_core(layout):
     if drop[0] < lower.tie[2]:
         raise ValueError("the emitter strap ends inside Q1's tie, so Metal4 has no room to drop")
     tech.box(cell, "Metal4", *drop)
-    vias.cut_array(cell, "Via3", drop[0] + 0.05, emitter[1] + 0.05, drop[2] - 0.05, emitter[3] - 0.05, 0.19, 0.29)
+    vias.cuts_between(cell, "Metal3", "Metal4", drop[0], emitter[1], drop[2], emitter[3])
     if drop[0] < minus[0] or drop[2] > minus[2]:
         pad = (min(drop[0], minus[0]), minus[1], max(drop[2], minus[2]), minus[3])
         tech.box(cell, "Metal4", *pad)

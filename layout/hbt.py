@@ -31,6 +31,7 @@ FINGER_POLYGONS = [
 EMITTER_VIA_COLUMNS = [(-0.3, -0.11), (0.11, 0.3)]
 EMITTER_VIA_ROWS = [-0.72, -0.31, 0.10, 0.51]
 VIA1 = 0.19
+STRIP_VIA_SIDE = 0.025
 
 # strips across all emitters: left and right overhang past the outer emitters, bottom, top
 COLLECTOR_STRIP = {1: (0.925, 1.01, 1.25), "many": (0.925, 1.02, 1.46)}
@@ -139,6 +140,16 @@ class Array:
         self.tie = tie
 
 
+def strip_vias(cell, left, bottom, right, top):
+    """One row of Via1 along a device's collector or base strip.
+
+    The base strip is only 0.24 um tall, so the endcap enclosure (V1.c1) goes on the ends and the
+    plain enclosure (V1.c) on the long sides.
+    """
+    cut, size, space, endcap, _ = tech.CUTS[("Metal1", "Metal2")]
+    vias.cut_array(cell, cut, left + endcap, bottom + STRIP_VIA_SIDE, right - endcap, top - STRIP_VIA_SIDE, size, space)
+
+
 # bus geometry of an array
 BUS_CLEARANCE = 0.6
 BUS_HEIGHT = 1.2
@@ -171,7 +182,7 @@ def npn13g2_array(layout, name, nx, count):
     left, bottom, right, top = collector_strip(nx)
     for index in range(count):
         x = pitch * index
-        vias.cut_array(cell, "Via1", x + left + 0.05, bottom + 0.025, x + right - 0.05, top - 0.025, VIA1, 0.29)
+        strip_vias(cell, x + left, bottom, x + right, top)
         tech.box(cell, "Metal2", x + left, bottom, x + right, collector_bus[3])
     tech.box(cell, "Metal2", *collector_bus)
 
@@ -180,7 +191,7 @@ def npn13g2_array(layout, name, nx, count):
     left, bottom, right, top = base_strip(nx)
     for index in range(count):
         x = pitch * index
-        vias.cut_array(cell, "Via1", x + left + 0.05, bottom + 0.025, x + right - 0.05, top - 0.025, VIA1, 0.29)
+        strip_vias(cell, x + left, bottom, x + right, top)
         tech.box(cell, "Metal2", x + left, base_bus[1], x + right, top)
     tech.box(cell, "Metal2", *base_bus)
 

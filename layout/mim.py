@@ -1,7 +1,5 @@
 # cap_cmim arrays
 
-import klayout.db as db
-
 from layout import tech, vias
 
 # TopMetal1 plate past the MIM edge, and Vmim size and pitch, as the kit's cmim device draws them
@@ -80,12 +78,11 @@ def cmim_array(layout, name, width, length, count, gap=1.0):
     overhang = TOP_PLATE_OVERHANG
     island = (-enclosure - ISLAND_SPACE - TAB_LENGTH, -enclosure, -enclosure - ISLAND_SPACE, length + enclosure)
     tech.box(cell, "TopMetal1", island[0], -overhang, row + overhang, length + overhang)
-    cut, size, space, below, above = tech.CUTS[("Metal5", "TopMetal1")]
     tech.box(cell, "Metal5", *island)
-    vias.cut_array(cell, cut, island[0] + above, -overhang + above, island[2] - above, length + overhang - above, size, space)
+    vias.cuts_between(cell, "Metal5", "TopMetal1", island[0], -overhang, island[2], length + overhang)
     plus_pad = (island[0], island[1], island[2] - 0.5, island[3])
     vias.via_stack(cell, *plus_pad, "Metal3", "Metal4")
-    vias.cut_array(cell, "Via4", plus_pad[0] + 0.05, plus_pad[1] + 0.05, plus_pad[2] - 0.05, plus_pad[3] - 0.05, 0.19, 0.29)
+    vias.cuts_between(cell, "Metal4", "Metal5", *plus_pad)
 
     return MimArray(cell, units, plus_pad, minus_pad)
 

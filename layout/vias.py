@@ -24,6 +24,13 @@ def cut_array(cell, cut, left, bottom, right, top, size, space):
     return rows * columns
 
 
+def cuts_between(cell, lower, upper, left, bottom, right, top):
+    """Cuts from one metal to the next over the part of a box that both metals enclose."""
+    cut, size, space, enclosure_below, enclosure_above = tech.CUTS[(lower, upper)]
+    margin = max(enclosure_below, enclosure_above)
+    return cut_array(cell, cut, left + margin, bottom + margin, right - margin, top - margin, size, space)
+
+
 def via_stack(cell, left, bottom, right, top, lower, upper):
     """Metal on every level from lower to upper over one box, with full cut arrays between."""
     levels = tech.METALS[tech.METALS.index(lower):tech.METALS.index(upper) + 1]
@@ -31,9 +38,4 @@ def via_stack(cell, left, bottom, right, top, lower, upper):
         raise ValueError(f"a via stack needs two metals, not {lower} to {upper}")
     for metal in levels:
         tech.box(cell, metal, left, bottom, right, top)
-    count = 0
-    for below, above in zip(levels, levels[1:]):
-        cut, size, space, enclosure_below, enclosure_above = tech.CUTS[(below, above)]
-        margin = max(enclosure_below, enclosure_above)
-        count += cut_array(cell, cut, left + margin, bottom + margin, right - margin, top - margin, size, space)
-    return count
+    return sum(cuts_between(cell, below, above, left, bottom, right, top) for below, above in zip(levels, levels[1:]))
