@@ -5,6 +5,9 @@ import pathlib
 import subprocess
 import sys
 
+from howtune import char as characterisation
+from howtune import ngspice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lna.toml"
 
@@ -25,10 +28,53 @@ def layout(args):
     return run_make("gds", "netlists")
 
 
+def char(args):
+    # check every input before the first run, so that a refused call writes nothing
+    try:
+        corners = characterisation.parse_corners(args.corners)
+        nx = characterisation.parse_list(args.nx, int, "--nx")
+        vce = characterisation.parse_list(args.vce, float, "--vce")
+        characterisation.plan(args.device, corners, nx, vce, args.points)
+        ngspice.kit_models(args.kit)
+        out = pathlib.Path(args.out) if args.out else ROOT / "tests" / "cases" / f"{args.device}_char.csv"
+        characterisation.run(args.device, corners, out, nx, vce, args.points, args.jobs, args.kit,
+                             command=char_command(args, corners, nx, vce))
+    except (characterisation.CharError, ngspice.SimulationError) as error:
+        print(f"howtune char: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+def char_command(args, corners, nx, vce):
+    """The command line that remakes the table, with only the options that differ from the defaults."""
+    words = ["howtune", "char", args.device, "--corners", ",".join(corners)]
+    if tuple(nx) != characterisation.NX:
+        words += ["--nx", ",".join(str(count) for count in nx)]
+    if tuple(vce) != characterisation.VCE:
+        words += ["--vce", ",".join(f"{value:g}" for value in vce)]
+    if args.points != characterisation.POINTS:
+        words += ["--points", str(args.points)]
+    if args.kit != ngspice.KIT:
+        words += ["--kit", args.kit]
+    return " ".join(words)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howtune", description="Size and sign off SiGe LNAs on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("layout", help="build the GDS of every cell and the schematic netlists").set_defaults(run=layout)
+
+    char_parser = commands.add_parser("char", help="characterise an HBT from the kit's model in ngspice")
+    char_parser.add_argument("device", help="device name, npn13G2")
+    char_parser.add_argument("--corners", default="typ,fast,slow", help="comma-separated list of typ, fast and slow")
+    char_parser.add_argument("--nx", default="1,4,8,10", help="emitter counts (default 1,4,8,10)")
+    char_parser.add_argument("--vce", default="0.8,1.2", help="collector-emitter voltages in V (default 0.8,1.2)")
+    char_parser.add_argument("--points", type=int, default=characterisation.POINTS, help="currents per sweep, 10 uA to 3 mA per emitter")
+    char_parser.add_argument("--out", help="table to write (default tests/cases/DEVICE_char.csv)")
+    char_parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
+    char_parser.add_argument("--kit", default=ngspice.KIT, help="kit folder under PDK_ROOT")
+    char_parser.set_defaults(run=char)
+
     args = parser.parse_args(argv)
     return args.run(args)
 

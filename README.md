@@ -49,8 +49,13 @@ The project's own rows run the wake and power-down figures at both supply ends a
 
 The findings of the design review, their fixes and what covers them are in `doc/design_review.rst`.
 
+## Device characterisation
+
+The sizing reads the npn13G2's small-signal parameters from `tests/cases/npn13G2_char.csv`: g_m, f_T, C_pi, C_je, C_bc, tau_f, r_b and r_e against collector current, for each corner (typ, fast and slow), Nx of 1, 4, 8 and 10, and V_CE of 0.8 and 1.2 V. `howtune char npn13G2 --corners typ,fast,slow` makes the table from the kit's VBIC model in ngspice in about a second, and a test remakes it and compares. The method, the columns and the comparisons with the model card are in `doc/char.rst`.
+
 ## Command line
 
 | command | does |
 |---|---|
 | `howtune layout` | builds the GDS of every cell and the schematic netlists |
+| `howtune char npn13G2 --corners typ,fast,slow` | characterises the npn13G2 in ngspice and writes `tests/cases/npn13G2_char.csv` |
