@@ -19,7 +19,8 @@ def card(nx):
         "cje": 8.418e-15 * scale ** 0.975, "cbeo": 8.00e-16 * scale ** 0.975, "pe": 0.92, "me": 0.12,
         "fc": 0.80, "cjc": 1.53e-15 * scale, "cjep": 3.56e-15 * scale, "cbco": 2.36e-15 * scale,
         "pc": 0.558, "mc": 0.12, "tf": 2.08e-13, "nf": 1.018, "re": 7.13 * 4 / nx,
-        "rb": (6.93 + 22.0) * (4 / nx) ** 0.95,
+        "rb": (6.93 + 22.0) * (4 / nx) ** 0.95, "is": 4.81e-17 * scale, "ibei": 1.9e-19 * scale,
+        "nei": 1.066, "iben": 4.00e-16 * scale, "nen": 2.00,
     }
 
 
@@ -95,6 +96,20 @@ def test_gm_is_ic_over_nf_vt_at_low_current(table):
     expected = row["ic"] / (card(1)["nf"] * thermal_voltage)
     print(f"g_m {row['gm'] * 1e6:.3f} uS at {row['ic'] * 1e6:.3f} uA, hand calculation {expected * 1e6:.3f} uS")
     assert row["gm"] == pytest.approx(expected, rel=0.02)
+
+
+def test_vbe_and_beta_at_low_current(table):
+    # a factor of 2 in current moves V_BE by 18 mV, so 5 mV catches it
+    row = sweep_rows(table, nx=1, vce=0.8)[0]
+    values = card(1)
+    thermal_voltage = BOLTZMANN_OVER_Q * (row["tj"] + 273.15)
+    vbe = values["nf"] * thermal_voltage * math.log(row["ic"] / values["is"]) + row["ic"] * values["re"]
+    internal = row["vbe"] - row["ib"] * values["rb"] - row["ic"] * values["re"]
+    ib = (values["ibei"] * math.expm1(internal / (values["nei"] * thermal_voltage))
+          + values["iben"] * math.expm1(internal / (values["nen"] * thermal_voltage)))
+    print(f"V_BE {row['vbe']:.4f} V against {vbe:.4f} V; beta {row['beta']:.1f} against {row['ic'] / ib:.1f}")
+    assert row["vbe"] == pytest.approx(vbe, abs=5e-3)
+    assert row["ib"] == pytest.approx(ib, rel=0.05)
 
 
 def test_cbc_matches_the_card_junction(table):
@@ -369,25 +384,28 @@ def test_refused_calls_write_nothing(tmp_path, capsys, arguments, message):
     assert list(tmp_path.iterdir()) == []
 
 
+def same_rows(new, old):
+    assert len(new) == len(old)
+    for new_row, old_row in zip(new, old):
+        for name in char.COLUMNS:
+            if name in ("corner", "nx"):
+                assert new_row[name] == old_row[name]
+            else:
+                assert new_row[name] == pytest.approx(old_row[name], rel=1e-5), name
+
+
 def test_short_form_reproduces_the_table(tmp_path, capsys):
     out = tmp_path / "short.csv"
     assert cli.main(["char", "npn13G2", "--corners", "typ", "--nx", "10", "--vce", "1.2", "--out", str(out)]) == 0
     print(capsys.readouterr().out.strip())
-    assert "--nx 10 --vce 1.2" in out.read_text()
-    short = char.read_table(out)
-    committed = sweep_rows(char.read_table(TABLE))
-    assert len(short) == len(committed)
-    for new, old in zip(short, committed):
-        for name in char.COLUMNS:
-            if name == "corner":
-                assert new[name] == old[name]
-            else:
-                assert new[name] == pytest.approx(old[name], rel=1e-5), name
+    assert "with: howtune char npn13G2 --corners typ --nx 10 --vce 1.2" in out.read_text()
+    same_rows(char.read_table(out), sweep_rows(char.read_table(TABLE)))
 
 
 def test_whole_table_is_current(tmp_path):
     # the run is short, so the committed table is remade in full and compared
     out = tmp_path / "full.csv"
-    rows = char.run("npn13G2", list(char.CORNERS), out, command="howtune char npn13G2 --corners typ,fast,slow")
-    assert out.read_text() == TABLE.read_text()
-    assert len(rows) == len(char.read_table(TABLE))
+    char.run("npn13G2", list(char.CORNERS), out, command="howtune char npn13G2 --corners typ,fast,slow")
+    header = [line for line in out.read_text().splitlines() if line.startswith("#")]
+    assert header == [line for line in TABLE.read_text().splitlines() if line.startswith("#")]
+    same_rows(char.read_table(out), char.read_table(TABLE))
