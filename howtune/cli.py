@@ -29,13 +29,11 @@ def layout(args):
 
 
 def char(args):
-    # check every input before the first run, so that a refused call writes nothing
+    # run() checks the plan and the kit before the first simulation and writes only at the end
     try:
         corners = characterisation.parse_corners(args.corners)
         nx = characterisation.parse_list(args.nx, int, "--nx")
         vce = characterisation.parse_list(args.vce, float, "--vce")
-        characterisation.plan(args.device, corners, nx, vce, args.points)
-        ngspice.kit_models(args.kit)
         out = pathlib.Path(args.out) if args.out else ROOT / "tests" / "cases" / f"{args.device}_char.csv"
         characterisation.run(args.device, corners, out, nx, vce, args.points, args.jobs, args.kit,
                              command=char_command(args, corners, nx, vce))

@@ -1,17 +1,12 @@
 # cap_cmim arrays
 
-import os
-import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from conftest import boxes, region
+from howtune import ngspice
 from layout import cells, mim, tech
-
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 def test_units_follow_requested_size(layout):
@@ -47,13 +42,11 @@ def test_cex_is_the_first_cut_value(layout):
 
 
 def test_kit_model_gives_the_same_capacitance(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
     side = 14.09
-    (tmp_path / "cap.cir").write_text(
+    models = ngspice.kit_models()
+    output = ngspice.run(
         "* one cap_cmim at 1 MHz\n"
-        ".lib cornerCAP.lib cap_typ\n"
+        f".lib \"{models / 'cornerCAP.lib'}\" cap_typ\n"
         f"XC1 top 0 cap_cmim w={side}e-6 l={side}e-6\n"
         "V1 top 0 dc 0 ac 1\n"
         ".control\n"
@@ -61,13 +54,11 @@ def test_kit_model_gives_the_same_capacitance(tmp_path):
         "let c = -imag(i(V1)) / (2 * pi * 1e6)\n"
         "print c\n"
         ".endc\n"
-        ".end\n"
+        ".end\n",
+        tmp_path, "cap.cir",
     )
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "cap.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120, env=environment)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    found = re.search(r"^c\s*=\s*(\S+)", result.stdout, re.MULTILINE)
-    assert found, result.stdout[-2000:]
+    found = re.search(r"^c\s*=\s*(\S+)", output, re.MULTILINE)
+    assert found, output[-2000:]
     simulated = float(found.group(1))
     expected = mim.mim_capacitance(side, side)
     print(f"ngspice {simulated * 1e15:.2f} fF, formula {expected * 1e15:.2f} fF")
