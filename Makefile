@@ -5,7 +5,7 @@ VENV := build/venv
 VENV_PYTHON := $(abspath $(VENV))/bin/python
 STAMP := $(VENV)/installed
 
-.PHONY: all setup gds netlists test signoff clean
+.PHONY: all setup gds netlists pex test signoff clean
 
 all: signoff
 
@@ -24,14 +24,18 @@ gds: | $(STAMP)
 netlists:
 	$(MAKE) -C xschem netlists
 
+# own extraction of the spiral cells
+pex: gds netlists
+	$(MAKE) -C layout pex PYTHON=$(VENV_PYTHON)
+
 # Tests and sign-off
-test: gds netlists
+test: gds netlists pex
 	$(VENV_PYTHON) -m pytest tests
 
-signoff: gds netlists
+signoff: gds netlists pex
 	signoff run signoff/lna.toml
 
 clean:
 	$(MAKE) -C layout clean
 	$(MAKE) -C xschem clean
-	rm -rf build/signoff build/extracted
+	rm -rf build/signoff build/extracted build/pex

@@ -12,16 +12,20 @@ limits and mode changes, and budgets). A second review of the plan followed.
 The tables below give each finding, its fix and the row, bench, fault entry
 or test that will cover it.
 
-Nothing in these tables has been simulated by the project yet. The figures
-come from the hand calculations of the design review and from its short
+Apart from the coverage of findings 7 and 10, which cite the project's spiral
+model and its reading of the kit's deck, the figures in these tables come
+from the hand calculations of the design review and from its short
 ngspice runs of a simplified core (kit VBIC devices, spirals as an inductance
 with series resistance, 150 fF pads, no extraction). The second review of the
 plan made no runs, and its figures are hand calculations only. Of the block,
-only the cascode core cells (q1_array, q2_array, cex and lna_core) are built,
-with layout, schematic, and DRC, LVS and extraction in signoff. Their DRC and
-LVS do not yet bear on any of the findings below, so every coverage entry in
-the tables is planned. When you add the part that a finding names, you
-should also add the coverage entry given for it.
+the cascode core cells (q1_array, q2_array, cex and lna_core) and the spiral
+cells (lg, le and ld) are built, with layout, schematic, and DRC, LVS and
+extraction in signoff. The extraction bar of the spiral cells stands open
+for a reason of signoff's own (``doc/spirals.rst``). The spiral cells cover
+finding 10 and bear on
+finding 7. Every other coverage entry in the tables is planned. When you
+add the part that a finding names, you should also add the coverage entry
+given for it.
 
 Findings of the design review
 -----------------------------
@@ -121,7 +125,11 @@ Findings of the design review
        predicted with the devices at the corner temperature and the source
        at 290 K.
      - Planned. Row nf at slow_hot (noise bench), and a test that holds the
-       howtune NF prediction against the noise bench.
+       howtune NF prediction against the noise bench. The spiral model
+       (``doc/spirals.rst``) puts the Q of 12 out of reach: GFil.i keeps
+       the inductor2 marker under 400 um, and within it the best Q at 85 C
+       for 5 to 6 nH is 10.55. The first-cut L_g has 5.02 nH at a Q of 9.7,
+       and trace widths of 15 um or more stay under 4.6 nH.
    * - 8
      - The first-order C_t table put S21 3 to 4 dB too high and IIP3 4 to
        6 dB too low. It left out r_e (2.85 ohm per Nx = 10 device), the loss
@@ -158,9 +166,14 @@ Findings of the design review
        netlists, with the deck's w, s, d and nr_r. The model is supplied
        through the [spice] include and converts d back with the deck's
        rule.
-     - Planned with the spiral cells, which are not drawn yet. LVS of each
-       spiral cell, and a test of the drawn geometry against the inputs of
-       the model.
+     - Built. LVS of lg, le and ld passes, and ``layout/spiral_check.py``
+       holds the drawn geometry against both netlists. Reading seven PCells
+       with the deck showed that the reported d is the drawn inner
+       diameter within 0.07 um. The coil of the finding had asked for
+       d = 60 um, under the PCell's least of 84.76 um for that w, s and
+       turns, and the PCell drew 84.76 um without a word. The layout code
+       now refuses such a request, and the model takes d as the inner
+       diameter.
    * - 11
      - In a simplified core with R_stab of 5 to 20 ohm, Rollett K ("An
        Ultra-Linear LNA for Base Stations", section 2-3-2) dropped below 1

@@ -25,7 +25,7 @@ def run_make(*targets):
 
 
 def layout(args):
-    return run_make("gds", "netlists")
+    return run_make("gds", "netlists", "pex")
 
 
 def char(args):
@@ -60,7 +60,7 @@ def char_command(args, corners, nx, vce):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howtune", description="Size and sign off SiGe LNAs on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("layout", help="build the GDS of every cell and the schematic netlists").set_defaults(run=layout)
+    commands.add_parser("layout", help="build the GDS of every cell, the schematic netlists and the spirals' own extraction").set_defaults(run=layout)
 
     char_parser = commands.add_parser("char", help="characterise an HBT from the kit's model in ngspice")
     char_parser.add_argument("device", help="device name, npn13G2")

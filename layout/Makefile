@@ -2,10 +2,13 @@
 
 PYTHON ?= python3
 OUT := ../build/gds
-CELLS := q1_array q2_array cex lna_core
-SOURCES := cells.py hbt.py guard.py mim.py tech.py vias.py
+PEX := ../build/pex
+NETLIST := ../build/netlist
+CELLS := q1_array q2_array cex lna_core lg le ld
+SPIRAL_CELLS := lg le ld
+SOURCES := cells.py hbt.py guard.py mim.py spiral.py tech.py vias.py ../howtune/inductor.py
 
-.PHONY: gds clean
+.PHONY: gds pex clean
 .DELETE_ON_ERROR:
 
 gds: $(CELLS:%=$(OUT)/%.gds)
@@ -13,5 +16,12 @@ gds: $(CELLS:%=$(OUT)/%.gds)
 $(OUT)/%.gds: $(SOURCES)
 	$(PYTHON) cells.py $* --out $(OUT)
 
+# Magic cannot extract a spiral, so these cells have an extraction of their own
+pex: $(SPIRAL_CELLS:%=$(PEX)/%.spice)
+
+$(PEX)/%.spice: $(OUT)/%.gds $(NETLIST)/%.spice extract.py spiral.py
+	$(PYTHON) extract.py $* --gds $(OUT) --schematic $(NETLIST) --out $(PEX)
+
 clean:
 	rm -f $(CELLS:%=$(OUT)/%.gds)
+	rm -rf $(PEX)

@@ -9,7 +9,7 @@ import klayout.db as db
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from layout import hbt, mim, tech, vias
+from layout import guard, hbt, mim, spiral, tech, vias
 
 # first-cut sizes of the plan, until howtune size writes a sizing file
 Q1_DEVICES = 3
@@ -17,6 +17,17 @@ Q2_DEVICES = 2
 EMITTERS = 10
 CEX_UNITS = 4
 CEX_SIDE = 14.09
+
+# first-cut spirals of the plan: trace width, space and inner diameter in um, and turns
+SPIRALS = {
+    "lg": (12.5, 2.1, 255.0, 3),
+    "le": (3.0, 2.1, 34.1, 2),
+    "ld": (10.0, 2.1, 220.0, 3),
+}
+
+# substrate ring around a spiral's marker
+SPIRAL_RING_GAP = 2.0
+SPIRAL_RING_WIDTH = 1.0
 
 # spacing between the blocks of the core
 ARRAY_GAP = 1.0
@@ -119,7 +130,33 @@ def lna_core(layout):
     return cell
 
 
-BUILDERS = {"q1_array": q1_array, "q2_array": q2_array, "cex": cex, "lna_core": lna_core}
+def spiral_cell(layout, name):
+    coil = spiral.inductor2(layout, *SPIRALS[name])
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(coil.cell.cell_index(), db.DTrans()))
+
+    # substrate ring clear of the marker, which is also the ground of the spiral's substrate terminal
+    left, bottom, right, top = coil.marker
+    gap = SPIRAL_RING_GAP
+    outline = guard.substrate_ring(cell, tech.snap(left - gap), tech.snap(bottom - gap), tech.snap(right + gap),
+                                   tech.snap(top + gap), width=SPIRAL_RING_WIDTH)
+
+    # pins
+    for pin, (metal, box) in sorted(coil.pins.items()):
+        tech.label(cell, metal, pin, *center(box))
+    tech.label(cell, "Metal1", "GND", (outline[0] + outline[2]) / 2, outline[1] + SPIRAL_RING_WIDTH / 2)
+    return cell
+
+
+BUILDERS = {
+    "q1_array": q1_array,
+    "q2_array": q2_array,
+    "cex": cex,
+    "lna_core": lna_core,
+    "lg": lambda layout: spiral_cell(layout, "lg"),
+    "le": lambda layout: spiral_cell(layout, "le"),
+    "ld": lambda layout: spiral_cell(layout, "ld"),
+}
 
 
 def build(name, folder):
@@ -127,7 +164,10 @@ def build(name, folder):
     BUILDERS[name](layout)
     path = pathlib.Path(folder) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
-    layout.cell(name).write(str(path))
+    # no PCell context, so that the GDS reads back without the kit's library
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.cell(name).write(str(path), options)
     return path
 
 

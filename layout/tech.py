@@ -37,6 +37,8 @@ LAYERS = {
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.text": (126, 25),
+    "TopMetal2": (134, 0),
+    "TopMetal2.text": (134, 25),
     "Vmim": (129, 0),
 }
 

@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT, region
 from layout import cells, hbt, tech
 
-CELLS = ["q1_array", "q2_array", "cex", "lna_core"]
+CELLS = ["q1_array", "q2_array", "cex", "lna_core", "lg", "le", "ld"]
 
 
 def read_subcircuits(path):

@@ -2,7 +2,7 @@
 
 Howtune sizes SiGe low-noise amplifiers on the IHP SG13G2 kit from equations and proves the result on one laid-out block. The first block is a 1710 to 1980 MHz single-ended cascode LNA built from npn13G2 devices with inductive degeneration on a 2.5 V supply. It has an sg13_lv_nmos bias mirror, an enable pin and a precharge of the bias nodes, so that a time-division receiver can wake it within 1 us.
 
-The cascode core is drawn so far. Its cells are signed off on their own, and the rest of the block follows.
+The cascode core and the three spirals are drawn so far. Their cells are signed off on their own, and the rest of the block follows.
 
 | cell | contents |
 |---|---|
@@ -10,8 +10,11 @@ The cascode core is drawn so far. Its cells are signed off on their own, and the
 | `q2_array` | cascode device Q2: two npn13G2 of Nx = 10 |
 | `cex` | C_ex, four cap_cmim units of 14.09 x 14.09 um, 1.2 pF |
 | `lna_core` | Q2 stacked on Q1, with C_ex across Q1's base and emitter |
+| `lg` | L_g, the kit's inductor2 with 3 turns of 12.5 um, 5.02 nH |
+| `le` | L_e, inductor2 with 2 turns of 3 um, 0.28 nH |
+| `ld` | L_d, inductor2 with 3 turns of 10 um, 4.37 nH |
 
-The ports of `lna_core` are B1 and E1 (Q1's base and emitter), MID (Q1's collector and Q2's emitter), B2 and C2 (Q2's base and collector) and GND (ground and substrate).
+The ports of `lna_core` are B1 and E1 (Q1's base and emitter), MID (Q1's collector and Q2's emitter), B2 and C2 (Q2's base and collector) and GND (ground and substrate). Each spiral cell has the ports LA and LB (its two ends) and GND (its substrate ring).
 
 ## Setting up
 
@@ -21,8 +24,8 @@ Two commands set up a fresh clone:
 
 | command | does |
 |---|---|
-| `make` | installs the Python environment in `build/venv`, builds the GDS and the netlists of the core cells, and runs `signoff run signoff/lna.toml` on them |
-| `make test` | installs the same environment, builds the cells and runs the tests |
+| `make` | installs the Python environment in `build/venv`, builds the GDS and the netlists of the cells and the spirals' own extraction, and runs `signoff run signoff/lna.toml` on them |
+| `make test` | installs the same environment, builds the same and runs the tests |
 
 `bash .ci/run` does all of this as CI does. It also installs the system packages it uses and prints the time of each step.
 
@@ -35,15 +38,23 @@ The layouts are written in KLayout Python (`klayout.db`) under `layout/`, and `m
 | `layout/hbt.py` | an npn13G2 with Nx of 1 to 10 in a cell of its own, and arrays of such cells as repeated instances |
 | `layout/guard.py` | a substrate guard ring of Activ and pSD with contacts and Metal1, which is also the tie of every HBT |
 | `layout/mim.py` | a row of cap_cmim units on one Metal5 plate, with both plates brought down to Metal3 |
-| `layout/cells.py` | the four core cells |
+| `layout/spiral.py` | the kit's inductor2 PCell, refusing a geometry that the PCell would change or that would break GFil.i |
+| `layout/cells.py` | the four core cells and the three spiral cells |
+| `layout/extract.py` | the own extraction of the spiral cells (`make pex`, into `build/pex/`) |
+| `layout/spiral_check.py` | the drawn spirals against the netlists that carry them |
+| `layout/deck_study.py` | the kit LVS deck's readings of seven PCells, in `tests/cases/inductor2_deck.csv` |
 
 The Layout Rules forbid any change to the npn13G2 inside TRANS (section 6.1), so the device follows the kit's predefined layout dimension by dimension, and the kit's LVS deck reads its Nx. Neighbouring devices share one tie, which npnG2.f allows. A MIM unit must be at least 1.56 um on each side, because its top plate must meet the least TopMetal1 width.
 
 The schematics are xschem drawings under `xschem/`, and `make netlists` writes their netlists to `build/netlist/`.
 
+## Spirals
+
+The kit has no model for its inductor device, and Magic cannot extract it. `models/inductor.lib` is the project's lumped model of the device, with the parameters w, s, d and nr_r that the kit's LVS deck reports: current-sheet inductance, TopMetal2 resistance with skin effect and its temperature coefficient, oxide capacitance at both ends and the substrate below. `howtune/inductor.py` evaluates the same equations. signoff includes the model in every simulation, and each spiral cell names its own extraction, made by `make pex`, as its extracted netlist. The model, the deck's conventions, the extraction, the geometry check and the figures of the three cells are in `doc/spirals.rst`.
+
 ## Specification and sign-off
 
-The specification is `signoff/lna.limits.toml`, an exact copy of the locked file, which `signoff/lna.toml` includes. `signoff/lna.toml` adds the cells, the project's own rows and the planted faults. Every row that cannot be met yet, every cell of the plan that is not drawn yet and every planted fault that is not built yet has a line in `signoff/pending` with its reason.
+The specification is `signoff/lna.limits.toml`, an exact copy of the locked file, which `signoff/lna.toml` includes. `signoff/lna.toml` adds the cells, the project's own rows and the planted faults. Every row that cannot be met yet, every cell of the plan that is not drawn yet and every planted fault that is not built yet has a line in `signoff/pending` with its reason. The pex items of the three spiral cells are there as well, with reasons that begin with `tool:`. signoff's pex wants the extracted netlist to hold at least half the capacitance that Magic finds, and Magic counts the spiral's metal as wiring, where the project's model holds it as the device's oxide capacitance. A test compares the two instead (`doc/spirals.rst`).
 
 The project's own rows run the wake and power-down figures at both supply ends and both temperature ends of every corner, where the specification's rows run only at the three corners. The fault `q2_base_collector_short` (`tests/faults/`) shorts Q2's base to its collector in the layout of `lna_core`, which LVS must catch.
 
@@ -57,5 +68,5 @@ The sizing reads the npn13G2's small-signal parameters from `tests/cases/npn13G2
 
 | command | does |
 |---|---|
-| `howtune layout` | builds the GDS of every cell and the schematic netlists |
+| `howtune layout` | builds the GDS of every cell, the schematic netlists and the spirals' own extraction |
 | `howtune char npn13G2 --corners typ,fast,slow` | characterises the npn13G2 in ngspice and writes `tests/cases/npn13G2_char.csv` |
