@@ -158,11 +158,12 @@ def read_ports(schematic, cell):
 
 
 def magic_script(cell, gds, spirals, output):
-    lines = ["crashbackups stop", "drc off", f"gds read {gds}"]
+    # Braces keep a KLayout variant name such as inductor2$1 from Tcl's substitution.
+    lines = ["crashbackups stop", "drc off", f"gds read {{{gds}}}"]
     for name in spirals:
-        lines += [f"load {name}", "property LEFview true"]
+        lines += [f"load {{{name}}}", "property LEFview true"]
     lines += [
-        f"load {cell}", "select top cell", "expand",
+        f"load {{{cell}}}", "select top cell", "expand",
         "extract do local", "ext2spice lvs", "ext2spice cthresh 0", "extract no resistance",
         "extract all",
         "ext2spice hierarchy on", "ext2spice subcircuit top on", "ext2spice blackbox on",
@@ -216,7 +217,7 @@ def magic_capacitance(cell, gds, folder):
     folder.mkdir(parents=True, exist_ok=True)
     top.write(str(folder / "whole.gds"))
     script = "\n".join([
-        "crashbackups stop", "drc off", "gds read whole.gds", f"load {cell}", "select top cell", "expand",
+        "crashbackups stop", "drc off", "gds read whole.gds", f"load {{{cell}}}", "select top cell", "expand",
         "extract do local", "ext2spice lvs", "ext2spice hierarchy off", "ext2spice cthresh 0",
         "extract no resistance", "extract all", "ext2spice -o whole.spice", "quit -noprompt",
     ]) + "\n"
@@ -268,8 +269,9 @@ def splice(netlist, cell, geometry, substrate, ports):
             if sorted(terminals) != ["LA", "LB"]:
                 raise ExtractionError(f"spiral call {words[0]} has terminals {sorted(terminals)}, not LA and LB")
             shape = geometry[name]
+            instance = re.sub(r"[^A-Za-z0-9_]", "_", words[0])
             devices.append(
-                f"{words[0]} {terminals['LA']} {terminals['LB']} {substrate} inductor "
+                f"{instance} {terminals['LA']} {terminals['LB']} {substrate} inductor "
                 f"w={spice_value(shape['width'])} s={spice_value(shape['space'])} "
                 f"d={spice_value(shape['diameter'])} nr_r={shape['turns']}")
             nets.update((terminals["LA"], terminals["LB"], substrate))

@@ -285,3 +285,39 @@ def test_missing_magic_setup_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(extract.ExtractionError, match="has no Magic set-up"):
         extract.extract("lg", built("gds", "lg"), built("netlist", "lg"), tmp_path / "work")
+
+
+def test_two_spirals_in_one_cell_come_back_as_two_devices(tmp_path):
+    layout = tech.new_layout()
+    first = spiral.inductor2(layout, *cells.SPIRALS["ld"])
+    second = spiral.inductor2(layout, *cells.SPIRALS["le"])
+    top = layout.create_cell("pair")
+    top.insert(db.DCellInstArray(first.cell.cell_index(), db.DTrans()))
+    shift = db.DVector(first.marker[2] - second.marker[0] + 10, 0)
+    top.insert(db.DCellInstArray(second.cell.cell_index(), db.DTrans(shift)))
+
+    # L_d's LB joins L_e's LA on TopMetal1 below both; the other ends are pins
+    _, joined = first.pins["LB"]
+    _, other = second.pins["LA"]
+    other = cells.moved(other, shift.x, 0)
+    drop = joined[1] - 20
+    tech.box(top, "TopMetal1", joined[0], drop, joined[2], joined[3])
+    tech.box(top, "TopMetal1", other[0], drop, other[2], other[3])
+    tech.box(top, "TopMetal1", joined[0], drop, other[2], drop + 5)
+    tech.label(top, "TopMetal1", "A", *cells.center(first.pins["LA"][1]))
+    tech.label(top, "TopMetal1", "B", *cells.center(cells.moved(second.pins["LB"][1], shift.x, 0)))
+    tech.label(top, "TopMetal1", "MID", joined[0] + 1, drop + 2)
+    outline = cells.guard.substrate_ring(top, -200, -30, tech.snap(second.marker[2] + shift.x + 5), 300, width=1.0)
+    tech.label(top, "Metal1", "GND", outline[0] + 0.5, 0)
+    gds = tmp_path / "pair.gds"
+    top.write(str(gds))
+    assert [cell.name for cell in extract.spiral_cells(layout)] == ["inductor2", "inductor2$1"]
+
+    schematic = tmp_path / "pair.spice"
+    schematic.write_text(".subckt pair A B MID GND\n.ends\n")
+    text = extract.extract("pair", gds, schematic, tmp_path / "work")
+    print(text)
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert sorted(words[1:5] for words in devices) == [["A", "MID", "GND", "inductor"], ["MID", "B", "GND", "inductor"]]
+    widths = {words[1]: words[5] for words in devices}
+    assert widths == {"A": "w=10u", "MID": "w=3u"}
