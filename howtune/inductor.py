@@ -11,6 +11,9 @@ TNOM = 27.0
 # Mohan, Hershenson, Boyd and Lee, "Simple Accurate Expressions for Planar Spiral Inductances" (1999)
 SHEET = (1.07, 2.29, 0.00, 0.19)
 
+# Series resistance with skin effect and oxide capacitance after C. P. Yue and S. S. Wong, "Physical
+# Modeling of Spiral Inductors on Silicon" (2000)
+
 # SG13G2 Process Specification Rev. 1.2, section 2.13: sheet resistance (ohm/sq), its first-order
 # temperature coefficient (1/K) and line width delta (m); section 2.16: layer thickness (m)
 TOPMETAL2 = {"sheet": 0.011, "tc1": 3800e-6, "delta": -0.14e-6, "thickness": 3.0e-6}

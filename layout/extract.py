@@ -135,6 +135,19 @@ def abstract(layout):
     return geometry
 
 
+def read_cell(cell, gds):
+    """A cell of a GDS file, with the layout that holds it."""
+    gds = pathlib.Path(gds)
+    if not gds.is_file():
+        raise ExtractionError(f"no GDS for {cell} at {gds}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise ExtractionError(f"{gds} has no cell {cell}")
+    return layout, top
+
+
 def flatten_around_spirals(top):
     """Bring every cell but the spirals up into the top cell, so that Magic sees one flat cell."""
     while True:
@@ -204,14 +217,7 @@ def spice_number(text):
 
 def magic_capacitance(cell, gds, folder):
     """Total capacitance in F that Magic extracts from the whole layout, spirals as plain metal."""
-    gds = pathlib.Path(gds)
-    if not gds.is_file():
-        raise ExtractionError(f"no GDS for {cell} at {gds}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
-        raise ExtractionError(f"{gds} has no cell {cell}")
+    _, top = read_cell(cell, gds)
     top.flatten(-1, True)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -290,14 +296,8 @@ def splice(netlist, cell, geometry, substrate, ports):
 def extract(cell, gds, schematic, folder):
     """Own extracted netlist of one cell that holds spirals; returns its text."""
     gds = pathlib.Path(gds)
-    if not gds.is_file():
-        raise ExtractionError(f"no GDS for {cell} at {gds}")
+    layout, top = read_cell(cell, gds)
     ports = read_ports(schematic, cell)
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
-        raise ExtractionError(f"{gds} has no cell {cell}")
 
     flatten_around_spirals(top)
     geometry = abstract(layout)

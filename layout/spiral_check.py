@@ -5,8 +5,6 @@ import pathlib
 import re
 import sys
 
-import klayout.db as db
-
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -55,14 +53,10 @@ def listed_spirals(path):
 
 def drawn_spirals(gds, cell):
     """Measured geometry of every spiral placed in a cell, once for each placement."""
-    gds = pathlib.Path(gds)
-    if not gds.is_file():
-        raise CheckError(f"no GDS at {gds}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
-        raise CheckError(f"{gds} has no cell {cell}")
+    try:
+        layout, top = extract.read_cell(cell, gds)
+    except extract.ExtractionError as error:
+        raise CheckError(str(error)) from None
     extract.flatten_around_spirals(top)
     drawn = []
     for instance in top.each_inst():

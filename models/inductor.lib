@@ -11,16 +11,16 @@
 *   line width delta -0.14 um; TopMetal1 18 mohm/sq, 3700 ppm/K, -0.10 um; substrate 50 ohm cm.
 *   Section 2.16: TopMetal2 3.0 um and TopMetal1 2.0 um thick; 11.23 um of oxide from the silicon
 *   to TopMetal2 and 6.43 um to TopMetal1. Section 2.17: CATOPMET2 over TILTM2 gives er = 4.1.
-*   Yue and Wong: series resistance rho l / (w delta (1 - exp(-t / delta))) and oxide capacitance
-*   split between both ends.
+*   C. P. Yue and S. S. Wong, "Physical Modeling of Spiral Inductors on Silicon" (2000): series
+*   resistance rho l / (w delta (1 - exp(-t / delta))) and oxide capacitance split between both ends.
 *
 * The skin effect is one R parallel L section with its corner where the skin depth equals the
 * TopMetal2 thickness, fitted to the expression above at 1.845 GHz. The series inductance is
 * set so that the whole branch has the current-sheet value at that frequency; below the corner
 * the section adds up to its own inductance. Every resistor of the series branch scales with
 * TopMetal2's temperature coefficient, which keeps the skin effect right at any temperature.
-* The substrate under each half is a disc of the same area on a half space: R = rho / (4 a),
-* C = 4 e a. howtune/inductor.py evaluates the same expressions.
+* The substrate under each end is a disc with half the area under the trace, on a half space of
+* silicon: R = rho / (4 a), C = 4 e a. howtune/inductor.py evaluates the same expressions.
 
 .subckt inductor LA LB SUB w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1
 

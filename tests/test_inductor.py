@@ -188,3 +188,21 @@ def test_plans_q_for_l_g_is_out_of_reach():
           f"at w of 15 um or more at most {widest * 1e9:.3f} nH")
     assert 10 < quality < 12
     assert widest < 5e-9
+
+
+def test_self_resonance_against_ngspice(tmp_path):
+    coil = SPIRALS["lg"]
+    resonance = coil.self_resonance()
+    below, above = simulate(coil, [resonance * 0.99, resonance * 1.01], 27, tmp_path)
+    reactances = [(1 / admittance).imag for _, admittance in (below, above)]
+    print(f"lg self-resonance {resonance / 1e9:.3f} GHz; ngspice reactance {reactances[0]:.1f} ohm 1% below, "
+          f"{reactances[1]:.1f} ohm 1% above")
+    assert reactances[0] > 0 > reactances[1]
+
+
+def test_self_resonance_outside_the_search_fails():
+    coil = SPIRALS["lg"]
+    with pytest.raises(inductor.SpiralError, match="no self-resonance below 2e\\+09 Hz"):
+        coil.self_resonance(high=2e9)
+    with pytest.raises(inductor.SpiralError, match="not inductive at 5e\\+10 Hz"):
+        coil.self_resonance(low=50e9)
