@@ -223,8 +223,9 @@ A missing GDS, a cell without a spiral, a spiral without its LA and LB pins
 or a pin without its text stops the extraction with a message, and nothing
 is written for that cell.
 
-signoff's lvs matches all three cells, through the kit's KLayout deck, and
-matches the own netlists to their schematics. Its pex bar, that the
+signoff's lvs matches all three cells through the kit's KLayout deck. Its
+netgen run on the own netlists (``build/signoff/lna/cells/CELL/given``)
+ends with "Circuits match uniquely" for each. Its pex bar, that the
 netlist holds at least half of the capacitance that Magic finds, cannot be
 met. Magic, given the whole layout, counts the spiral's own metal as wiring
 (127.5 fF for ``lg``), and that capacitance sits inside the inductor model as

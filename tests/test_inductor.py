@@ -206,3 +206,22 @@ def test_self_resonance_outside_the_search_fails():
         coil.self_resonance(high=2e9)
     with pytest.raises(inductor.SpiralError, match="not inductive at 5e\\+10 Hz"):
         coil.self_resonance(low=50e9)
+
+
+def test_shunt_elements_and_resonance_by_hand():
+    # L_g: 2949.5 um of trace and 120.4 um of feeds, 12.5 um wide
+    coil = inductor.Spiral(12.5e-6, 2.1e-6, 255e-6, 3)
+    parts = coil.elements()
+    oxide = 4.1 * 8.8542e-12 * (2949.5e-6 * 12.5e-6 / 11.23e-6 + 120.4e-6 * 12.5e-6 / 6.43e-6)
+    radius = math.sqrt((2949.5 + 120.4) * 12.5 / 2 / math.pi) * 1e-6
+    assert (oxide, radius) == pytest.approx((127.68e-15, 78.15e-6), rel=1e-3)
+    assert parts["cox"] == pytest.approx(oxide, rel=1e-3)
+    assert parts["rsub"] == pytest.approx(0.5 / (4 * 78.15e-6), rel=1e-3)
+    assert parts["csub"] == pytest.approx(4 * 11.9 * 8.8542e-12 * 78.15e-6, rel=1e-3)
+
+    # resonance of 5.02 nH with half the oxide in series with the substrate capacitance, 21.7 fF
+    shunt = 1 / (1 / (oxide / 2) + 1 / (4 * 11.9 * 8.8542e-12 * 78.15e-6))
+    by_hand = 1 / (2 * math.pi * math.sqrt(5.017e-9 * shunt))
+    print(f"lg self-resonance: model {coil.self_resonance() / 1e9:.2f} GHz, by hand {by_hand / 1e9:.2f} GHz "
+          f"with {shunt * 1e15:.1f} fF")
+    assert coil.self_resonance() == pytest.approx(by_hand, rel=0.03)
