@@ -26,59 +26,54 @@ values on the kit's inductor symbol. The ports of each cell are LA and LB
      - s (um)
      - d (um)
      - Turns
-     - Marker (um)
    * - ``lg``
      - base inductor L_g
      - 12.5
      - 2.1
      - 255
      - 3
-     - 398.46
    * - ``le``
      - degeneration L_e
      - 3
      - 2.1
      - 34.1
      - 2
-     - 110.36
    * - ``ld``
      - load L_d
      - 10
      - 2.1
      - 220
      - 3
-     - 348.46
 
-The model gives these figures at 1.845 GHz. They come from
-``pytest tests/test_inductor.py -s -k band_figures`` and from
-``howtune.inductor`` for the rows that the test does not print. Q is the
-Q of the series branch (omega L / R). The single-ended Q is the Q seen at
-one end with the other end and the substrate grounded, so it also holds
-the substrate loss.
+The model gives the figures below, printed by
+``pytest tests/test_inductor.py -s -k band_figures`` for the geometries
+that the own extraction reports. L and R are those of the series branch,
+and Q is omega L / R. The single-ended Q is the Q seen at one end with the
+other end and the substrate grounded, so it also holds the substrate loss.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - L (nH)
-     - R at 27 C / 85 C (ohm)
-     - Q at -40 / 27 / 85 C
-     - Single-ended Q at 85 C
+     - L at 1.71 / 1.845 / 1.98 GHz (nH)
+     - R at 1.845 GHz, 27 / 85 C (ohm)
+     - Q at 1.845 GHz, -40 / 27 / 85 C
+     - Single-ended Q, 85 C
      - Self-resonance (GHz)
    * - ``lg``
-     - 5.018
+     - 5.031 / 5.018 / 5.007
      - 5.16 / 6.04
      - 14.4 / 11.3 / 9.7
      - 8.5
      - 15.3
    * - ``le``
-     - 0.282
+     - 0.289 / 0.282 / 0.277
      - 2.69 / 3.15
      - 1.5 / 1.2 / 1.1
      - 1.1
      - 275
    * - ``ld``
-     - 4.366
+     - 4.380 / 4.366 / 4.354
      - 5.56 / 6.51
      - 11.6 / 9.1 / 7.8
      - 7.3
@@ -87,7 +82,9 @@ the substrate loss.
 The plan asks for L_g of 5 to 6 nH with a Q of 12 or more at 85 C. In this
 model that Q is out of reach. The PCell draws its no-fill layers over a
 marker that is 60 um wider than the coil, and GFil.i of the Layout Rules
-(section 5.9) allows no such shape of 400 um or more. ``test_plans_q_for_l_g_is_out_of_reach``
+(section 5.9) allows no such shape of 400 um or more. The marker of ``lg``
+is 398.46 um wide (``test_largest_marker_under_the_rule_is_drawn``).
+``test_plans_q_for_l_g_is_out_of_reach``
 in ``tests/test_inductor.py`` tries every inductor2 of 1 to 6 turns, w of 2
 to 30 um in steps of 0.5 um, s of 2.1 um and d on a 1 um grid whose marker
 keeps under 400 um. For 5 to 6 nH at 1.845 GHz the highest Q at 85 C it
@@ -98,9 +95,9 @@ w of 15 um or more, the widths that the plan names, no inductor2 within the
 rule reaches more than 4.58 nH (the same test, on its 1 um grid of d).
 
 The two-turn L_e of the plan has 2.69 ohm of series resistance at 27 C,
-because a coil of 0.3 nH with two turns needs a narrow trace. In the same
-model one turn of w = 10 um and d = 120 um gives 0.30 nH with 1.03 ohm. The
-choice belongs to the sizing.
+because a coil of 0.3 nH with two turns needs a narrow trace and its feeds
+are long beside it. A single wider turn would have less, and the choice
+belongs to the sizing.
 
 What the kit's deck reports
 ---------------------------
@@ -172,8 +169,8 @@ resistance and capacitance.
      - sections 2.16 (the sum of the layer thicknesses from the silicon up)
        and 2.17 (CATOPMET2 of 13 aF/um2 across TILTM2 of 2.8 um gives 4.1)
    * - Substrate
-     - a disc of half the trace area on a half space of 50 ohm cm:
-       R = rho / (4 a), C = 4 eps_si a
+     - at each end, a disc with half the area under the trace and feeds, on
+       a half space of 50 ohm cm: R = rho / (4 a), C = 4 eps_si a
      - section 2.13 (RSBLK); eps_si = 11.9
 
 The skin section has its corner where the skin depth equals the TopMetal2
@@ -187,8 +184,8 @@ resistance has no temperature coefficient.
 
 The skin section adds inductance below its corner. The series inductor is
 reduced by the section's share at 1.845 GHz, so the whole branch has the
-current-sheet value there. At 10 MHz L_g reads 5.42 nH against 5.02 nH at
-1.845 GHz, and across the band it moves from 5.031 to 5.007 nH.
+current-sheet value there. L_g reads 5.422 nH at 10 MHz against 5.018 nH
+at 1.845 GHz (the same run as the table above).
 
 The resistance of the section saturates above its corner, while the
 expression goes on rising with the square root of frequency. The two agree

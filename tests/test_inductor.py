@@ -114,9 +114,13 @@ def test_resistance_follows_topmetal2(tmp_path):
 
 def test_band_figures_of_the_cells():
     for name, coil in SPIRALS.items():
-        print(f"{name}: L {coil.inductance(1.845e9) * 1e9:.3f} nH, Q {coil.quality(1.845e9, 85):.2f} at 85 C, "
-              f"single-ended Q {coil.single_ended_quality(1.845e9, 85):.2f}, "
-              f"self-resonance {coil.self_resonance() / 1e9:.2f} GHz")
+        band = " / ".join(f"{coil.inductance(frequency) * 1e9:.3f}" for frequency in (1.71e9, 1.845e9, 1.98e9))
+        resistance = " / ".join(f"{coil.resistance(1.845e9, temperature):.2f}" for temperature in (27, 85))
+        quality = " / ".join(f"{coil.quality(1.845e9, temperature):.1f}" for temperature in (-40, 27, 85))
+        print(f"{name}: L {band} nH at 1.71 / 1.845 / 1.98 GHz, {coil.inductance(10e6) * 1e9:.3f} nH at 10 MHz; "
+              f"R {resistance} ohm at 27 / 85 C; Q {quality} at -40 / 27 / 85 C; "
+              f"single-ended Q {coil.single_ended_quality(1.845e9, 85):.1f} at 85 C; "
+              f"self-resonance {coil.self_resonance() / 1e9:.2f} GHz; marker {coil.marker_width * 1e6:.2f} um")
     assert 5e-9 <= SPIRALS["lg"].inductance(1.845e9) <= 6e-9
     assert 3e-9 <= SPIRALS["ld"].inductance(1.845e9) <= 5e-9
     assert SPIRALS["lg"].self_resonance() > 3 * 1.98e9
