@@ -100,26 +100,10 @@ def measure(cell):
 
 
 def pins(cell):
-    """The LA and LB pins of a spiral: metal and box in dbu, from its pin shapes and their texts."""
-    layout = cell.layout()
-    found = {}
-    texts = layout.find_layer(*spiral.MARKER_TEXT)
-    labels = []
-    if texts is not None:
-        labels = [(shape.text_string, shape.text.trans.disp) for shape in cell.shapes(texts).each() if shape.is_text()]
-    for metal, layer in spiral.PIN_LAYERS.items():
-        index = layout.find_layer(*layer)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            box = shape.bbox()
-            names = [name for name, point in labels if box.contains(point)]
-            if len(names) != 1 or names[0] not in ("LA", "LB"):
-                raise ExtractionError(f"spiral {cell.name} has a pin at {box.to_dtype(layout.dbu)} without LA or LB")
-            found[names[0]] = (metal, box)
-    if sorted(found) != ["LA", "LB"]:
-        raise ExtractionError(f"spiral {cell.name} has pins {sorted(found) or 'none'}, where LA and LB are needed")
-    return found
+    try:
+        return spiral.find_pins(cell)
+    except spiral.PinError as error:
+        raise ExtractionError(str(error)) from None
 
 
 def abstract(layout):
@@ -170,18 +154,22 @@ def read_ports(schematic, cell):
     raise ExtractionError(f"no .subckt {cell} with ports in {schematic}")
 
 
-def magic_script(cell, gds, spirals, output):
+def magic_script(cell, gds, output, abstracts=()):
+    """Magic commands that extract one cell; the abstract cells stay black boxes of a hierarchy."""
     # Braces keep a KLayout variant name such as inductor2$1 from Tcl's substitution.
     lines = ["crashbackups stop", "drc off", f"gds read {{{gds}}}"]
-    for name in spirals:
+    for name in abstracts:
         lines += [f"load {{{name}}}", "property LEFview true"]
     lines += [
         f"load {{{cell}}}", "select top cell", "expand",
         "extract do local", "ext2spice lvs", "ext2spice cthresh 0", "extract no resistance",
         "extract all",
-        "ext2spice hierarchy on", "ext2spice subcircuit top on", "ext2spice blackbox on",
-        f"ext2spice -o {output}", "quit -noprompt",
     ]
+    if abstracts:
+        lines += ["ext2spice hierarchy on", "ext2spice subcircuit top on", "ext2spice blackbox on"]
+    else:
+        lines += ["ext2spice hierarchy off"]
+    lines += [f"ext2spice -o {output}", "quit -noprompt"]
     return "\n".join(lines) + "\n"
 
 
@@ -222,12 +210,7 @@ def magic_capacitance(cell, gds, folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     top.write(str(folder / "whole.gds"))
-    script = "\n".join([
-        "crashbackups stop", "drc off", "gds read whole.gds", f"load {{{cell}}}", "select top cell", "expand",
-        "extract do local", "ext2spice lvs", "ext2spice hierarchy off", "ext2spice cthresh 0",
-        "extract no resistance", "extract all", "ext2spice -o whole.spice", "quit -noprompt",
-    ]) + "\n"
-    run_magic(folder, script)
+    run_magic(folder, magic_script(cell, "whole.gds", "whole.spice"))
     total = 0.0
     for line in (folder / "whole.spice").read_text().splitlines():
         words = line.split()
@@ -308,7 +291,7 @@ def extract(cell, gds, schematic, folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     top.write(str(folder / "abstract.gds"))
-    run_magic(folder, magic_script(cell, "abstract.gds", sorted(geometry), "magic.spice"))
+    run_magic(folder, magic_script(cell, "abstract.gds", "magic.spice", sorted(geometry)))
     devices = splice((folder / "magic.spice").read_text(), cell, geometry, substrate_net(folder / f"{cell}.ext"), ports)
 
     lines = [

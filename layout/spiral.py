@@ -22,6 +22,10 @@ MARKER = (27, 0)
 MARKER_TEXT = (27, 25)
 
 
+class PinError(RuntimeError):
+    pass
+
+
 @dataclasses.dataclass
 class Coil:
     cell: db.Cell
@@ -81,6 +85,29 @@ def um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
+def find_pins(cell):
+    """The LA and LB pins of a spiral: metal and box in dbu, from its pin shapes and their texts."""
+    layout = cell.layout()
+    found = {}
+    texts = layout.find_layer(*MARKER_TEXT)
+    labels = []
+    if texts is not None:
+        labels = [(shape.text_string, shape.text.trans.disp) for shape in cell.shapes(texts).each() if shape.is_text()]
+    for metal, layer in PIN_LAYERS.items():
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            box = shape.bbox()
+            names = [name for name, point in labels if box.contains(point)]
+            if len(names) != 1 or names[0] not in ("LA", "LB"):
+                raise PinError(f"spiral {cell.name} has a pin at {box.to_dtype(layout.dbu)} without LA or LB")
+            found[names[0]] = (metal, box)
+    if sorted(found) != ["LA", "LB"]:
+        raise PinError(f"spiral {cell.name} has pins {sorted(found) or 'none'}, where LA and LB are needed")
+    return found
+
+
 def inductor2(layout, width, space, diameter, turns):
     """One inductor2 PCell variant, in um; a geometry that the PCell would change is refused."""
     for name, value in (("width", width), ("space", space), ("diameter", diameter)):
@@ -101,16 +128,9 @@ def inductor2(layout, width, space, diameter, turns):
 
     # pins and marker as the PCell drew them
     pins = {}
-    for metal, (number, datatype) in PIN_LAYERS.items():
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            box = shape.dbbox()
-            name = "LA" if box.center().x < 0 else "LB"
-            pins[name] = (metal, (box.left, box.bottom, box.right, box.top))
-    if sorted(pins) != ["LA", "LB"]:
-        raise RuntimeError(f"the {PCELL} drew pins {sorted(pins)}, not LA and LB")
+    for name, (metal, box) in find_pins(cell).items():
+        box = box.to_dtype(layout.dbu)
+        pins[name] = (metal, (box.left, box.bottom, box.right, box.top))
     marker = cell.dbbox_per_layer(layout.find_layer(*MARKER))
     return Coil(cell, width, space, diameter, turns, pins, (marker.left, marker.bottom, marker.right, marker.top))
 
