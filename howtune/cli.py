@@ -5,8 +5,11 @@ import pathlib
 import subprocess
 import sys
 
+from howtune import cascode
 from howtune import char as characterisation
-from howtune import ngspice
+from howtune import ngspice, schematic
+from howtune import size as sizing
+from howtune import spec as specification
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lna.toml"
@@ -57,6 +60,34 @@ def char_command(args, corners, nx, vce):
     return " ".join(words)
 
 
+def parse_band(text):
+    try:
+        values = [float(value) for value in text.split(",")]
+    except ValueError:
+        raise specification.SpecError(f"--band must be two frequencies in Hz, low,high, not {text!r}") from None
+    if len(values) != 2:
+        raise specification.SpecError(f"--band must be two frequencies in Hz, low,high, not {text!r}")
+    return tuple(values)
+
+
+def size(args):
+    # everything is checked before the first file is written
+    words = ["howtune", "size", args.block, "--spec", args.spec]
+    if args.band is not None:
+        words[3:3] = ["--band", args.band]
+    try:
+        band = parse_band(args.band) if args.band is not None else None
+        out = pathlib.Path(args.out) if args.out else None
+        sizing.run(args.spec, band,
+                   sizing_path=out / "cascode_sizing.toml" if out else None,
+                   schematic_folder=out, netlist_folder=out, command=" ".join(words))
+    except (specification.SpecError, characterisation.CharError, cascode.CascodeError,
+            schematic.SchematicError, ngspice.SimulationError) as error:
+        print(f"howtune size: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="howtune", description="Size and sign off SiGe LNAs on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -72,6 +103,14 @@ def main(argv=None):
     char_parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
     char_parser.add_argument("--kit", default=ngspice.KIT, help="kit folder under PDK_ROOT")
     char_parser.set_defaults(run=char)
+
+    size_parser = commands.add_parser("size", help="size a block from the specification and write its schematic")
+    size_parser.add_argument("block", choices=["cascode"], help="block to size: cascode")
+    size_parser.add_argument("--spec", default="spec/lna.toml", help="sizing inputs (default spec/lna.toml)")
+    size_parser.add_argument("--band", help="band in Hz, low,high (default: the band of the sizing inputs)")
+    size_parser.add_argument("--out", help="folder for the sizing file, schematic, symbol and netlist "
+                                           "(default: spec/, xschem/ and build/netlist/ of the project)")
+    size_parser.set_defaults(run=size)
 
     args = parser.parse_args(argv)
     return args.run(args)

@@ -1,0 +1,491 @@
+# Cascode sizing
+
+import math
+
+import numpy as np
+import scipy.optimize
+
+from howtune import cascode, char
+from howtune.cascode import CascodeError, Mim, Rppd
+
+# tone spacing of the two-tone figures, and the pairs at the band's ends and centre
+SPACING = 10e6
+
+# widths of the drawn resistors: R_b, R_stab and R_cc
+R_B_WIDTH = 1e-6
+R_STAB_WIDTH = 20e-6
+R_CC_WIDTH = 10e-6
+
+# The characterisation's hybrid-pi is used up to f_T / 5, where |h21| is still 5 or more
+QUASI_STATIC = 5.0
+
+# bounds of the matching solution
+L_G_RANGE = (0.5e-9, 12e-9)
+L_E_RANGE = (0.05e-9, 2e-9)
+
+
+def q2_devices(q1_devices):
+    """Q2 runs at Q1's current on about two thirds of its emitters, as in the plan's first cut."""
+    return max(1, math.ceil(2 * q1_devices / 3))
+
+
+def tone_pairs(band):
+    """Two-tone pairs on the spacing's grid at the band's ends and centre."""
+    low, high = band
+    centre = math.floor((low + high) / 2 / SPACING) * SPACING
+    return ((low, low + SPACING), (centre, centre + SPACING), (high - SPACING, high))
+
+
+class Sizer:
+    """The search from the specification to a sized signal path, counting each evaluation of the equations."""
+
+    def __init__(self, spec, rows, report=print):
+        self.spec = spec
+        self.table = cascode.DeviceTable(rows)
+        self.report = report
+        self.setting = cascode.Setting(spec.source, spec.load, spec.pad, spec.b2_feed, spec.vce_q1, spec.vce_q2, 0.0)
+        self.corners = {name: cascode.Corner(name, corner.device, corner.temperature, corner.current,
+                                             corner.capacitance, corner.resistance, corner.vcc)
+                        for name, corner in spec.corners.items()}
+        self.centre = math.sqrt(spec.band[0] * spec.band[1])
+        self.frequencies = np.linspace(spec.band[0], spec.band[1], spec.points)
+        self.pairs = tone_pairs(spec.band)
+        self.check_band()
+        self.spirals = cascode.SpiralChooser(spec.spirals["widths"], spec.spirals["turns"], spec.spirals["space"],
+                                             self.centre, spec.spirals["q_temperature"])
+        self.fixed = {
+            "c_in": Mim.realise(spec.fixed["c_in"]),
+            "c_zero": Mim.realise(spec.fixed["c_zero"]),
+            "r_stab": Rppd.realise(spec.fixed["r_stab"], R_STAB_WIDTH),
+            "r_cc": Rppd.realise(spec.fixed["r_cc"], R_CC_WIDTH),
+            "c_dec": Mim.realise(spec.fixed["c_dec"]),
+        }
+        self.evaluations = 0
+        self.match_start = (6e-9, 0.4e-9)
+
+    def check_band(self):
+        """The characterisation holds from its first AC point up to f_T / 5, which must take in 2 f of the band."""
+        spec = self.spec
+        most = max(spec.search["q1_devices"])
+        for name, corner in self.corners.items():
+            current = spec.search["current"][0] * spec.current_ceiling * corner.current / most
+            low, high = self.table.currents(corner.device, corner.temperature, cascode.NX)
+            if not low <= current <= high:
+                raise CascodeError(f"the search's least current per device, {current * 1e3:.4g} mA at {name}, "
+                                   f"is outside the characterisation's {low * 1e3:.4g} to {high * 1e3:.4g} mA")
+            values = self.table.device(corner.device, corner.temperature, cascode.NX, spec.vce_q1, current)
+            top = values["ft"] / QUASI_STATIC
+            if spec.band[0] < char.AC_START or 2 * spec.band[1] > top:
+                raise CascodeError(
+                    f"the band {spec.band[0] / 1e9:g} to {spec.band[1] / 1e9:g} GHz is outside the characterisation: "
+                    f"it holds from {char.AC_START / 1e9:g} GHz up to f_T / {QUASI_STATIC:g} = {top / 1e9:.3g} GHz "
+                    f"at {name}, and the intercept needs twice the band's top")
+
+    # Building a sizing from the variables of the search
+    def sizing(self, q1, current, c_ex, r_b, l_g, l_e, l_d, c_shunt, c_out):
+        return cascode.Sizing(
+            q1_devices=q1, q2_devices=q2_devices(q1), current=current, c_in=self.fixed["c_in"],
+            r_b=Rppd.realise(r_b, R_B_WIDTH), l_g=self.spirals.choose(l_g), c_ex=Mim.realise(c_ex),
+            l_e=self.spirals.choose(l_e), l_d=self.spirals.choose(l_d), c_shunt=Mim.realise(c_shunt),
+            c_out=Mim.realise(c_out), c_zero=self.fixed["c_zero"], r_stab=self.fixed["r_stab"],
+            r_cc=self.fixed["r_cc"], c_dec=self.fixed["c_dec"])
+
+    def match_input(self, q1, current, c_ex, r_b, l_d):
+        """L_g and L_e that bring the input impedance to the source at the band centre, at tt."""
+        tt = self.corners["tt"]
+
+        def error(x):
+            sizing = self.sizing(q1, current, c_ex, r_b, x[0] * 1e-9, x[1] * 1e-9, l_d, 1e-12, 1e-12)
+            network, _, _ = cascode.signal_path(sizing, tt, self.table, self.setting, [self.centre],
+                                                output_match=False)
+            impedance = cascode.port_impedance(network, "IN", ("C2", self.spec.load))[0]
+            return [(impedance.real - self.spec.source) / self.spec.source, impedance.imag / self.spec.source]
+
+        start = [min(max(value * 1e9, low * 1e9 * 1.01), high * 1e9 * 0.99)
+                 for value, (low, high) in zip(self.match_start, (L_G_RANGE, L_E_RANGE))]
+        result = scipy.optimize.least_squares(
+            error, start, bounds=([L_G_RANGE[0] * 1e9, L_E_RANGE[0] * 1e9], [L_G_RANGE[1] * 1e9, L_E_RANGE[1] * 1e9]),
+            diff_step=1e-3, max_nfev=60)
+        l_g, l_e = result.x * 1e-9
+        self.match_start = (l_g, l_e)
+        return l_g, l_e
+
+    def match_output(self, q1, current, c_ex, r_b, l_g, l_e, l_d, coupling):
+        """Series C_out and shunt C that load the collector with its own loss times the coupling, tuned at the centre."""
+        tt = self.corners["tt"]
+        sizing = self.sizing(q1, current, c_ex, r_b, l_g, l_e, l_d, 1e-12, 1e-12)
+        network, _, _ = cascode.signal_path(sizing, tt, self.table, self.setting, [self.centre], output_match=False)
+        tank = 1 / cascode.port_impedance(network, "C2", ("IN", self.spec.source))[0]
+        omega = 2 * math.pi * self.centre
+        load = 1 / (1 / self.spec.load + 1j * omega * self.spec.pad)
+        target = tank.real / coupling
+
+        def admittance(capacitance):
+            return 1 / (1 / (1j * omega * capacitance) + load)
+
+        # Re(Y) of a series C into the load rises with C up to the load's own conductance
+        if admittance(1e-9).real <= target:
+            c_out = 1e-9
+        else:
+            low, high = 1e-15, 1e-9
+            for _ in range(60):
+                middle = math.sqrt(low * high)
+                if admittance(middle).real < target:
+                    low = middle
+                else:
+                    high = middle
+            c_out = math.sqrt(low * high)
+        c_shunt = -(tank + admittance(c_out)).imag / omega
+        return c_shunt, c_out
+
+    def build(self, q1, current, c_ex, r_b, l_d, coupling):
+        l_g, l_e = self.match_input(q1, current, c_ex, r_b, l_d)
+        c_shunt, c_out = self.match_output(q1, current, c_ex, r_b, l_g, l_e, l_d, coupling)
+        if c_shunt < cascode.MIM_AREA * cascode.MIM_SIDE_MIN ** 2:
+            return None
+        return self.sizing(q1, current, c_ex, r_b, l_g, l_e, l_d, c_shunt, c_out)
+
+    # Figures and score
+    def figures(self, sizing):
+        results = {}
+        for name, corner in self.corners.items():
+            s11, s21 = cascode.small_signal(sizing, corner, self.table, self.setting, self.frequencies)
+            nf = cascode.noise_figure(sizing, corner, self.table, self.setting, self.frequencies)
+            iip3 = [cascode.intercept(sizing, corner, self.table, self.setting, low, high) for low, high in self.pairs]
+            results[name] = {"s21": float(cascode.db(s21).min()), "s11": float(cascode.db(s11).max()),
+                             "nf": float(nf.max()), "iip3": float(min(iip3)),
+                             "s21_band": cascode.db(s21), "s11_band": cascode.db(s11), "nf_band": nf,
+                             "iip3_pairs": iip3}
+        return results
+
+    def score(self, figures):
+        """Least slack of any row at any corner, in units of the row's tolerance, and where it is."""
+        worst = None
+        for corner, values in figures.items():
+            for name, row in self.spec.rows.items():
+                slack = row.slack(values[name]) / row.tolerance
+                if worst is None or slack < worst[0]:
+                    worst = (slack, name, corner)
+        return worst
+
+    def evaluate(self, q1, variables):
+        self.evaluations += 1
+        sizing = self.build(q1, *variables)
+        if sizing is None:
+            return -10.0, None, None
+        figures = self.figures(sizing)
+        return self.score(figures)[0], sizing, figures
+
+    # Search
+    def variables(self, unit):
+        """Values of the search's variables from the unit cube: current and coupling linear, the rest logarithmic."""
+        search = self.spec.search
+        values = []
+        for key, share in zip(("current", "c_ex", "r_b", "l_d", "coupling"), unit):
+            low, high = search[key]
+            share = min(max(share, 0.0), 1.0)
+            if key in ("current", "coupling"):
+                value = low + share * (high - low)
+            else:
+                value = low * (high / low) ** share
+            values.append(value * self.spec.current_ceiling if key == "current" else value)
+        return values
+
+    def unit(self, values):
+        search = self.spec.search
+        shares = []
+        for key, value in zip(("current", "c_ex", "r_b", "l_d", "coupling"), values):
+            low, high = search[key]
+            if key == "current":
+                value /= self.spec.current_ceiling
+            if key in ("current", "coupling"):
+                share = (value - low) / (high - low)
+            else:
+                share = math.log(value / low) / math.log(high / low)
+            shares.append(min(max(share, 0.0), 1.0))
+        return shares
+
+    def search(self, start=(1.0, 1.2e-12, 5e3, 4.4e-9, 1.0)):
+        """Nelder-Mead on each Q1 device count from the plan's first cut, sharing the count of evaluations."""
+        counts = list(self.spec.search["q1_devices"])
+        budget = self.spec.search["evaluations"] // len(counts)
+        first = list(start)
+        first[0] = start[0] * self.spec.current_ceiling
+        best = None
+        for q1 in counts:
+            found = {}
+
+            def cost(unit):
+                score, sizing, figures = self.evaluate(q1, self.variables(unit))
+                key = tuple(np.round(unit, 12))
+                found[key] = (score, sizing, figures)
+                return -score
+
+            self.match_start = (6e-9, 0.4e-9)
+            scipy.optimize.minimize(cost, self.unit(first), method="Nelder-Mead",
+                                    bounds=[(0.0, 1.0)] * 5,
+                                    options={"maxfev": budget, "xatol": 1e-3, "fatol": 1e-4,
+                                             "initial_simplex": simplex(self.unit(first))})
+            score, sizing, figures = max((entry for entry in found.values() if entry[1] is not None),
+                                         key=lambda entry: entry[0])
+            self.report(f"size: Q1 of {q1} x npn13G2 Nx=10: least slack {score:+.3f} tolerances "
+                        f"after {len(found)} evaluations")
+            if best is None or score > best[0]:
+                best = (score, sizing, figures)
+        if best is None or best[1] is None:
+            raise CascodeError("the search found no sizing that can be matched")
+        return best
+
+
+def simplex(centre, step=0.15):
+    """A first simplex around the start, stepping inwards where the start sits at a bound."""
+    points = [list(centre)]
+    for index in range(len(centre)):
+        point = list(centre)
+        point[index] = point[index] - step if point[index] + step > 1 else point[index] + step
+        points.append(point)
+    return np.array(points)
+
+
+# Schematic of the signal path
+
+CELL = "cascode"
+PORTS = (("RFIN", "in"), ("RFOUT", "out"), ("VCC", "inout"), ("VB1", "in"), ("VB2", "in"), ("GND", "inout"))
+
+
+def number_text(value):
+    return f"{value:.6g}"
+
+
+def instances(sizing):
+    """Kit devices of the signal path, each MIM unit, rppd segment and HBT an instance of its own."""
+    from howtune.schematic import Instance
+
+    found = []
+
+    def hbts(prefix, count, collector, base, emitter):
+        for index in range(1, count + 1):
+            found.append(Instance("sg13g2_pr/npn13G2.sym", f"{prefix}_{index}",
+                                  {"C": collector, "B": base, "E": emitter, "S": "GND"},
+                                  {"model": "npn13G2", "spiceprefix": "X", "Nx": str(cascode.NX)}))
+
+    def mims(prefix, mim, plus, minus):
+        for index in range(1, mim.units + 1):
+            found.append(Instance("sg13g2_pr/cap_cmim.sym", f"{prefix}_{index}", {"c0": plus, "c1": minus},
+                                  {"model": "cap_cmim", "w": number_text(mim.width), "l": number_text(mim.length),
+                                   "m": "1", "spiceprefix": "X"}))
+
+    def resistors(prefix, rppd, first, last):
+        nets = [first] + [f"{prefix}_{index}" for index in range(1, rppd.segments)] + [last]
+        for index in range(rppd.segments):
+            found.append(Instance("sg13g2_pr/rppd.sym", f"{prefix}_{index + 1}", {"P": nets[index], "M": nets[index + 1]},
+                                  {"model": "rppd", "w": number_text(rppd.width), "l": number_text(rppd.length),
+                                   "m": "1", "b": "0", "body": "GND", "spiceprefix": "X"}))
+
+    def spiral(name, spiral, first, second):
+        found.append(Instance("sg13g2_pr/inductor.sym", name, {"p": first, "m": second, "XXX": "GND"},
+                              {"w": number_text(spiral.width), "s": number_text(spiral.space),
+                               "d": number_text(spiral.diameter), "nr_r": str(spiral.turns), "m": "1",
+                               "spiceprefix": "X"}))
+
+    mims("CIN", sizing.c_in, "RFIN", "G")
+    resistors("RB", sizing.r_b, "VB1", "G")
+    spiral("LG", sizing.l_g, "G", "B1")
+    mims("CEX", sizing.c_ex, "B1", "E1")
+    spiral("LE", sizing.l_e, "E1", "GND")
+    hbts("Q1", sizing.q1_devices, "MID", "B1", "E1")
+    hbts("Q2", sizing.q2_devices, "C2", "VB2", "MID")
+    mims("CZERO", sizing.c_zero, "VB2", "Z")
+    resistors("RSTAB", sizing.r_stab, "Z", "GND")
+    spiral("LD", sizing.l_d, "VD", "C2")
+    resistors("RCC", sizing.r_cc, "VCC", "VD")
+    mims("CDEC", sizing.c_dec, "VD", "GND")
+    mims("CSH", sizing.c_shunt, "C2", "GND")
+    mims("COUT", sizing.c_out, "C2", "RFOUT")
+    return found
+
+
+# Sizing file
+
+ELEMENTS = ("c_in", "r_b", "l_g", "c_ex", "l_e", "l_d", "c_shunt", "c_out", "c_zero", "r_stab", "r_cc", "c_dec")
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return repr(float(f"{float(value):.6g}"))
+
+
+def element_table(element, corner):
+    if isinstance(element, Mim):
+        return {"units": element.units, "w": element.width, "l": element.length, "value": element.capacitance()}
+    if isinstance(element, Rppd):
+        return {"segments": element.segments, "w": element.width, "l": element.length,
+                "value": element.resistance()}
+    return {"w": element.width, "s": element.space, "d": element.diameter, "nr_r": element.turns,
+            "inductance": element.inductance(corner[0]), "quality": element.quality(*corner),
+            "quality_temperature": corner[1]}
+
+
+def sizing_text(sizer, sizing, figures, command):
+    spec = sizer.spec
+    score, row, corner = sizer.score(figures)
+    tt = sizer.corners["tt"]
+    q2 = sizer.table.device(tt.device, tt.temperature, cascode.NX, spec.vce_q2, sizing.current / sizing.q2_devices)
+    lines = ["# Sizing of the cascode signal path",
+             f"# Generated by howtune size (howtune/size.py) with: {command}",
+             "# Do not edit; run the command again.",
+             f"cell = {toml_value(CELL)}",
+             f"band = {toml_value(list(spec.band))}",
+             f"evaluations = {sizer.evaluations}",
+             f"least_slack = {toml_value(score)}",
+             f"binding = {toml_value(f'{row} at {corner}')}",
+             "",
+             "[devices]",
+             f"q1 = {sizing.q1_devices}",
+             f"q2 = {sizing.q2_devices}",
+             f"nx = {cascode.NX}",
+             f"current = {toml_value(sizing.current)}",
+             "",
+             "# feeds of the testbench until the bias cell is drawn: a reference into one npn13G2 replica,",
+             "# and V_B2 through the divider's Thevenin resistance",
+             "[bias]",
+             f"reference = {toml_value(sizing.current / sizing.q1_devices)}",
+             f"v_b2 = {toml_value(spec.vce_q1 + q2['vbe'])}",
+             f"b2_feed = {toml_value(spec.b2_feed)}"]
+    quality = (sizer.centre, spec.spirals["q_temperature"])
+    for name in ELEMENTS:
+        lines += ["", f"[{name}]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in element_table(getattr(sizing, name), quality).items()]
+    for corner_name, values in figures.items():
+        lines += ["", f"[prediction.{corner_name}]",
+                  f"s21_min_db = {toml_value(values['s21'])}",
+                  f"s11_max_db = {toml_value(values['s11'])}",
+                  f"nf_max_db = {toml_value(values['nf'])}",
+                  f"iip3_min_dbm = {toml_value(values['iip3'])}",
+                  f"frequencies = {toml_value(list(sizer.frequencies))}",
+                  f"s21_db = {toml_value(list(values['s21_band']))}",
+                  f"s11_db = {toml_value(list(values['s11_band']))}",
+                  f"nf_db = {toml_value(list(values['nf_band']))}",
+                  f"iip3_pairs = {toml_value([list(pair) for pair in sizer.pairs])}",
+                  f"iip3_dbm = {toml_value(list(values['iip3_pairs']))}"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sizing(path):
+    """Sizing and predictions of a sizing file."""
+    import pathlib
+    import tomllib
+
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CascodeError(f"no sizing file at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+        devices = data["devices"]
+        parts = {}
+        for name in ELEMENTS:
+            entry = data[name]
+            if name.startswith("c_"):
+                parts[name] = Mim(int(entry["units"]), float(entry["w"]), float(entry["l"]))
+            elif name.startswith("r_"):
+                parts[name] = Rppd(int(entry["segments"]), float(entry["w"]), float(entry["l"]))
+            else:
+                parts[name] = cascode.inductor.Spiral(float(entry["w"]), float(entry["s"]), float(entry["d"]),
+                                                      int(entry["nr_r"]))
+        sizing = cascode.Sizing(q1_devices=int(devices["q1"]), q2_devices=int(devices["q2"]),
+                                current=float(devices["current"]), **parts)
+        return sizing, data
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CascodeError(f"{path} is not a sizing file: {type(error).__name__} {error}") from None
+
+
+# Command
+
+def report_lines(sizer, sizing, figures):
+    spec = sizer.spec
+    corners = list(figures)
+    lines = ["predicted figures over the band, before extraction:",
+             f"{'row':<6}{'limit':>9}" + "".join(f"{name:>12}" for name in corners)]
+    units = {"s21": "dB", "s11": "dB", "nf": "dB", "iip3": "dBm"}
+    for name, row in spec.rows.items():
+        bound = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"
+        lines.append(f"{name:<6}{bound:>9}" + "".join(f"{figures[corner][name]:>8.2f} {units[name]:<3}"
+                                                     for corner in corners))
+    score, row, corner = sizer.score(figures)
+    lines.append(f"least slack {score:+.3f} tolerances, at {row} at {corner}, after {sizer.evaluations} evaluations")
+    quality = (sizer.centre, spec.spirals["q_temperature"])
+    lines.append(f"Q1 {sizing.q1_devices} x npn13G2 Nx=10, Q2 {sizing.q2_devices} x npn13G2 Nx=10, "
+                 f"core current {sizing.current * 1e3:.3f} mA at tt")
+    for name in ELEMENTS:
+        element = getattr(sizing, name)
+        if isinstance(element, Mim):
+            lines.append(f"{name:<8} {element.capacitance() * 1e12:8.3f} pF  {element.units} cap_cmim of "
+                         f"{element.width * 1e6:.2f} x {element.length * 1e6:.2f} um")
+        elif isinstance(element, Rppd):
+            lines.append(f"{name:<8} {element.resistance():8.1f} ohm {element.segments} rppd of "
+                         f"{element.width * 1e6:g} x {element.length * 1e6:.2f} um")
+        else:
+            lines.append(f"{name:<8} {element.inductance(quality[0]) * 1e9:8.3f} nH  inductor2 of {element.turns} turns, "
+                         f"w {element.width * 1e6:g} um, d {element.diameter * 1e6:.2f} um, "
+                         f"Q {element.quality(*quality):.2f} at {quality[1]:g} C")
+    return lines
+
+
+def run(spec_path, band=None, sizing_path=None, schematic_folder=None, netlist_folder=None, command="howtune size",
+        report=print):
+    """Size the signal path and write the sizing file, the schematic, its symbol and its netlist.
+
+    Everything is checked and rendered before the first file is written, and a failed netlist takes
+    back what was written.
+    """
+    import pathlib
+
+    from howtune import schematic, spec as specs
+
+    root = pathlib.Path(__file__).resolve().parent.parent
+    spec = specs.read(spec_path, root=root, band=band)
+    rows = char.read_table(spec.characterisation)
+    sizer = Sizer(spec, rows, report=report)
+    score, sizing, figures = sizer.search()
+    quality = sizing.l_g.quality(sizer.centre, spec.spirals["q_temperature"])
+    if quality < spec.spirals["q_min_lg"]:
+        raise CascodeError(f"L_g reaches a Q of {quality:.2f} at {spec.spirals['q_temperature']:g} C, "
+                           f"under the least of {spec.spirals['q_min_lg']:g}")
+
+    title = [f"Cascode signal path, generated by howtune size from {spec.path.name}; do not edit",
+             f"Command: {command}"]
+    ports = [schematic.Port(name, direction) for name, direction in PORTS]
+    parts = instances(sizing)
+    drawing = schematic.render_schematic(CELL, title, ports, parts)
+    symbol = schematic.render_symbol(CELL, ports)
+    text = sizing_text(sizer, sizing, figures, command)
+
+    sizing_path = pathlib.Path(sizing_path or root / "spec" / "cascode_sizing.toml")
+    schematic_folder = pathlib.Path(schematic_folder or root / "xschem")
+    netlist_folder = pathlib.Path(netlist_folder or root / "build" / "netlist")
+    targets = {sizing_path: text, schematic_folder / f"{CELL}.sch": drawing, schematic_folder / f"{CELL}.sym": symbol}
+    previous = {path: path.read_bytes() if path.is_file() else None for path in targets}
+    try:
+        for path, content in targets.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(content)
+        netlist = schematic.netlist(schematic_folder / f"{CELL}.sch", netlist_folder, command)
+    except BaseException:
+        for path, content in previous.items():
+            if content is None:
+                path.unlink(missing_ok=True)
+            else:
+                path.write_bytes(content)
+        raise
+    for line in report_lines(sizer, sizing, figures):
+        report(line)
+    report(f"size: wrote {sizing_path}, {schematic_folder / (CELL + '.sch')}, {schematic_folder / (CELL + '.sym')} "
+           f"and {netlist}")
+    return sizer, sizing, figures

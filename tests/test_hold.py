@@ -1,0 +1,90 @@
+# Predictions held against ngspice
+
+import collections
+import pathlib
+import re
+
+import numpy as np
+import pytest
+
+from howtune import bench, char, size
+from howtune import spec as specs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SIZING = ROOT / "spec" / "cascode_sizing.toml"
+NETLIST = ROOT / "build" / "netlist" / "cascode.spice"
+
+
+@pytest.fixture(scope="module")
+def design():
+    spec = specs.read(ROOT / "spec" / "lna.toml")
+    sizer = size.Sizer(spec, char.read_table(spec.characterisation), report=lambda line: None)
+    sizing, data = size.read_sizing(SIZING)
+    assert NETLIST.is_file(), "build the netlists first: make netlists"
+    return spec, sizer.corners["tt"], sizing, data
+
+
+@pytest.fixture(scope="module")
+def small_signal(design, tmp_path_factory):
+    spec, tt, _, data = design
+    frequencies = np.array(data["prediction"]["tt"]["frequencies"])
+    folder = tmp_path_factory.mktemp("hold")
+    s21, s11 = bench.s_parameters(NETLIST, tt, data, frequencies, folder / "sp")
+    nf = bench.noise_figure(NETLIST, tt, data, frequencies, folder / "noise")
+    return frequencies, s21, s11, nf
+
+
+def test_netlist_holds_the_sizing(design):
+    _, _, sizing, _ = design
+    text = NETLIST.read_text()
+    counts = collections.Counter(re.findall(r"^X([A-Z0-9]+)_\d+ ", text, re.MULTILINE))
+    expected = {"CIN": sizing.c_in.units, "CEX": sizing.c_ex.units, "Q1": sizing.q1_devices,
+                "Q2": sizing.q2_devices, "CSH": sizing.c_shunt.units, "COUT": sizing.c_out.units,
+                "CZERO": sizing.c_zero.units, "CDEC": sizing.c_dec.units, "RB": sizing.r_b.segments}
+    print("instances in the netlist:", dict(counts))
+    for name, count in expected.items():
+        assert counts[name] == count, name
+    spiral = re.search(r"^XLG G B1 GND inductor w=(\S+) s=(\S+) d=(\S+) nr_r=(\d+)", text, re.MULTILINE)
+    assert spiral, "no L_g in the netlist"
+    assert float(spiral.group(3)) == pytest.approx(sizing.l_g.diameter, rel=1e-5)
+    assert int(spiral.group(4)) == sizing.l_g.turns
+
+
+def compare(name, simulated, predicted, tolerance):
+    difference = np.abs(np.asarray(simulated) - np.asarray(predicted))
+    print(f"{name}: simulated {np.round(simulated, 3)}")
+    print(f"{name}: predicted {np.round(predicted, 3)}")
+    print(f"{name}: largest difference {difference.max():.3f} dB against {tolerance:g} dB")
+    return difference.max()
+
+
+def test_s21_holds(design, small_signal):
+    spec, _, _, data = design
+    _, s21, _, _ = small_signal
+    tolerance = spec.rows["s21"].tolerance
+    assert compare("S21", s21, data["prediction"]["tt"]["s21_db"], tolerance) <= tolerance
+
+
+def test_s11_holds(design, small_signal):
+    # S11 is held on its highest value over the band, because its nulls move by tens of dB
+    spec, _, _, data = design
+    _, _, s11, _ = small_signal
+    tolerance = spec.rows["s11"].tolerance
+    assert compare("S11 highest", s11.max(), data["prediction"]["tt"]["s11_max_db"], tolerance) <= tolerance
+
+
+def test_nf_holds(design, small_signal):
+    spec, _, _, data = design
+    _, _, _, nf = small_signal
+    tolerance = spec.rows["nf"].tolerance
+    assert compare("NF", nf, data["prediction"]["tt"]["nf_db"], tolerance) <= tolerance
+
+
+def test_iip3_holds(design, tmp_path):
+    spec, tt, _, data = design
+    prediction = data["prediction"]["tt"]
+    low, high = prediction["iip3_pairs"][1]
+    measured = bench.intercept(NETLIST, tt, data, low, high, tmp_path)
+    print(f"two-tone at {low / 1e9:g}/{high / 1e9:g} GHz: {measured}")
+    tolerance = spec.rows["iip3"].tolerance
+    assert compare("IIP3", measured["iip3_dbm"], prediction["iip3_dbm"][1], tolerance) <= tolerance

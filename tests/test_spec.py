@@ -1,0 +1,262 @@
+# Sizing inputs
+
+import pathlib
+import re
+import shutil
+
+import pytest
+
+from howtune import cli, spec
+from howtune.spec import Row, SpecError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPEC = ROOT / "spec" / "lna.toml"
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+TABLE = ROOT / "tests" / "cases" / "npn13G2_char.csv"
+GARBLED = ROOT / "tests" / "cases" / "spec_garbled.toml"
+
+
+def write_case(root, text=None, limits=None, copy_limits=True, copy_table=True):
+    """A copy of the sizing inputs under root, with the limits file and table copied or left out."""
+    path = root / "spec" / "lna.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(SPEC.read_text() if text is None else text)
+    if copy_limits:
+        (root / "signoff").mkdir(exist_ok=True)
+        (root / "signoff" / "lna.limits.toml").write_text(LIMITS.read_text() if limits is None else limits)
+    if copy_table:
+        (root / "tests" / "cases").mkdir(parents=True, exist_ok=True)
+        shutil.copy(TABLE, root / "tests" / "cases" / TABLE.name)
+    return path
+
+
+def replace(text, old, new):
+    assert old in text, f"the case needs {old!r} in its source"
+    return text.replace(old, new, 1)
+
+
+def drop_table(text, name):
+    """Text without the table's header and keys."""
+    dropped, count = re.subn(rf"^\[{re.escape(name)}\]\n(?:[^\[\n].*\n|\n)*", "", text, flags=re.MULTILINE)
+    assert count == 1, f"no [{name}] table to drop"
+    return dropped
+
+
+def drop_row(text, name):
+    """Limits text without the [[spec]] entry of the row."""
+    parts = text.split("[[spec]]\n")
+    kept = [part for part in parts if not part.startswith(f'name = "{name}"\n')]
+    assert len(kept) == len(parts) - 1, f"no row {name} to drop"
+    return "[[spec]]\n".join(kept)
+
+
+# Reading the inputs
+
+def test_reads_rows_and_corners():
+    inputs = spec.read(SPEC)
+    rows = {name: (row.sense, row.limit) for name, row in inputs.rows.items()}
+    print(f"rows: {rows}, supply limit {inputs.supply_limit * 1e3:g} mA")
+    assert rows == {"s21": ("min", 14.0), "nf": ("max", 2.5), "s11": ("max", -10.0), "iip3": ("min", -10.0)}
+    assert inputs.supply_limit == pytest.approx(6e-3)
+    assert inputs.limits == LIMITS
+    assert inputs.characterisation == TABLE
+    assert inputs.band == (1.71e9, 1.98e9)
+
+    # check the corners against the limits file and the spread
+    corners = {name: (corner.temperature, corner.vcc, corner.device, corner.current)
+               for name, corner in inputs.corners.items()}
+    print(f"corners: {corners}")
+    assert corners == {"tt": (27.0, 2.5, "typ", 1.0), "slow_hot": (85.0, 2.375, "slow", 0.82),
+                       "fast_cold": (-40.0, 2.625, "fast", 1.21)}
+    assert inputs.corners["slow_hot"].capacitance == pytest.approx(1.1)
+    assert inputs.corners["fast_cold"].resistance == pytest.approx(234 / 260)
+
+
+def test_limits_come_from_the_limits_file(tmp_path):
+    limits = replace(LIMITS.read_text(), 'name = "s21"\nfigure = "sp.s21_min_db"\nmin = 14',
+                     'name = "s21"\nfigure = "sp.s21_min_db"\nmin = 16')
+    limits = replace(limits, "vdd = 2.375\ntemp = 85", "vdd = 2.3\ntemp = 90")
+    inputs = spec.read(write_case(tmp_path, limits=limits), root=tmp_path)
+    print(f"edited limits: s21 >= {inputs.rows['s21'].limit:g}, slow_hot {inputs.corners['slow_hot'].temperature:g} C "
+          f"{inputs.corners['slow_hot'].vcc:g} V")
+    assert inputs.rows["s21"].limit == 16.0
+    assert inputs.corners["slow_hot"].temperature == 90.0
+    assert inputs.corners["slow_hot"].vcc == 2.3
+
+
+def test_current_ceiling():
+    inputs = spec.read(SPEC)
+    hand = (6e-3 - 0.2e-3 - 0.2e-3) / 1.21
+    print(f"current ceiling {inputs.current_ceiling * 1e3:.4f} mA, hand {hand * 1e3:.4f} mA")
+    assert inputs.current_ceiling == pytest.approx(hand, rel=1e-12)
+
+
+def test_current_ceiling_takes_greatest_spread(tmp_path):
+    text = replace(SPEC.read_text(), "slow_hot = 0.82\nfast_cold = 1.21", "slow_hot = 1.3\nfast_cold = 0.8")
+    inputs = spec.read(write_case(tmp_path, text), root=tmp_path)
+    hand = (6e-3 - 0.2e-3 - 0.2e-3) / 1.3
+    print(f"current ceiling with slow_hot the greatest: {inputs.current_ceiling * 1e3:.4f} mA, hand {hand * 1e3:.4f} mA")
+    assert inputs.current_ceiling == pytest.approx(hand, rel=1e-12)
+
+
+# Slack of a row
+
+@pytest.mark.parametrize("name", ["s21", "nf", "s11", "iip3"])
+def test_slack_just_past_each_limit(name):
+    row = spec.read(SPEC).rows[name]
+    inside = 1 if row.sense == "min" else -1
+    edge = row.limit + inside * row.margin
+    clear, short = row.slack(edge + inside * 0.01), row.slack(edge - inside * 0.01)
+    print(f"{name} ({row.sense} {row.limit:g}, margin {row.margin:g}): slack {clear:+.3f} and {short:+.3f}")
+    assert clear == pytest.approx(0.01)
+    assert short == pytest.approx(-0.01)
+    assert row.slack(row.limit) == pytest.approx(-row.margin)
+
+
+@pytest.mark.parametrize("sense, values, slacks", [
+    ("min", (11.0, 13.0), (-1.0, 1.0)),
+    ("min", (13.0, 11.0), (1.0, -1.0)),
+    ("max", (7.0, 9.0), (1.0, -1.0)),
+    ("max", (9.0, 7.0), (-1.0, 1.0)),
+])
+def test_slack_sense(sense, values, slacks):
+    row = Row("figure", 10.0, sense, 2.0, 1.0)
+    found = tuple(row.slack(value) for value in values)
+    print(f"{sense} 10 with margin 2: slacks {found} for {values}")
+    assert found == pytest.approx(slacks)
+
+
+# Refusals of the reader
+
+def garbled(text):
+    return replace(text, "points = 7", "points = = 7")
+
+
+def refusal(case, edit, message):
+    return pytest.param(case, edit, message, id=case)
+
+
+REFUSALS = [
+    refusal("garbled toml", garbled, "not valid TOML"),
+    refusal("missing ports", lambda text: drop_table(text, "ports"), r"no \[ports\] table"),
+    refusal("missing search", lambda text: drop_table(text, "search"), r"no \[search\] table"),
+    refusal("unknown top key", lambda text: "extra = 1\n" + text, "unknown key extra"),
+    refusal("unknown band key", lambda text: replace(text, "points = 7", "points = 7\ncentre = 1.8e9"),
+            r"\[band\]: unknown key centre"),
+    refusal("source as text", lambda text: replace(text, "source = 50.0", 'source = "50"'), "source must be a number"),
+    refusal("points as float", lambda text: replace(text, "points = 7", "points = 7.0"), "points must be a whole number"),
+    refusal("limits not a name", lambda text: replace(text, 'limits = "signoff/lna.limits.toml"', "limits = 5"),
+            "limits must name a file"),
+    refusal("band falls", lambda text: replace(text, "low = 1.71e9\nhigh = 1.98e9", "low = 1.98e9\nhigh = 1.71e9"),
+            "band must rise"),
+    refusal("tt spread", lambda text: replace(text, "tt = 1.0", "tt = 1.05"), r"\[spread\]: tt must be 1"),
+    refusal("widths as text", lambda text: replace(text, "widths = [3e-6,", 'widths = ["3u",'), "widths must be a list"),
+    refusal("widths as booleans", lambda text: replace(text, "widths = [3e-6,", "widths = [true,"),
+            "widths must be a list"),
+    refusal("widths empty", lambda text: re.sub(r"widths = \[.*\]", "widths = []", text), "widths must be a list"),
+    refusal("widths nan", lambda text: replace(text, "widths = [3e-6,", "widths = [nan,"), "widths must be a list"),
+    refusal("widths inf", lambda text: replace(text, "widths = [3e-6,", "widths = [inf,"), "widths must be a list"),
+]
+
+
+@pytest.mark.parametrize("case, edit, message", REFUSALS)
+def test_refuses_sizing_inputs(tmp_path, case, edit, message):
+    path = write_case(tmp_path, edit(SPEC.read_text()))
+    with pytest.raises(SpecError, match=message) as error:
+        spec.read(path, root=tmp_path)
+    print(f"{case}: {error.value}")
+
+
+def test_refuses_band_argument_that_falls():
+    with pytest.raises(SpecError, match="band must rise") as error:
+        spec.read(SPEC, band=(2e9, 1e9))
+    print(f"falling band argument: {error.value}")
+
+
+def test_refuses_spec_file_missing(tmp_path):
+    with pytest.raises(SpecError, match="no file at") as error:
+        spec.read(tmp_path / "spec" / "absent.toml", root=tmp_path)
+    print(f"missing spec file: {error.value}")
+
+
+def test_refuses_limits_file_missing(tmp_path):
+    path = write_case(tmp_path, copy_limits=False)
+    with pytest.raises(SpecError, match="no file at .*lna.limits.toml") as error:
+        spec.read(path, root=tmp_path)
+    print(f"missing limits file: {error.value}")
+
+
+def test_refuses_characterisation_missing(tmp_path):
+    path = write_case(tmp_path, copy_table=False)
+    with pytest.raises(SpecError, match="no characterisation table") as error:
+        spec.read(path, root=tmp_path)
+    print(f"missing characterisation: {error.value}")
+
+
+@pytest.mark.parametrize("name", ["s21", "nf", "s11", "iip3", "icc"])
+def test_refuses_limits_without_row(tmp_path, name):
+    path = write_case(tmp_path, limits=drop_row(LIMITS.read_text(), name))
+    with pytest.raises(SpecError, match=f"no row {name}$") as error:
+        spec.read(path, root=tmp_path)
+    print(f"limits without {name}: {error.value}")
+
+
+def test_refuses_limits_row_with_both_senses(tmp_path):
+    limits = replace(LIMITS.read_text(), 'name = "nf"\n', 'name = "nf"\nmin = 0\n')
+    with pytest.raises(SpecError, match="row nf needs exactly one of min and max") as error:
+        spec.read(write_case(tmp_path, limits=limits), root=tmp_path)
+    print(f"row with both senses: {error.value}")
+
+
+def test_refuses_garbled_limits(tmp_path):
+    limits = replace(LIMITS.read_text(), "vdd = 2.5", "vdd = 2.5.0")
+    with pytest.raises(SpecError, match="not valid TOML") as error:
+        spec.read(write_case(tmp_path, limits=limits), root=tmp_path)
+    print(f"garbled limits: {error.value}")
+
+
+def test_refuses_limits_rows_not_tables(tmp_path):
+    limits = replace(LIMITS.read_text(), 'kit = "ihp-sg13g2"\n', 'kit = "ihp-sg13g2"\nspec = "rows"\n')
+    limits = limits.split("# Binding rows")[0]
+    with pytest.raises(SpecError):
+        spec.read(write_case(tmp_path, limits=limits), root=tmp_path)
+
+
+# Refusals of the command
+
+def assert_refused(capsys, out, arguments, message):
+    code = cli.main(["size", "cascode", *arguments, "--out", str(out)])
+    error = capsys.readouterr().err
+    print(f"size {' '.join(arguments)}: returned {code}, {error.strip()}")
+    assert code == 2
+    assert error.startswith("howtune size: ")
+    assert re.search(message, error)
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_command_refuses_garbled_spec(tmp_path, capsys):
+    assert_refused(capsys, tmp_path / "out", ["--spec", str(GARBLED)], "not valid TOML")
+
+
+@pytest.mark.parametrize("band", ["20e9,25e9", "1e6,2e6"])
+def test_command_refuses_band_outside_characterisation(tmp_path, capsys, band):
+    assert_refused(capsys, tmp_path / "out", ["--spec", str(SPEC), "--band", band], "outside the characterisation")
+
+
+def test_command_refuses_missing_characterisation(tmp_path, capsys):
+    text = replace(SPEC.read_text(), 'characterisation = "tests/cases/npn13G2_char.csv"',
+                   f'characterisation = "{tmp_path / "absent.csv"}"')
+    path = tmp_path / "lna.toml"
+    path.write_text(text)
+    assert_refused(capsys, tmp_path / "out", ["--spec", str(path)], "no characterisation table")
+
+
+@pytest.mark.parametrize("band", ["1.7e9", "1.7e9,high", "1e9,2e9,3e9", "2e9,1e9"])
+def test_command_refuses_garbled_band(tmp_path, capsys, band):
+    assert_refused(capsys, tmp_path / "out", ["--spec", str(SPEC), "--band", band], "band")
+
+
+def test_command_refuses_empty_band(tmp_path, capsys, monkeypatch):
+    # stand in for the search, which an empty band would otherwise start
+    monkeypatch.setattr(cli.sizing, "run", lambda *arguments, **options: None)
+    assert_refused(capsys, tmp_path / "out", ["--spec", str(SPEC), "--band", ""], "band")
