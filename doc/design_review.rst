@@ -12,8 +12,8 @@ limits and mode changes, and budgets). A second review of the plan followed.
 The tables below give each finding, its fix and the row, bench, fault entry
 or test that will cover it.
 
-Apart from the coverage of findings 7 and 10, which cite the project's spiral
-model and its reading of the kit's deck, the figures in these tables come
+Apart from the coverage of findings 6, 7, 8 and 10, which cite the project's
+spiral model, its reading of the kit's deck and its sizing, the figures in these tables come
 from the hand calculations of the design review and from its short
 ngspice runs of a simplified core (kit VBIC devices, spirals as an inductance
 with series resistance, 150 fF pads, no extraction). The second review of the
@@ -22,8 +22,9 @@ the cascode core cells (q1_array, q2_array, cex and lna_core) and the spiral
 cells (lg, le and ld) are built, with layout, schematic, and DRC, LVS and
 extraction in signoff. The extraction bar of the spiral cells stands open
 for a reason of signoff's own (``doc/spirals.rst``). The spiral cells cover
-finding 10 and bear on
-finding 7. Every other coverage entry in the tables is planned. When you
+finding 10 and bear on finding 7. ``howtune size`` and its tests against
+ngspice cover finding 8 and bear on findings 6 and 7. Every other coverage
+entry in the tables is planned. When you
 add the part that a finding names, you should also add the coverage entry
 given for it.
 
@@ -112,7 +113,10 @@ Findings of the design review
        corners is an input to the sizing. NF and S21 are checked at
        slow_hot, where the current is 0.82 times that at tt.
      - Planned. Row icc at both supply ends and both temperature ends of
-       every corner, and row icc_mc.
+       every corner, and row icc_mc. ``howtune size`` takes the spread from
+       ``spec/lna.toml`` (0.82 and 1.21), keeps the core current at tt
+       under (6 - 0.2 - 0.2) mA / 1.21 = 4.63 mA, and predicts S21 and NF
+       at slow_hot with 0.82 times the current (``doc/sizing.rst``).
    * - 7
      - With L_g at a Q of 10, which is what a 10 um wide inductor2 on
        TopMetal2 gives, the input stage alone has an NF of 2.58 dB at
@@ -129,7 +133,12 @@ Findings of the design review
        (``doc/spirals.rst``) puts the Q of 12 out of reach: GFil.i keeps
        the inductor2 marker under 400 um, and within it the best Q at 85 C
        for 5 to 6 nH is 10.55. The first-cut L_g has 5.02 nH at a Q of 9.7,
-       and trace widths of 15 um or more stay under 4.6 nH.
+       and trace widths of 15 um or more stay under 4.6 nH. ``howtune
+       size`` therefore takes a least Q of 9 and chose 6.44 nH at a Q of
+       10.8 at 85 C (4 turns of 12.5 um). Its NF at slow_hot is predicted
+       at 2.25 dB before extraction, and the NF prediction is held against
+       an ngspice noise run at tt within 0.5 dB (``tests/test_hold.py``,
+       0.06 dB).
    * - 8
      - The first-order C_t table put S21 3 to 4 dB too high and IIP3 4 to
        6 dB too low. It left out r_e (2.85 ohm per Nx = 10 device), the loss
@@ -141,8 +150,13 @@ Findings of the design review
        base and emitter impedances at the tone spacing and at 2f. R_b is a
        sizing variable, and C_ex aims at 1.0 to 1.3 pF. The IIP3 prediction
        is calibrated against one two-tone run.
-     - Planned. Tests that hold the howtune predictions against ngspice on
-       the generated schematic within the stated tolerances.
+     - ``tests/test_hold.py`` holds S21, S11, NF and IIP3 of the generated
+       schematic at tt against ngspice within 1.5, 3, 0.5 and 3 dB. They
+       agreed within 0.17, 0.77, 0.06 and 0.91 dB without a calibration of
+       IIP3 (``doc/sizing.rst``). The equations carry r_e, the loss of L_d
+       and the pads, and the intercept is solved with the whole network at
+       the tone spacing and at 2f. R_b is a search variable, and the search
+       chose 1.23 pF for C_ex and 3.4 kohm for R_b.
    * - 9
      - The CI budget did not fit 2 cores, where the plan's own table comes
        to 146 minutes. A tone pair at 1.975 and 1.985 GHz needs a common

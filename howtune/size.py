@@ -420,6 +420,13 @@ def report_lines(sizer, sizing, figures):
                                                      for corner in corners))
     score, row, corner = sizer.score(figures)
     lines.append(f"least slack {score:+.3f} tolerances, at {row} at {corner}, after {sizer.evaluations} evaluations")
+    lines.append(f"{'band':<20}" + "".join(f"{frequency / 1e9:>7.3f}" for frequency in sizer.frequencies) + " GHz")
+    for corner in corners:
+        for name, label in (("s21_band", "S21 dB"), ("s11_band", "S11 dB"), ("nf_band", "NF dB")):
+            lines.append(f"{corner + ' ' + label:<20}" + "".join(f"{value:>7.2f}" for value in figures[corner][name]))
+        pairs = ", ".join(f"{low / 1e9:g}/{high / 1e9:g} GHz {value:.2f}"
+                          for (low, high), value in zip(sizer.pairs, figures[corner]["iip3_pairs"]))
+        lines.append(f"{corner + ' IIP3 dBm':<20} {pairs}")
     quality = (sizer.centre, spec.spirals["q_temperature"])
     lines.append(f"Q1 {sizing.q1_devices} x npn13G2 Nx=10, Q2 {sizing.q2_devices} x npn13G2 Nx=10, "
                  f"core current {sizing.current * 1e3:.3f} mA at tt")

@@ -1,5 +1,6 @@
 # Cascode equations
 
+import dataclasses
 import math
 import pathlib
 
@@ -273,3 +274,53 @@ def test_input_match_brings_s11_down_at_the_centre(sizer):
 
 def test_tone_pairs_sit_on_the_spacing_grid():
     assert size.tone_pairs((1.71e9, 1.98e9)) == ((1.71e9, 1.72e9), (1.84e9, 1.85e9), (1.97e9, 1.98e9))
+
+
+def test_intercept_takes_the_lower_product(sizer):
+    sizing, _ = size.read_sizing(ROOT / "spec" / "cascode_sizing.toml")
+    tt = sizer.corners["tt"]
+    network, (q1, inner_q1), (q2, inner_q2) = cascode.signal_path(
+        sizing, tt, sizer.table, sizer.setting, cascode.intercept_frequencies(1.84e9, 1.85e9))
+    network.resistor("IN", GROUND, 50.0)
+    network.resistor("OUT", GROUND, 50.0)
+    nonlinear = [(cascode.junction_coefficients(q1), inner_q1, "MID"), (cascode.junction_coefficients(q2), inner_q2, "C2")]
+    low, high = cascode.intercept_of(network, nonlinear, "IN", 50.0, "OUT")
+    print(f"IIP3 at 2 f1 - f2 {low:.3f} dBm, at 2 f2 - f1 {high:.3f} dBm")
+    assert abs(low - high) > 1
+    assert cascode.intercept(sizing, tt, sizer.table, sizer.setting, 1.84e9, 1.85e9) == pytest.approx(min(low, high))
+
+
+def least_top(sizer):
+    """Highest band top that the characterisation takes: f_T / 5 at the search's least current, halved."""
+    spec = sizer.spec
+    tops = []
+    for corner in sizer.corners.values():
+        current = spec.search["current"][0] * spec.current_ceiling * corner.current / max(spec.search["q1_devices"])
+        values = sizer.table.device(corner.device, corner.temperature, cascode.NX, spec.vce_q1, current)
+        tops.append(values["ft"] / size.QUASI_STATIC / 2)
+    return min(tops)
+
+
+@pytest.mark.parametrize("band, accepted", [
+    ((char.AC_START, 1.98e9), True),
+    ((char.AC_START * 0.999, 1.98e9), False),
+])
+def test_band_edge_of_the_first_ac_point(sizer, band, accepted):
+    changed = dataclasses.replace(sizer.spec, band=band)
+    if accepted:
+        size.Sizer(changed, char.read_table(changed.characterisation), report=lambda line: None)
+    else:
+        with pytest.raises(cascode.CascodeError, match="outside the characterisation"):
+            size.Sizer(changed, char.read_table(changed.characterisation), report=lambda line: None)
+
+
+@pytest.mark.parametrize("share, accepted", [(0.999, True), (1.001, False)])
+def test_band_edge_of_the_quasi_static_limit(sizer, share, accepted):
+    top = least_top(sizer) * share
+    print(f"band top {top / 1e9:.4f} GHz")
+    changed = dataclasses.replace(sizer.spec, band=(top / 2, top))
+    if accepted:
+        size.Sizer(changed, char.read_table(changed.characterisation), report=lambda line: None)
+    else:
+        with pytest.raises(cascode.CascodeError, match="outside the characterisation"):
+            size.Sizer(changed, char.read_table(changed.characterisation), report=lambda line: None)

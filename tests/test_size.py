@@ -132,3 +132,12 @@ def test_read_sizing_refuses_a_garbled_file(tmp_path):
         size.read_sizing(path)
     with pytest.raises(cascode.CascodeError, match="no sizing file"):
         size.read_sizing(tmp_path / "none.toml")
+
+
+def test_band_figures_are_the_worst_of_the_band(remade):
+    _, sizer, _, figures, _ = remade
+    for corner, found in figures.items():
+        assert found["s21"] == min(found["s21_band"]) < max(found["s21_band"])
+        assert found["s11"] == max(found["s11_band"]) > min(found["s11_band"])
+        assert found["nf"] == max(found["nf_band"]) > min(found["nf_band"])
+        assert found["iip3"] == min(found["iip3_pairs"]) < max(found["iip3_pairs"])

@@ -2,7 +2,7 @@
 
 Howtune sizes SiGe low-noise amplifiers on the IHP SG13G2 kit from equations and proves the result on one laid-out block. The first block is a 1710 to 1980 MHz single-ended cascode LNA built from npn13G2 devices with inductive degeneration on a 2.5 V supply. It has an sg13_lv_nmos bias mirror, an enable pin and a precharge of the bias nodes, so that a time-division receiver can wake it within 1 us.
 
-The cascode core and the three spirals are drawn so far. Their cells are signed off on their own, and the rest of the block follows.
+The cascode core and the three spirals are drawn so far. Their cells are signed off on their own, and the rest of the block follows. `howtune size cascode` sizes the whole signal path from the specification and writes its schematic, `cascode`, which is not laid out yet.
 
 | cell | contents |
 |---|---|
@@ -18,7 +18,7 @@ The ports of `lna_core` are B1 and E1 (Q1's base and emitter), MID (Q1's collect
 
 ## Setting up
 
-You need a machine with the kit in `$PDK_ROOT` (ihp-sg13g2), KLayout, Magic, Netgen, xschem, ngspice, GNU make and Python 3.11. `signoff` must be on PATH as well. It is the project's sign-off tool: it runs the kit's DRC, LVS and extraction, the benches at every corner and the planted faults, and its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need a machine with the kit in `$PDK_ROOT` (ihp-sg13g2), KLayout, Magic, Netgen, xschem, ngspice, GNU make and Python 3.11. The Python environment (klayout, numpy, scipy, jinja2 and pytest) is installed from PyPI into `build/venv` by the commands below. `signoff` must be on PATH as well. It is the project's sign-off tool: it runs the kit's DRC, LVS and extraction, the benches at every corner and the planted faults, and its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Two commands set up a fresh clone:
 
@@ -46,7 +46,7 @@ The layouts are written in KLayout Python (`klayout.db`) under `layout/`, and `m
 
 The Layout Rules forbid any change to the npn13G2 inside TRANS (section 6.1), so the device follows the kit's predefined layout dimension by dimension, and the kit's LVS deck reads its Nx. Neighbouring devices share one tie, which npnG2.f allows. A MIM unit must be at least 1.56 um on each side, because its top plate must meet the least TopMetal1 width.
 
-The schematics are xschem drawings under `xschem/`, and `make netlists` writes their netlists to `build/netlist/`.
+The schematics are xschem drawings under `xschem/`, and `make netlists` writes their netlists to `build/netlist/`. `xschem/cascode.sch` and its symbol are written by `howtune size` and committed; edit the sizing inputs and run the command again rather than the drawing.
 
 ## Spirals
 
@@ -64,9 +64,14 @@ The findings of the design review, their fixes and what covers them are in `doc/
 
 The sizing reads the npn13G2's small-signal parameters from `tests/cases/npn13G2_char.csv`: g_m, f_T, C_pi, C_je, C_bc, tau_f, r_b and r_e against collector current, for each corner (typ, fast and slow), Nx of 1, 4, 8 and 10, and V_CE of 0.8 and 1.2 V. `howtune char npn13G2 --corners typ,fast,slow` makes the table from the kit's VBIC model in ngspice in about a second, and a test remakes it and compares. The method, the columns and the comparisons with the model card are in `doc/char.rst`.
 
+## Sizing
+
+`howtune size cascode --band 1.71e9,1.98e9 --spec spec/lna.toml` reads the sizing inputs in `spec/lna.toml`, the rows and corners of `signoff/lna.limits.toml` and the characterisation table. It chooses Q1's device count and current, C_ex, R_b, L_g, L_e and L_d as inductor2 geometries, and the output match, by a bounded search over the nodal equations of the signal path (S-parameters, noise, and IIP3 by a Volterra series). It prints the predicted S21, S11, NF and IIP3 over the band at tt, slow_hot and fast_cold, and writes `spec/cascode_sizing.toml`, the xschem schematic and symbol `xschem/cascode.sch` and `xschem/cascode.sym`, and the netlist `build/netlist/cascode.spice`. A test simulates that netlist in ngspice at tt and holds the predictions to S21 within 1.5 dB, NF within 0.5 dB, S11 within 3 dB and IIP3 within 3 dB. The ports of `cascode` are RFIN, RFOUT, VCC, VB1 (the base feed through R_b), VB2 (Q2's base) and GND. The equations, the search, the chosen sizing and its comparison with ngspice are in `doc/sizing.rst`.
+
 ## Command line
 
 | command | does |
 |---|---|
 | `howtune layout` | builds the GDS of every cell, the schematic netlists and the spirals' own extraction |
 | `howtune char npn13G2 --corners typ,fast,slow` | characterises the npn13G2 in ngspice and writes `tests/cases/npn13G2_char.csv` |
+| `howtune size cascode --band 1.71e9,1.98e9 --spec spec/lna.toml` | sizes the signal path and writes its sizing file, schematic, symbol and netlist |
