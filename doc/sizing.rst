@@ -30,8 +30,8 @@ Run it from a clone with the Python environment installed::
 ``--band`` replaces the band of the sizing inputs, and ``--out DIR`` writes
 all four files into one folder instead. The command prints its progress, the
 table of predicted figures at tt and at both extreme corners over the band,
-and the elements it chose. It took 10.7 s (``time howtune size cascode ...``
-on 8 cores; the search runs on one). The sizing file, the schematic and the
+and the elements it chose. It took 13.1 s in the benchmark run below, on
+one thread. The sizing file, the schematic and the
 symbol are committed, each with the command that made it in its header, and
 a test makes them again and compares (``tests/test_size.py``).
 
@@ -341,6 +341,77 @@ which the equations leave out. NF is predicted up to 0.06 dB low. The
 equations have no noise of the VBIC model's parasitic base resistance
 rbp, which gave about 3% of the output noise in an ngspice breakdown at
 1.845 GHz.
+
+At the extreme corners the same testbenches were run once by the
+benchmark below (``scripts/benchmark_size.py``, not in CI). IIP3 was not
+simulated there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_hot, predicted
+     - slow_hot, ngspice
+     - fast_cold, predicted
+     - fast_cold, ngspice
+   * - S21, lowest
+     - 15.95 dB
+     - 15.44 dB
+     - 20.82 dB
+     - 20.72 dB
+   * - S11, highest
+     - -11.83 dB
+     - -11.02 dB
+     - -11.72 dB
+     - -12.05 dB
+   * - NF, highest
+     - 2.25 dB
+     - 2.35 dB
+     - 0.86 dB
+     - 0.89 dB
+
+At slow_hot ngspice leaves S11 1.0 dB inside its row and S21 1.4 dB, before
+extraction.
+
+Speed
+-----
+
+``scripts/benchmark_size.py`` times one ``howtune size`` call and a
+brute-force ngspice grid over the same five variables, side by side in one
+run. The grid takes two levels of each variable, at a quarter and three
+quarters of each range, at the call's Q1 count (32 points). Each point is
+matched by the same equations, netlisted by xschem, and simulated with sp
+and noise over the band at the three corners and one two-tone pair at tt.
+Everything runs on one thread. You run it by hand::
+
+    build/venv/bin/python scripts/benchmark_size.py
+
+In the run of that command on 8 cores, with nothing else running:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measure
+     - howtune size
+     - ngspice grid
+   * - time
+     - 13.1 s
+     - 228.7 s
+   * - evaluations or points
+     - 400
+     - 32
+   * - time of each
+     - 32.8 ms
+     - 7.15 s
+
+The grid took 17.4 times as long as the call, and one point took 218 times
+as long as one evaluation of the equations. The two-tone transient is
+7.0 s of each point. The best grid point (3.24 mA, 0.86 pF, 7.95 kohm,
+4.24 nH, coupling 0.6) left S11 at slow_hot at -10.27 dB in ngspice against
+-11.02 dB for the call's sizing, and scored -0.575 tolerances of slack
+against the call's -0.327 over the rows that both simulated. Note that an
+evaluation covers three tone pairs at three corners, where a grid point
+simulates one pair at tt.
 
 Refusals
 --------

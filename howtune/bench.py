@@ -140,7 +140,8 @@ def ip3_module():
 
 
 def intercept(netlist, corner, sizing_data, low, high, folder):
-    """IIP3 in dBm from a two-tone transient of -30 dBm tones, read by benches/ip3.py over one spacing period."""
+    """Tone powers and IIP3 in dBm of a two-tone transient of -30 dBm tones, as benches/ip3.py measures them
+    over one period of the spacing."""
     folder = pathlib.Path(folder)
     amplitude = math.sqrt(8 * 50 * 10 ** (TONE_POWER / 10) * 1e-3)
     deck = header(netlist, corner, sizing_data, "Two-tone intercept of the signal path") + "\n".join([

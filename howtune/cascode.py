@@ -41,8 +41,8 @@ RPPD_TC_CONTACT = -950e-6
 RPPD_SEGMENT_MAX = 50e-6
 RPPD_LENGTH_MIN = 0.5e-6
 
-# grid of the drawn devices
-GRID = 5e-9
+# Drawn sizes are kept on 10 nm, twice the layout grid, which the inductor2 PCell needs
+STEP = 10e-9
 
 
 class CascodeError(ValueError):
@@ -72,7 +72,7 @@ class Mim:
         units = max(1, math.ceil(value / largest - 1e-9))
         unit = value / units
         side = (-4 * MIM_EDGE + math.sqrt(16 * MIM_EDGE ** 2 + 4 * MIM_AREA * unit)) / (2 * MIM_AREA)
-        side = max(MIM_SIDE_MIN, round(side / (2 * GRID)) * 2 * GRID)
+        side = max(MIM_SIDE_MIN, round(side / STEP) * STEP)
         return cls(units, side, side)
 
 
@@ -100,7 +100,7 @@ class Rppd:
         if length < RPPD_LENGTH_MIN:
             raise CascodeError(f"an rppd of {value:.4g} ohm needs less than {RPPD_LENGTH_MIN * 1e6:g} um "
                                f"at a width of {width * 1e6:g} um")
-        return cls(segments, width, round(length / (2 * GRID)) * 2 * GRID)
+        return cls(segments, width, round(length / STEP) * STEP)
 
 
 # Spirals
@@ -151,10 +151,9 @@ class SpiralChooser:
     def draw(self, inductance, family):
         count, width, space, diameters, inductances, _ = family
         diameter = float(np.interp(inductance, inductances, diameters))
-        step = 2 * GRID
-        diameter = min(diameters[-1], max(diameters[0], round(diameter / step) * step))
+        diameter = min(diameters[-1], max(diameters[0], round(diameter / STEP) * STEP))
         if diameter < diameters[0]:
-            diameter += step
+            diameter += STEP
         return inductor.Spiral(width, space, diameter, count)
 
 
@@ -289,7 +288,6 @@ class Setting:
     b2_feed: float
     vce_q1: float
     vce_q2: float
-    vbe: float
 
 
 def devices(sizing, corner, table, setting):

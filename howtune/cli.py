@@ -70,9 +70,15 @@ def parse_band(text):
     return tuple(values)
 
 
+def shown(path):
+    """A path as the command line would give it from the project's root, when it lies inside."""
+    resolved = pathlib.Path(path).resolve()
+    return str(resolved.relative_to(ROOT)) if resolved.is_relative_to(ROOT) else str(path)
+
+
 def size(args):
     # everything is checked before the first file is written
-    words = ["howtune", "size", args.block, "--spec", args.spec]
+    words = ["howtune", "size", args.block, "--spec", shown(args.spec)]
     if args.band is not None:
         words[3:3] = ["--band", args.band]
     try:

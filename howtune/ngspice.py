@@ -41,7 +41,9 @@ def run(deck, folder, name="deck.sp"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(deck)
 
-    # keep every run on one thread and away from a user's .spiceinit
+    # Keep every run on one thread and away from a user's .spiceinit. This ngspice is built with
+    # OpenMP and takes two threads unless num_threads is set before the deck is read.
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     result = subprocess.run(
         [executable(), "-b", name], cwd=folder, env=environment,

@@ -43,7 +43,7 @@ class Sizer:
         self.spec = spec
         self.table = cascode.DeviceTable(rows)
         self.report = report
-        self.setting = cascode.Setting(spec.source, spec.load, spec.pad, spec.b2_feed, spec.vce_q1, spec.vce_q2, 0.0)
+        self.setting = cascode.Setting(spec.source, spec.load, spec.pad, spec.b2_feed, spec.vce_q1, spec.vce_q2)
         self.corners = {name: cascode.Corner(name, corner.device, corner.temperature, corner.current,
                                              corner.capacitance, corner.resistance, corner.vcc)
                         for name, corner in spec.corners.items()}

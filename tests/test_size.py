@@ -141,3 +141,10 @@ def test_band_figures_are_the_worst_of_the_band(remade):
         assert found["s11"] == max(found["s11_band"]) > min(found["s11_band"])
         assert found["nf"] == max(found["nf_band"]) > min(found["nf_band"])
         assert found["iip3"] == min(found["iip3_pairs"]) < max(found["iip3_pairs"])
+
+
+def test_command_names_the_spec_from_the_project(tmp_path, monkeypatch):
+    commands = []
+    monkeypatch.setattr(cli.sizing, "run", lambda *arguments, **options: commands.append(options["command"]))
+    assert cli.main(["size", "cascode", "--spec", str(SPEC), "--out", str(tmp_path)]) == 0
+    assert commands == ["howtune size cascode --spec spec/lna.toml"]

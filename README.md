@@ -66,7 +66,7 @@ The sizing reads the npn13G2's small-signal parameters from `tests/cases/npn13G2
 
 ## Sizing
 
-`howtune size cascode --band 1.71e9,1.98e9 --spec spec/lna.toml` reads the sizing inputs in `spec/lna.toml`, the rows and corners of `signoff/lna.limits.toml` and the characterisation table. It chooses Q1's device count and current, C_ex, R_b, L_g, L_e and L_d as inductor2 geometries, and the output match, by a bounded search over the nodal equations of the signal path (S-parameters, noise, and IIP3 by a Volterra series). It prints the predicted S21, S11, NF and IIP3 over the band at tt, slow_hot and fast_cold, and writes `spec/cascode_sizing.toml`, the xschem schematic and symbol `xschem/cascode.sch` and `xschem/cascode.sym`, and the netlist `build/netlist/cascode.spice`. A test simulates that netlist in ngspice at tt and holds the predictions to S21 within 1.5 dB, NF within 0.5 dB, S11 within 3 dB and IIP3 within 3 dB. The ports of `cascode` are RFIN, RFOUT, VCC, VB1 (the base feed through R_b), VB2 (Q2's base) and GND. The equations, the search, the chosen sizing and its comparison with ngspice are in `doc/sizing.rst`.
+`howtune size cascode --band 1.71e9,1.98e9 --spec spec/lna.toml` reads the sizing inputs in `spec/lna.toml`, the rows and corners of `signoff/lna.limits.toml` and the characterisation table. It chooses Q1's device count and current, C_ex, R_b, L_g, L_e and L_d as inductor2 geometries, and the output match, by a bounded search over the nodal equations of the signal path (S-parameters, noise, and IIP3 by a Volterra series). It prints the predicted S21, S11, NF and IIP3 over the band at tt, slow_hot and fast_cold, and writes `spec/cascode_sizing.toml`, the xschem schematic and symbol `xschem/cascode.sch` and `xschem/cascode.sym`, and the netlist `build/netlist/cascode.spice`. A test simulates that netlist in ngspice at tt and holds the predictions to S21 within 1.5 dB, NF within 0.5 dB, S11 within 3 dB and IIP3 within 3 dB. The ports of `cascode` are RFIN, RFOUT, VCC, VB1 (the base feed through R_b), VB2 (Q2's base) and GND. The equations, the search, the chosen sizing, its comparison with ngspice and its speed against a brute-force ngspice grid (`scripts/benchmark_size.py`, run by hand) are in `doc/sizing.rst`.
 
 ## Command line
 
