@@ -76,12 +76,23 @@ def read_columns(path, count):
     if not path.is_file():
         raise BenchError(f"ngspice wrote no {path}")
     lines = path.read_text().splitlines()
+    if not any(line.strip() for line in lines[1:]):
+        raise BenchError(f"{path} holds no columns of data")
     try:
         data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
         raise BenchError(f"{path} is garbled: {error}") from None
     if data.shape[0] == 0 or data.shape[1] != count:
         raise BenchError(f"{path} holds {data.shape[1] if data.size else 0} columns, not {count}")
+    return data
+
+
+def run_sweep(deck, folder, name, frequencies, columns):
+    """Run a deck that writes NAME.txt over the frequencies, and return its columns."""
+    ngspice.run(deck, folder, f"{name}.sp")
+    data = read_columns(folder / f"{name}.txt", columns)
+    if data.shape[0] != len(frequencies) or not np.allclose(data[:, 0], frequencies, rtol=1e-6):
+        raise BenchError(f"{folder / (name + '.txt')} does not hold the {len(frequencies)} frequencies asked for")
     return data
 
 
@@ -101,10 +112,7 @@ def s_parameters(netlist, corner, sizing_data, frequencies, folder):
         "set wr_vecnames",
         "wrdata sp.txt s21db s11db",
     ])
-    ngspice.run(deck, folder, "sp.sp")
-    data = read_columns(folder / "sp.txt", 3)
-    if data.shape[0] != count or not np.allclose(data[:, 0], frequencies, rtol=1e-6):
-        raise BenchError(f"{folder / 'sp.txt'} does not hold the {count} frequencies asked for")
+    data = run_sweep(deck, folder, "sp", frequencies, 3)
     return data[:, 1], data[:, 2]
 
 
@@ -125,11 +133,7 @@ def noise_figure(netlist, corner, sizing_data, frequencies, folder):
         "set wr_vecnames",
         "wrdata noise.txt nf",
     ])
-    ngspice.run(deck, folder, "noise.sp")
-    data = read_columns(folder / "noise.txt", 2)
-    if data.shape[0] != count or not np.allclose(data[:, 0], frequencies, rtol=1e-6):
-        raise BenchError(f"{folder / 'noise.txt'} does not hold the {count} frequencies asked for")
-    return data[:, 1]
+    return run_sweep(deck, folder, "noise", frequencies, 2)[:, 1]
 
 
 def ip3_module():
