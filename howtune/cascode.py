@@ -24,7 +24,8 @@ SUBSTRATE_CAPACITANCE = 2.30e-14 - 1.50e-15 * NX
 CJE_POTENTIAL = 0.92
 CJE_GRADING = 0.12
 
-# cap_cmim of the kit: area and edge capacitance, series resistance of the top plate contact
+# cap_cmim of the kit: area and edge capacitance and series resistance, as in its cmim_core model, and
+# the side limits of a drawn unit (the least is layout/mim.py's LEAST_SIDE)
 MIM_AREA = 1.5e-3
 MIM_EDGE = 40e-12
 MIM_SERIES = 55e-3

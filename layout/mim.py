@@ -1,5 +1,6 @@
 # cap_cmim arrays
 
+from howtune import cascode
 from layout import tech, vias
 
 # TopMetal1 plate past the MIM edge, and Vmim size and pitch, as the kit's cmim device draws them
@@ -88,7 +89,5 @@ def cmim_array(layout, name, width, length, count, gap=1.0):
 
 
 def mim_capacitance(width, length):
-    """Capacitance of one unit in farad from the kit's cmim_core model at the typical corner."""
-    area_density = 1.5e-15
-    perimeter_density = 40e-18
-    return area_density * width * length + perimeter_density * 2 * (width + length)
+    """Capacitance in farad of one unit of width by length um, by the sizing's model of the kit's cmim_core."""
+    return cascode.Mim(1, width * 1e-6, length * 1e-6).capacitance()
