@@ -7,6 +7,7 @@ import pathlib
 import numpy as np
 
 from howtune import ngspice
+from howtune.network import BOLTZMANN, KELVIN
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 INDUCTOR_MODEL = ROOT / "models" / "inductor.lib"
@@ -43,6 +44,7 @@ def header(netlist, corner, sizing_data, title):
     models = ngspice.kit_models()
     bias = sizing_data["bias"]
     devices = sizing_data["devices"]
+    pad = sizing_data["ports"]["pad"]
     reference = bias["reference"] * corner.current
     feed = int(devices["q1"]) * sizing_data["r_b"]["value"]
     return "\n".join([
@@ -60,8 +62,8 @@ def header(netlist, corner, sizing_data, title):
         f"RBR vb1 vbr {feed:.6g}",
         f"VB2 vb2s 0 {bias['v_b2']:.6g}",
         f"RB2 vb2s vb2 {bias['b2_feed']:.6g}",
-        "CPIN in 0 150f",
-        "CPOUT out 0 150f",
+        f"CPIN in 0 {pad:.6g}",
+        f"CPOUT out 0 {pad:.6g}",
         "",
     ])
 
@@ -100,9 +102,10 @@ def s_parameters(netlist, corner, sizing_data, frequencies, folder):
     """S21 and S11 in dB at the frequencies, from an .sp run."""
     folder = pathlib.Path(folder)
     low, high, count = frequencies[0], frequencies[-1], len(frequencies)
+    ports = sizing_data["ports"]
     deck = header(netlist, corner, sizing_data, "S-parameters of the signal path") + "\n".join([
-        "V1 in 0 dc 0 ac 1 portnum 1 z0 50",
-        "V2 out 0 dc 0 ac 1 portnum 2 z0 50",
+        f"V1 in 0 dc 0 ac 1 portnum 1 z0 {ports['source']:.6g}",
+        f"V2 out 0 dc 0 ac 1 portnum 2 z0 {ports['load']:.6g}",
         "",
     ]) + control([
         f"sp lin {count} {low:.6g} {high:.6g}",
@@ -117,18 +120,22 @@ def s_parameters(netlist, corner, sizing_data, frequencies, folder):
 
 
 def noise_figure(netlist, corner, sizing_data, frequencies, folder):
-    """NF in dB from a 50 ohm source at 290 K into a noiseless 50 ohm load."""
+    """NF in dB from a source at 290 K into a noiseless load.
+
+    ngspice's instance temp of a resistor acts as a rise over the circuit's temperature, so the
+    source is held at 290 K by dtemp."""
     folder = pathlib.Path(folder)
     low, high, count = frequencies[0], frequencies[-1], len(frequencies)
+    ports = sizing_data["ports"]
     deck = header(netlist, corner, sizing_data, "Noise figure of the signal path") + "\n".join([
         "VS src 0 dc 0 ac 1",
-        f"RS src in 50 dtemp={16.85 - corner.temperature:.6g}",
-        "RL out 0 50 noisy=0",
+        f"RS src in {ports['source']:.6g} dtemp={290 - KELVIN - corner.temperature:.6g}",
+        f"RL out 0 {ports['load']:.6g} noisy=0",
         "",
     ]) + control([
         f"noise v(out) VS lin {count} {low:.6g} {high:.6g}",
         "setplot noise1",
-        "let nf = 10 * log10(inoise_spectrum ^ 2 / (4 * 1.380649e-23 * 290 * 50))",
+        f"let nf = 10 * log10(inoise_spectrum ^ 2 / (4 * {BOLTZMANN:.7g} * 290 * {ports['source']:.6g}))",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata noise.txt nf",
@@ -147,12 +154,13 @@ def intercept(netlist, corner, sizing_data, low, high, folder):
     """Tone powers and IIP3 in dBm of a two-tone transient of -30 dBm tones, as benches/ip3.py measures them
     over one period of the spacing."""
     folder = pathlib.Path(folder)
-    amplitude = math.sqrt(8 * 50 * 10 ** (TONE_POWER / 10) * 1e-3)
+    ports = sizing_data["ports"]
+    amplitude = math.sqrt(8 * ports["source"] * 10 ** (TONE_POWER / 10) * 1e-3)
     deck = header(netlist, corner, sizing_data, "Two-tone intercept of the signal path") + "\n".join([
         f"VS1 src1 0 dc 0 sin(0 {amplitude:.6g} {low:.6g})",
         f"VS2 src2 src1 dc 0 sin(0 {amplitude:.6g} {high:.6g})",
-        "RS src2 in 50",
-        "RL out 0 50",
+        f"RS src2 in {ports['source']:.6g}",
+        f"RL out 0 {ports['load']:.6g}",
         TRAN_OPTIONS,
         "",
     ]) + control([
@@ -163,4 +171,4 @@ def intercept(netlist, corner, sizing_data, low, high, folder):
     ngspice.run(deck, folder, "ip3.sp")
     ip3 = ip3_module()
     time, value = ip3.read_waveform(folder / "tran.txt")
-    return ip3.measure(time, value, low, high, TONE_POWER, 50.0)
+    return ip3.measure(time, value, low, high, TONE_POWER, ports["load"])

@@ -55,3 +55,20 @@ def test_corner_libraries():
     assert bench.library("res", slow, 234 / 260) == "res_bcs"
     with pytest.raises(bench.BenchError, match="no kit res library"):
         bench.library("res", slow, 1.05)
+
+
+def test_noise_source_stays_at_290_kelvin(tmp_path):
+    # a series resistor at 85 C between the ports: F = 1 + R T / (R_s 290 K), by hand 3.49 dB
+    netlist = write(tmp_path / "cascode.spice", "\n".join([
+        ".subckt cascode RFIN RFOUT VCC VB1 VB2 GND",
+        "R1 RFIN RFOUT 50",
+        "R2 VB1 GND 1k noisy=0",
+        "R3 VB2 GND 1meg noisy=0",
+        ".ends", ""]))
+    data = {"bias": {"reference": 1e-4, "v_b2": 1.9, "b2_feed": 5e3}, "devices": {"q1": 1},
+            "r_b": {"value": 1e3}, "ports": {"source": 50.0, "load": 50.0, "pad": 150e-15}}
+    hot = cascode.Corner("slow_hot", "slow", 85.0, 1.0, 1.1, 1.1, 2.375)
+    nf = bench.noise_figure(netlist, hot, data, np.array([10e6, 20e6]), tmp_path / "noise")
+    hand = 10 * np.log10(1 + (85 + 273.15) / 290)
+    print(f"NF of 50 ohm at 85 C: {nf} dB, by hand {hand:.4f} dB")
+    assert nf == pytest.approx([hand, hand], abs=0.01)
