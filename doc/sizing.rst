@@ -83,7 +83,8 @@ Sizing inputs
 -------------
 
 ``spec/lna.toml`` names the limits file and takes every row from it, so no
-limit is written twice. It adds what the sizing needs.
+limit is written twice. It adds what the sizing needs. Its paths are
+relative to the project's root, as in ``signoff/lna.toml``.
 
 .. list-table::
    :header-rows: 1
