@@ -84,7 +84,7 @@ Sizing inputs
 
 ``spec/lna.toml`` names the limits file and takes every row from it, so no
 limit is written twice. It adds what the sizing needs. Its paths are
-relative to the project's root, as in ``signoff/lna.toml``.
+relative to the project's root, the folder above the one that holds it.
 
 .. list-table::
    :header-rows: 1

@@ -1,12 +1,16 @@
 # Cascode sizing
 
 import math
+import pathlib
+import tomllib
 
 import numpy as np
 import scipy.optimize
 
-from howtune import cascode, char
+from howtune import cascode, char, schematic
+from howtune import spec as specs
 from howtune.cascode import CascodeError, Mim, Rppd
+from howtune.schematic import Instance
 
 # tone spacing of the two-tone figures, and the pairs at the band's ends and centre
 SPACING = 10e6
@@ -214,6 +218,7 @@ class Sizer:
         best = None
         for q1 in counts:
             found = {}
+            spent = self.evaluations
 
             def cost(unit):
                 score, sizing, figures = self.evaluate(q1, self.variables(unit))
@@ -229,7 +234,7 @@ class Sizer:
             score, sizing, figures = max((entry for entry in found.values() if entry[1] is not None),
                                          key=lambda entry: entry[0])
             self.report(f"size: Q1 of {q1} x npn13G2 Nx=10: least slack {score:+.3f} tolerances "
-                        f"after {len(found)} evaluations")
+                        f"after {self.evaluations - spent} evaluations")
             if best is None or score > best[0]:
                 best = (score, sizing, figures)
         if best is None or best[1] is None:
@@ -259,8 +264,6 @@ def number_text(value):
 
 def instances(sizing):
     """Kit devices of the signal path, each MIM unit, rppd segment and HBT an instance of its own."""
-    from howtune.schematic import Instance
-
     found = []
 
     def hbts(prefix, count, collector, base, emitter):
@@ -386,9 +389,6 @@ def sizing_text(sizer, sizing, figures, command):
 
 def read_sizing(path):
     """Sizing and predictions of a sizing file."""
-    import pathlib
-    import tomllib
-
     path = pathlib.Path(path)
     if not path.is_file():
         raise CascodeError(f"no sizing file at {path}")
@@ -458,12 +458,8 @@ def run(spec_path, band=None, sizing_path=None, schematic_folder=None, netlist_f
     Everything is checked and rendered before the first file is written, and a failed netlist takes
     back what was written.
     """
-    import pathlib
-
-    from howtune import schematic, spec as specs
-
     root = pathlib.Path(__file__).resolve().parent.parent
-    spec = specs.read(spec_path, root=root, band=band)
+    spec = specs.read(spec_path, band=band)
     rows = char.read_table(spec.characterisation)
     sizer = Sizer(spec, rows, report=report)
     score, sizing, figures = sizer.search()

@@ -148,3 +148,18 @@ def test_command_names_the_spec_from_the_project(tmp_path, monkeypatch):
     monkeypatch.setattr(cli.sizing, "run", lambda *arguments, **options: commands.append(options["command"]))
     assert cli.main(["size", "cascode", "--spec", str(SPEC), "--out", str(tmp_path)]) == 0
     assert commands == ["howtune size cascode --spec spec/lna.toml"]
+
+
+def test_a_spec_reads_the_limits_of_its_own_project(tmp_path):
+    path = quick_spec(tmp_path)
+    limits = path.parent.parent / "signoff" / "lna.limits.toml"
+    text = limits.read_text()
+    limits.write_text(text.replace('name = "s21"\nfigure = "sp.s21_min_db"\nmin = 14', 'name = "s21"\nfigure = "sp.s21_min_db"\nmin = 40', 1))
+    assert limits.read_text() != text
+    lines = []
+    out = tmp_path / "out"
+    size.run(path, None, sizing_path=out / "cascode_sizing.toml", schematic_folder=out, netlist_folder=out,
+             report=lines.append)
+    row = next(line for line in lines if line.startswith("s21 "))
+    print(row)
+    assert ">= 40" in row
