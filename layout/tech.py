@@ -10,6 +10,7 @@ GRID = 0.005
 LAYERS = {
     "Activ": (1, 0),
     "Activ.mask": (1, 20),
+    "GatPoly": (5, 0),
     "Cont": (6, 0),
     "nSD.block": (7, 21),
     "Metal1": (8, 0),
@@ -21,11 +22,14 @@ LAYERS = {
     "pSD": (14, 0),
     "Via1": (19, 0),
     "TRANS": (26, 0),
+    "SalBlock": (28, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.text": (30, 25),
+    "NWell": (31, 0),
     "EmWind": (33, 0),
     "MIM": (36, 0),
+    "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.text": (50, 25),
@@ -34,11 +38,13 @@ LAYERS = {
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.text": (67, 25),
+    "EXTBlock": (111, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.text": (126, 25),
     "TopMetal2": (134, 0),
     "TopMetal2.text": (134, 25),
+    "PolyRes": (128, 0),
     "Vmim": (129, 0),
 }
 
@@ -64,6 +70,46 @@ CONT_METAL1_ENCLOSURE = 0.05
 
 # pSD enclosure of Activ inside an NPN substrate tie (npnG2.c)
 TIE_PSD_ENCLOSURE = 0.20
+
+# MOS gates: Gat.a1, Gat.a3, Gat.a4, and the endcap Gat.c
+LEAST_GATE_LENGTH = {"sg13_lv_nmos": 0.13, "sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
+GATE_ENDCAP = 0.18
+
+# Contacts next to and on gates: Cnt.f, Cnt.d
+CONT_GATE_SPACE = 0.11
+CONT_POLY_ENCLOSURE = 0.07
+
+# Metal1 spacing next to a line wider than 0.3 um (M1.e), and least area (M1.d)
+METAL1_WIDE_SPACE = 0.22
+METAL1_AREA = 0.09
+
+# PMOS in NWell, thick oxide: pSD.i1, pSD.d1, NW.c1, NW.e1
+PSD_THICK_PFET_ENCLOSURE = 0.40
+PSD_NTIE_SPACE = 0.03
+NWELL_THICK_PACTIV_ENCLOSURE = 0.62
+NWELL_THICK_TIE_ENCLOSURE = 0.62
+
+# pSD space to an NFET gate in thick oxide (pSD.j1)
+PSD_THICK_NFET_SPACE = 0.40
+
+# ThickGateOx: TGO.a, TGO.b, TGO.c
+THICK_OXIDE_ACTIV_EXTENSION = 0.27
+THICK_OXIDE_ACTIV_SPACE = 0.27
+THICK_OXIDE_GATE_EXTENSION = 0.34
+
+# Rppd: Rppd.a, Rppd.b, Rppd.c (least and most), Rppd.d, Rppd.e, and Sal.c
+RPPD_LEAST_WIDTH = 0.50
+RPPD_PSD_ENCLOSURE = 0.18
+RPPD_SALBLOCK_CONT_SPACE = 0.20
+RPPD_EXTBLOCK_ENCLOSURE = 0.18
+RPPD_LEAST_LENGTH = 0.50
+SALBLOCK_POLY_EXTENSION = 0.20
+
+# implant and block spacing: pSD.b, EXTB.b, EXTB.c, Sal.b
+PSD_SPACE = 0.31
+EXTBLOCK_SPACE = 0.31
+EXTBLOCK_PSD_SPACE = 0.31
+SALBLOCK_SPACE = 0.42
 
 # MIM: MIM.c, MIM.d, MIM.g, MIM.b
 MIM_METAL5_ENCLOSURE = 0.60
