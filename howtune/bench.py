@@ -42,10 +42,10 @@ def header(netlist, corner, sizing_data, title):
     """Title, corner libraries, models, the signal path and its ideal feeds: a reference current into one
     npn13G2 replica with the bank's R_b in its base, and V_B2 through the divider's Thevenin resistance."""
     models = ngspice.kit_models()
-    bias = sizing_data["bias"]
+    feeds = sizing_data["testbench"]
     devices = sizing_data["devices"]
     pad = sizing_data["ports"]["pad"]
-    reference = bias["reference"] * corner.current
+    reference = feeds["reference"] * corner.current
     feed = int(devices["q1"]) * sizing_data["r_b"]["value"]
     return "\n".join([
         f"* {title}",
@@ -60,8 +60,8 @@ def header(netlist, corner, sizing_data, title):
         f"IREF vcc vb1 {reference:.6g}",
         "XQR vb1 vbr 0 0 npn13G2 Nx=10",
         f"RBR vb1 vbr {feed:.6g}",
-        f"VB2 vb2s 0 {bias['v_b2']:.6g}",
-        f"RB2 vb2s vb2 {bias['b2_feed']:.6g}",
+        f"VB2 vb2s 0 {feeds['v_b2']:.6g}",
+        f"RB2 vb2s vb2 {feeds['b2_feed']:.6g}",
         f"CPIN in 0 {pad:.6g}",
         f"CPOUT out 0 {pad:.6g}",
         "",

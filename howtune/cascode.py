@@ -277,6 +277,7 @@ class Sizing:
     r_stab: Rppd
     r_cc: Rppd
     c_dec: Mim
+    r_bleed: Rppd
 
 
 @dataclasses.dataclass(frozen=True)
@@ -344,7 +345,8 @@ def signal_path(sizing, corner, table, setting, frequencies, noisy=False, output
     """The block between its pads, with its bias feeds and the supply as AC ground.
 
     Nodes: IN and OUT at the pads, G between C_in and L_g, B1 and E1 at Q1, MID between the
-    devices, B2 and Z at Q2's base, C2 at Q2's collector and VD at the supply end of L_d. R_b is
+    devices, B2 at Q2's base and Z between R_stab and C_zero, C2 at Q2's collector and VD at the supply
+    end of L_d. C_zero returns partly to the supply, which is AC ground here like GND. R_b is
     fed from VB1, the collector of a diode-connected replica of one Q1 device with the bank's R_b
     in its base, whose reference current source is open at AC.
     """
@@ -366,11 +368,12 @@ def signal_path(sizing, corner, table, setting, frequencies, noisy=False, output
     add_mim(network, sizing.c_ex, "B1", "E1", corner)
     add_spiral(network, sizing.l_e, "E1", GROUND, temperature, noisy)
     inner_q1 = add_hbt(network, q1, "MID", "B1", "E1", "1", noisy)
+    add_rppd(network, sizing.r_bleed, "MID", GROUND, corner, noisy)
 
     # cascode device and its base
     inner_q2 = add_hbt(network, q2, "C2", "B2", "MID", "2", noisy)
-    add_mim(network, sizing.c_zero, "B2", "Z", corner)
-    add_rppd(network, sizing.r_stab, "Z", GROUND, corner, noisy)
+    add_rppd(network, sizing.r_stab, "B2", "Z", corner, noisy)
+    add_mim(network, sizing.c_zero, "Z", GROUND, corner)
     network.resistor("B2", GROUND, setting.b2_feed, temperature if noisy else None)
 
     # load, supply filter and output match

@@ -7,18 +7,21 @@ import tomllib
 import numpy as np
 import scipy.optimize
 
+from howtune import bias as biases
 from howtune import cascode, char, schematic
 from howtune import spec as specs
 from howtune.cascode import CascodeError, Mim, Rppd
+from howtune.network import KELVIN
 from howtune.schematic import Instance
 
 # tone spacing of the two-tone figures, and the pairs at the band's ends and centre
 SPACING = 10e6
 
-# widths of the drawn resistors: R_b, R_stab and R_cc
+# widths of the drawn resistors: R_b, R_stab, R_cc and the bleed
 R_B_WIDTH = 1e-6
 R_STAB_WIDTH = 20e-6
 R_CC_WIDTH = 10e-6
+R_BLEED_WIDTH = 0.5e-6
 
 # The characterisation's hybrid-pi is used up to f_T / 5, where |h21| is still 5 or more
 QUASI_STATIC = 5.0
@@ -63,6 +66,7 @@ class Sizer:
             "r_stab": Rppd.realise(spec.fixed["r_stab"], R_STAB_WIDTH),
             "r_cc": Rppd.realise(spec.fixed["r_cc"], R_CC_WIDTH),
             "c_dec": Mim.realise(spec.fixed["c_dec"]),
+            "r_bleed": Rppd.realise(spec.fixed["r_bleed"], R_BLEED_WIDTH),
         }
         self.evaluations = 0
         self.match_start = (6e-9, 0.4e-9)
@@ -92,7 +96,7 @@ class Sizer:
             r_b=Rppd.realise(r_b, R_B_WIDTH), l_g=self.spirals.choose(l_g), c_ex=Mim.realise(c_ex),
             l_e=self.spirals.choose(l_e), l_d=self.spirals.choose(l_d), c_shunt=Mim.realise(c_shunt),
             c_out=Mim.realise(c_out), c_zero=self.fixed["c_zero"], r_stab=self.fixed["r_stab"],
-            r_cc=self.fixed["r_cc"], c_dec=self.fixed["c_dec"])
+            r_cc=self.fixed["r_cc"], c_dec=self.fixed["c_dec"], r_bleed=self.fixed["r_bleed"])
 
     def match_input(self, q1, current, c_ex, r_b, l_d):
         """L_g and L_e that bring the input impedance to the source at the band centre, at tt."""
@@ -262,8 +266,10 @@ def number_text(value):
     return f"{value:.6g}"
 
 
-def instances(sizing):
-    """Kit devices of the signal path, each MIM unit, rppd segment and HBT an instance of its own."""
+def instances(sizing, zero_to_supply):
+    """Kit devices of the signal path, each MIM unit, rppd segment and HBT an instance of its own.
+
+    The first zero_to_supply units of C_zero return to VCC and the rest to GND."""
     found = []
 
     def hbts(prefix, count, collector, base, emitter):
@@ -272,8 +278,8 @@ def instances(sizing):
                                   {"C": collector, "B": base, "E": emitter, "S": "GND"},
                                   {"model": "npn13G2", "spiceprefix": "X", "Nx": str(cascode.NX)}))
 
-    def mims(prefix, mim, plus, minus):
-        for index in range(1, mim.units + 1):
+    def mims(prefix, mim, plus, minus, first=1):
+        for index in range(first, first + mim.units):
             found.append(Instance("sg13g2_pr/cap_cmim.sym", f"{prefix}_{index}", {"c0": plus, "c1": minus},
                                   {"model": "cap_cmim", "w": number_text(mim.width), "l": number_text(mim.length),
                                    "m": "1", "spiceprefix": "X"}))
@@ -297,9 +303,15 @@ def instances(sizing):
     mims("CEX", sizing.c_ex, "B1", "E1")
     spiral("LE", sizing.l_e, "E1", "GND")
     hbts("Q1", sizing.q1_devices, "MID", "B1", "E1")
+    resistors("RBLEED", sizing.r_bleed, "MID", "GND")
     hbts("Q2", sizing.q2_devices, "C2", "VB2", "MID")
-    mims("CZERO", sizing.c_zero, "VB2", "Z")
-    resistors("RSTAB", sizing.r_stab, "Z", "GND")
+    resistors("RSTAB", sizing.r_stab, "VB2", "Z")
+    if not 0 <= zero_to_supply <= sizing.c_zero.units:
+        raise CascodeError(f"{zero_to_supply} of the {sizing.c_zero.units} C_zero units cannot return to VCC")
+    supply = Mim(zero_to_supply, sizing.c_zero.width, sizing.c_zero.length)
+    ground = Mim(sizing.c_zero.units - zero_to_supply, sizing.c_zero.width, sizing.c_zero.length)
+    mims("CZERO", supply, "Z", "VCC")
+    mims("CZERO", ground, "Z", "GND", first=zero_to_supply + 1)
     spiral("LD", sizing.l_d, "VD", "C2")
     resistors("RCC", sizing.r_cc, "VCC", "VD")
     mims("CDEC", sizing.c_dec, "VD", "GND")
@@ -310,7 +322,8 @@ def instances(sizing):
 
 # Sizing file
 
-ELEMENTS = ("c_in", "r_b", "l_g", "c_ex", "l_e", "l_d", "c_shunt", "c_out", "c_zero", "r_stab", "r_cc", "c_dec")
+ELEMENTS = ("c_in", "r_b", "l_g", "c_ex", "l_e", "l_d", "c_shunt", "c_out", "c_zero", "r_stab", "r_cc", "c_dec",
+            "r_bleed")
 
 
 def toml_value(value):
@@ -336,7 +349,7 @@ def element_table(element, corner):
             "quality_temperature": corner[1]}
 
 
-def sizing_text(sizer, sizing, figures, command):
+def sizing_text(sizer, sizing, figures, command, bias):
     spec = sizer.spec
     score, row, corner = sizer.score(figures)
     tt = sizer.corners["tt"]
@@ -362,9 +375,9 @@ def sizing_text(sizer, sizing, figures, command):
              f"load = {toml_value(spec.load)}",
              f"pad = {toml_value(spec.pad)}",
              "",
-             "# feeds of the testbench until the bias cell is drawn: a reference into one npn13G2 replica,",
-             "# and V_B2 through the divider's Thevenin resistance",
-             "[bias]",
+             "# ideal feeds of the signal path's own testbenches only, never drawn: a reference into one",
+             "# npn13G2 of Nx = 10, and V_B2 through the divider's Thevenin resistance",
+             "[testbench]",
              f"reference = {toml_value(sizing.current / sizing.q1_devices)}",
              f"v_b2 = {toml_value(spec.vce_q1 + q2['vbe'])}",
              f"b2_feed = {toml_value(spec.b2_feed)}"]
@@ -372,6 +385,15 @@ def sizing_text(sizer, sizing, figures, command):
     for name in ELEMENTS:
         lines += ["", f"[{name}]"]
         lines += [f"{key} = {toml_value(value)}" for key, value in element_table(getattr(sizing, name), quality).items()]
+        if name == "c_zero":
+            lines.append(f"to_supply = {bias.zero_to_supply}")
+    scalars, elements = biases.element_tables(bias)
+    lines += ["", "# bias cell: mirror ratios k and p, replica ratio N, I_0 and beta at tt, and the V_B2 divider's ratio",
+              "[bias]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in scalars.items()]
+    for name, element in elements.items():
+        lines += ["", f"[bias.{name}]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in element_table(element, quality).items()]
     for corner_name, values in figures.items():
         lines += ["", f"[prediction.{corner_name}]",
                   f"s21_min_db = {toml_value(values['s21'])}",
@@ -436,6 +458,12 @@ def report_lines(sizer, sizing, figures):
     quality = (sizer.centre, spec.spirals["q_temperature"])
     lines.append(f"Q1 {sizing.q1_devices} x npn13G2 Nx=10, Q2 {sizing.q2_devices} x npn13G2 Nx=10, "
                  f"core current {sizing.current * 1e3:.3f} mA at tt")
+    tt = sizer.corners["tt"]
+    transconductance = {name: corner.current * (tt.temperature + KELVIN) / (corner.temperature + KELVIN)
+                        for name, corner in sizer.corners.items()}
+    lowest = min(transconductance, key=transconductance.get)
+    lines.append("g_m against tt: " + ", ".join(f"{name} {value:.3f}" for name, value in transconductance.items())
+                 + f"; lowest at {lowest}")
     for name in ELEMENTS:
         element = getattr(sizing, name)
         if isinstance(element, Mim):
@@ -468,24 +496,34 @@ def run(spec_path, band=None, sizing_path=None, schematic_folder=None, netlist_f
         raise CascodeError(f"L_g reaches a Q of {quality:.2f} at {spec.spirals['q_temperature']:g} C, "
                            f"under the least of {spec.spirals['q_min_lg']:g}")
 
-    title = [f"Cascode signal path, generated by howtune size from {spec.path.name}; do not edit",
-             f"Command: {command}"]
+    tt = sizer.corners["tt"]
+    bias = biases.design(sizing, sizer.table, sizer.setting, tt, spec.bias)
+
     ports = [schematic.Port(name, direction) for name, direction in PORTS]
-    parts = instances(sizing)
-    drawing = schematic.render_schematic(CELL, title, ports, parts)
+    drawing = schematic.render_schematic(
+        CELL, [f"Cascode signal path, generated by howtune size from {spec.path.name}; do not edit",
+               f"Command: {command}"], ports, instances(sizing, bias.zero_to_supply))
     symbol = schematic.render_symbol(CELL, ports)
-    text = sizing_text(sizer, sizing, figures, command)
+    bias_ports = [schematic.Port(name, direction) for name, direction in biases.PORTS]
+    bias_drawing = schematic.render_schematic(
+        biases.CELL, [f"Bias cell, generated by howtune size from {spec.path.name}; do not edit",
+                      f"Command: {command}"], bias_ports, biases.instances(bias))
+    bias_symbol = schematic.render_symbol(biases.CELL, bias_ports)
+    text = sizing_text(sizer, sizing, figures, command, bias)
 
     sizing_path = pathlib.Path(sizing_path or root / "spec" / "cascode_sizing.toml")
     schematic_folder = pathlib.Path(schematic_folder or root / "xschem")
     netlist_folder = pathlib.Path(netlist_folder or root / "build" / "netlist")
-    targets = {sizing_path: text, schematic_folder / f"{CELL}.sch": drawing, schematic_folder / f"{CELL}.sym": symbol}
+    targets = {sizing_path: text, schematic_folder / f"{CELL}.sch": drawing, schematic_folder / f"{CELL}.sym": symbol,
+               schematic_folder / f"{biases.CELL}.sch": bias_drawing,
+               schematic_folder / f"{biases.CELL}.sym": bias_symbol}
     previous = {path: path.read_bytes() if path.is_file() else None for path in targets}
     try:
         for path, content in targets.items():
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(content)
         netlist = schematic.netlist(schematic_folder / f"{CELL}.sch", netlist_folder, command)
+        bias_netlist = schematic.netlist(schematic_folder / f"{biases.CELL}.sch", netlist_folder, command)
     except BaseException:
         for path, content in previous.items():
             if content is None:
@@ -495,6 +533,11 @@ def run(spec_path, band=None, sizing_path=None, schematic_folder=None, netlist_f
         raise
     for line in report_lines(sizer, sizing, figures):
         report(line)
-    report(f"size: wrote {sizing_path}, {schematic_folder / (CELL + '.sch')}, {schematic_folder / (CELL + '.sym')} "
-           f"and {netlist}")
+    report(f"bias: I_0 {bias.reference * 1e6:.2f} uA from R_ptat {bias.r_ptat.resistance():.0f} ohm, "
+           f"N = {bias.replica_ratio}, k = {bias.mirror}, p = {bias.turnaround}, beta {bias.beta:.0f}, "
+           f"I_C1 {bias.collector_current() * 1e3:.3f} mA; V_B2 divider {bias.r_top.resistance():.0f} and "
+           f"{bias.r_bottom.resistance():.0f} ohm, ratio {bias.divider_ratio:.4f}, "
+           f"{bias.zero_to_supply} of {sizing.c_zero.units} C_zero units to VCC")
+    report(f"size: wrote {sizing_path}, the schematics and symbols of {CELL} and {biases.CELL} in {schematic_folder}, "
+           f"{netlist} and {bias_netlist}")
     return sizer, sizing, figures

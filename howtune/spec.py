@@ -16,6 +16,10 @@ CAPACITANCE = {None: 1.0, "bcs": 0.9, "wcs": 1.1}
 RESISTANCE = {None: 1.0, "bcs": 234.0 / 260.0, "wcs": 286.0 / 260.0}
 
 
+# elements of the signal path that the sizing does not trade
+FIXED = ("c_in", "c_zero", "r_stab", "r_cc", "c_dec", "r_bleed")
+
+
 class SpecError(ValueError):
     pass
 
@@ -64,14 +68,16 @@ class Spec:
     current_margin: float
     rows: dict
     corners: dict
+    highest_current: float
     fixed: dict
+    bias: dict
     spirals: dict
     search: dict
 
     @property
     def current_ceiling(self):
-        """Highest core current at tt that keeps the supply current under its row at the fastest corner."""
-        spread = max(corner.current for corner in self.corners.values())
+        """Highest core current at tt that keeps the supply current under its row where the core current is highest."""
+        spread = max([self.highest_current] + [corner.current for corner in self.corners.values()])
         return (self.supply_limit - self.bias_current - self.current_margin) / spread
 
 
@@ -161,7 +167,7 @@ def read(path, root=None, band=None):
     data = load_toml(path)
     where = str(path)
     check_keys(data, ("limits", "characterisation", "band", "ports", "operating_point", "current",
-                      "spread", "margins", "tolerances", "fixed", "spirals", "search"), where)
+                      "spread", "margins", "tolerances", "fixed", "bias", "spirals", "search"), where)
     for key in ("limits", "characterisation"):
         if not isinstance(data.get(key), str):
             raise SpecError(f"{where}: {key} must name a file")
@@ -202,7 +208,7 @@ def read(path, root=None, band=None):
 
     # corners: temperature and supply from the limits, current spread from the reference
     spread = table(data, "spread", where)
-    check_keys(spread, CORNERS, f"{where} [spread]")
+    check_keys(spread, CORNERS + ("highest",), f"{where} [spread]")
     corner_specs = {}
     for name in CORNERS:
         entry = corners[name]
@@ -212,10 +218,23 @@ def read(path, root=None, band=None):
             CAPACITANCE[entry.get("cap")], RESISTANCE[entry.get("res")])
     if corner_specs["tt"].current != 1.0:
         raise SpecError(f"{where} [spread]: tt must be 1")
+    highest = number(spread, "highest", f"{where} [spread]", 0)
 
     fixed = table(data, "fixed", where)
-    check_keys(fixed, ("c_in", "c_zero", "r_stab", "r_cc", "c_dec"), f"{where} [fixed]")
-    fixed = {key: number(fixed, key, f"{where} [fixed]", 0) for key in ("c_in", "c_zero", "r_stab", "r_cc", "c_dec")}
+    check_keys(fixed, FIXED, f"{where} [fixed]")
+    fixed = {key: number(fixed, key, f"{where} [fixed]", 0) for key in FIXED}
+
+    # bias cell: mirror ratios, filter and the supply switch's drop
+    bias = table(data, "bias", where)
+    check_keys(bias, ("mirror", "turnaround", "filter_resistance", "filter_capacitance", "switch_drop"),
+               f"{where} [bias]")
+    for key in ("mirror", "turnaround"):
+        value = bias.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SpecError(f"{where} [bias]: {key} must be a whole number of at least 1, not {value!r}")
+    bias = {"mirror": bias["mirror"], "turnaround": bias["turnaround"],
+            **{key: number(bias, key, f"{where} [bias]", 0) for key in ("filter_resistance", "filter_capacitance")},
+            "switch_drop": number(bias, "switch_drop", f"{where} [bias]", -1e-30, 1.0)}
 
     spirals = table(data, "spirals", where)
     check_keys(spirals, ("widths", "turns", "space", "q_min_lg", "q_temperature"), f"{where} [spirals]")
@@ -258,4 +277,5 @@ def read(path, root=None, band=None):
         supply_limit=rows["icc"][1] * 1e-3,
         bias_current=number(current, "bias", f"{where} [current]", -1e-30),
         current_margin=number(current, "margin", f"{where} [current]", -1e-30),
-        rows=built, corners=corner_specs, fixed=fixed, spirals=spirals, search=search)
+        rows=built, corners=corner_specs, highest_current=highest, fixed=fixed, bias=bias, spirals=spirals,
+        search=search)

@@ -65,7 +65,7 @@ def test_noise_source_stays_at_290_kelvin(tmp_path):
         "R2 VB1 GND 1k noisy=0",
         "R3 VB2 GND 1meg noisy=0",
         ".ends", ""]))
-    data = {"bias": {"reference": 1e-4, "v_b2": 1.9, "b2_feed": 5e3}, "devices": {"q1": 1},
+    data = {"testbench": {"reference": 1e-4, "v_b2": 1.9, "b2_feed": 5e3}, "devices": {"q1": 1},
             "r_b": {"value": 1e3}, "ports": {"source": 50.0, "load": 50.0, "pad": 150e-15}}
     hot = cascode.Corner("slow_hot", "slow", 85.0, 1.0, 1.1, 1.1, 2.375)
     nf = bench.noise_figure(netlist, hot, data, np.array([10e6, 20e6]), tmp_path / "noise")

@@ -98,11 +98,11 @@ def quick_spec(tmp_path, **changes):
     return path
 
 
-def test_a_short_search_writes_all_four(tmp_path):
+def test_a_short_search_writes_every_file(tmp_path):
     out = tmp_path / "out"
     assert cli.main(["size", "cascode", "--spec", str(quick_spec(tmp_path)), "--out", str(out)]) == 0
-    assert sorted(path.name for path in out.iterdir()) == ["cascode.sch", "cascode.spice", "cascode.sym",
-                                                          "cascode_sizing.toml"]
+    assert sorted(path.name for path in out.iterdir()) == ["bias.sch", "bias.spice", "bias.sym", "cascode.sch",
+                                                          "cascode.spice", "cascode.sym", "cascode_sizing.toml"]
 
 
 def test_a_spiral_under_its_least_q_writes_nothing(tmp_path, capsys):

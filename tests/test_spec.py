@@ -66,8 +66,9 @@ def test_reads_rows_and_corners():
     corners = {name: (corner.temperature, corner.vcc, corner.device, corner.current)
                for name, corner in inputs.corners.items()}
     print(f"corners: {corners}")
-    assert corners == {"tt": (27.0, 2.5, "typ", 1.0), "slow_hot": (85.0, 2.375, "slow", 0.82),
-                       "fast_cold": (-40.0, 2.625, "fast", 1.21)}
+    assert corners == {"tt": (27.0, 2.5, "typ", 1.0), "slow_hot": (85.0, 2.375, "slow", 0.992),
+                       "fast_cold": (-40.0, 2.625, "fast", 0.906)}
+    assert inputs.highest_current == 1.394
     assert inputs.corners["slow_hot"].capacitance == pytest.approx(1.1)
     assert inputs.corners["fast_cold"].resistance == pytest.approx(234 / 260)
 
@@ -86,16 +87,23 @@ def test_limits_come_from_the_limits_file(tmp_path):
 
 def test_current_ceiling():
     inputs = spec.read(SPEC)
-    hand = (6e-3 - 0.2e-3 - 0.2e-3) / 1.21
+    hand = (6e-3 - 0.337e-3 - 0.2e-3) / 1.394
     print(f"current ceiling {inputs.current_ceiling * 1e3:.4f} mA, hand {hand * 1e3:.4f} mA")
     assert inputs.current_ceiling == pytest.approx(hand, rel=1e-12)
 
 
-def test_current_ceiling_takes_greatest_spread(tmp_path):
-    text = replace(SPEC.read_text(), "slow_hot = 0.82\nfast_cold = 1.21", "slow_hot = 1.3\nfast_cold = 0.8")
+@pytest.mark.parametrize("spread, greatest", [
+    ("slow_hot = 1.5\nfast_cold = 0.8\nhighest = 1.4", 1.5),
+    ("slow_hot = 0.8\nfast_cold = 1.5\nhighest = 1.4", 1.5),
+    ("slow_hot = 1.2\nfast_cold = 0.8\nhighest = 1.4", 1.4),
+    ("slow_hot = 0.8\nfast_cold = 1.2\nhighest = 1.4", 1.4),
+])
+def test_current_ceiling_takes_greatest_spread(tmp_path, spread, greatest):
+    text = replace(SPEC.read_text(), "slow_hot = 0.992\nfast_cold = 0.906\nhighest = 1.394", spread)
     inputs = spec.read(write_case(tmp_path, text), root=tmp_path)
-    hand = (6e-3 - 0.2e-3 - 0.2e-3) / 1.3
-    print(f"current ceiling with slow_hot the greatest: {inputs.current_ceiling * 1e3:.4f} mA, hand {hand * 1e3:.4f} mA")
+    hand = (6e-3 - 0.337e-3 - 0.2e-3) / greatest
+    print(f"current ceiling with {greatest} the greatest spread: {inputs.current_ceiling * 1e3:.4f} mA, "
+          f"hand {hand * 1e3:.4f} mA")
     assert inputs.current_ceiling == pytest.approx(hand, rel=1e-12)
 
 
@@ -156,6 +164,22 @@ REFUSALS = [
     refusal("widths empty", lambda text: re.sub(r"widths = \[.*\]", "widths = []", text), "widths must be a list"),
     refusal("widths nan", lambda text: replace(text, "widths = [3e-6,", "widths = [nan,"), "widths must be a list"),
     refusal("widths inf", lambda text: replace(text, "widths = [3e-6,", "widths = [inf,"), "widths must be a list"),
+    refusal("highest spread missing", lambda text: replace(text, "highest = 1.394\n", ""), "highest is missing"),
+    refusal("highest spread zero", lambda text: replace(text, "highest = 1.394", "highest = 0.0"),
+            "highest = 0.0 must be above 0"),
+    refusal("missing bias", lambda text: drop_table(text, "bias"), r"no \[bias\] table"),
+    refusal("mirror as float", lambda text: replace(text, "mirror = 2", "mirror = 2.0"),
+            "mirror must be a whole number"),
+    refusal("mirror zero", lambda text: replace(text, "mirror = 2", "mirror = 0"), "mirror must be a whole number"),
+    refusal("turnaround as text", lambda text: replace(text, "turnaround = 3", 'turnaround = "3"'),
+            "turnaround must be a whole number"),
+    refusal("filter resistance zero", lambda text: replace(text, "filter_resistance = 1e6", "filter_resistance = 0.0"),
+            "filter_resistance = 0.0 must be above 0"),
+    refusal("switch drop of a volt", lambda text: replace(text, "switch_drop = 0.014", "switch_drop = 1.0"),
+            "switch_drop = 1.0 must be below 1"),
+    refusal("unknown bias key", lambda text: replace(text, "mirror = 2", "mirror = 2\nhelper = true"),
+            r"\[bias\]: unknown key helper"),
+    refusal("bleed missing", lambda text: replace(text, "r_bleed = 100e3\n", ""), "r_bleed is missing"),
 ]
 
 

@@ -1,0 +1,248 @@
+# Bias cell
+
+import dataclasses
+import math
+import pathlib
+import tomllib
+
+from howtune import cascode
+from howtune.cascode import CascodeError, Mim, Rppd
+from howtune.network import KELVIN
+from howtune.schematic import Instance
+
+CELL = "bias"
+PORTS = (("VCC", "inout"), ("EN", "in"), ("GND", "inout"), ("VSW", "out"), ("VB1", "out"), ("VB2", "out"))
+
+# PTAT cell: emitter ratio, and the forward ideality nf of the kit's npn13G2 model card
+PTAT_RATIO = 8
+IDEALITY = 1.018
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
+
+# replica: one npn13G2 of one emitter against Q1's bank
+REPLICA_NX = 1
+
+# drawn widths of the bias resistors
+R_PTAT_WIDTH = 1e-6
+R_DIVIDER_WIDTH = 1e-6
+R_FILTER_WIDTH = 0.5e-6
+
+# MOS devices: kit model, then w, l and fingers in um; one row of each kind of unit
+UNITS = {
+    "enable_p": ("sg13_hv_pmos", 8.0, 0.45, 2),
+    "enable_n": ("sg13_hv_nmos", 4.0, 0.45, 1),
+    "switch": ("sg13_hv_pmos", 2000.0, 0.45, 100),
+    "ptat_p": ("sg13_hv_pmos", 40.0, 2.0, 4),
+    "stack_n": ("sg13_hv_nmos", 20.0, 1.0, 4),
+    "sense_p": ("sg13_hv_pmos", 10.0, 2.0, 1),
+    "pull_n": ("sg13_hv_nmos", 1.0, 40.0, 1),
+    "logic_p": ("sg13_hv_pmos", 1.0, 1.0, 1),
+    "logic_n": ("sg13_hv_nmos", 1.0, 1.0, 1),
+    "kick_n": ("sg13_hv_nmos", 1.0, 4.0, 1),
+    "mirror_n": ("sg13_lv_nmos", 4.0, 2.0, 1),
+}
+
+SYMBOLS = {"sg13_lv_nmos": "sg13g2_pr/sg13_lv_nmos.sym", "sg13_hv_nmos": "sg13g2_pr/sg13_hv_nmos.sym",
+           "sg13_hv_pmos": "sg13g2_pr/sg13_hv_pmos.sym"}
+
+
+@dataclasses.dataclass(frozen=True)
+class Bias:
+    """Sizes of the bias cell that follow the signal path, with the hand values they were set from."""
+
+    mirror: int
+    turnaround: int
+    replica_ratio: int
+    reference: float
+    beta: float
+    core_current: float
+    divider_ratio: float
+    r_ptat: Rppd
+    r_replica: Rppd
+    r_top: Rppd
+    r_bottom: Rppd
+    r_filter: Rppd
+    c_filter: Mim
+    zero_to_supply: int
+
+    def reference_current(self, temperature=27.0, factor=1.0):
+        """I_0 = nf V_T ln(8) / R_ptat."""
+        thermal = IDEALITY * BOLTZMANN_OVER_CHARGE * (temperature + KELVIN)
+        return thermal * math.log(PTAT_RATIO) / self.r_ptat.resistance(factor, temperature)
+
+    def collector_current(self, reference=None, beta=None):
+        """I_C1 = N p k I_0 / (1 + (N + 1) / beta): P1 also feeds the base current of all N + 1 emitters."""
+        reference = self.reference if reference is None else reference
+        beta = self.beta if beta is None else beta
+        count = self.replica_ratio
+        return count * self.turnaround * self.mirror * reference / (1 + (count + 1) / beta)
+
+
+def design(sizing, table, setting, corner, inputs):
+    """Bias sizes that give the sizing's core current at tt and V_B2 under Q2's base current."""
+    count = sizing.q1_devices * cascode.NX // REPLICA_NX
+    q1 = table.device(corner.device, corner.temperature, cascode.NX, setting.vce_q1,
+                      sizing.current / sizing.q1_devices)
+    q2 = table.device(corner.device, corner.temperature, cascode.NX, setting.vce_q2,
+                      sizing.current / sizing.q2_devices)
+    beta = q1["beta"]
+    mirror, turnaround = inputs["mirror"], inputs["turnaround"]
+
+    # R_ptat from the reference that the core current needs
+    reference = sizing.current * (1 + (count + 1) / beta) / (count * turnaround * mirror)
+    thermal = IDEALITY * BOLTZMANN_OVER_CHARGE * (corner.temperature + KELVIN)
+    r_ptat = Rppd.realise(thermal * math.log(PTAT_RATIO) / reference, R_PTAT_WIDTH)
+
+    # V_B2 divider from the loaded value, with the Thevenin resistance of the sizing
+    supply = corner.vcc - inputs["switch_drop"]
+    v_b2 = setting.vce_q1 + q2["vbe"]
+    base_current = sizing.current / q2["beta"]
+    ratio = (v_b2 + base_current * setting.b2_feed) / supply
+    if not 0 < ratio < 1:
+        raise CascodeError(f"V_B2 of {v_b2:.3f} V cannot be divided from a supply of {supply:.3f} V")
+    r_top = Rppd.realise(setting.b2_feed / ratio, R_DIVIDER_WIDTH)
+    r_bottom = even(Rppd.realise(setting.b2_feed / (1 - ratio), R_DIVIDER_WIDTH))
+
+    # C_zero split between the supply and ground in the ratio of the resistors, so that V_B2 follows VSW
+    zero_to_supply = round(sizing.c_zero.units * ratio)
+
+    replica = Rppd(count * sizing.r_b.segments, sizing.r_b.width, sizing.r_b.length)
+    return Bias(mirror=mirror, turnaround=turnaround, replica_ratio=count, reference=reference, beta=beta,
+                core_current=sizing.current, divider_ratio=ratio, r_ptat=r_ptat, r_replica=replica,
+                r_top=r_top, r_bottom=r_bottom,
+                r_filter=Rppd.realise(inputs["filter_resistance"], R_FILTER_WIDTH),
+                c_filter=Mim.realise(inputs["filter_capacitance"]), zero_to_supply=zero_to_supply)
+
+
+def even(rppd):
+    """The same resistance in an even number of segments, so that the chain has a middle tap."""
+    if rppd.segments % 2 == 0:
+        return rppd
+    segments = rppd.segments + 1
+    body = rppd.resistance() / segments - 2 * cascode.RPPD_CONTACT / rppd.width
+    length = body * (rppd.width + cascode.RPPD_WIDTH_OFFSET) / cascode.RPPD_SHEET
+    if length < cascode.RPPD_LENGTH_MIN:
+        raise CascodeError(f"an rppd of {rppd.resistance():.4g} ohm cannot be split into {segments} segments")
+    return Rppd(segments, rppd.width, round(length / cascode.STEP) * cascode.STEP)
+
+
+# Schematic of the bias cell
+
+def number_text(value):
+    return f"{value:.6g}"
+
+
+def instances(bias):
+    """Kit devices of the bias cell, each HBT, MOS unit, MIM unit and rppd segment an instance of its own."""
+    found = []
+
+    def mos(name, unit, drain, gate, source, body):
+        model, width, length, fingers = UNITS[unit]
+        found.append(Instance(SYMBOLS[model], name, {"D": drain, "G": gate, "S": source, "B": body},
+                              {"model": model, "w": f"{width:g}u", "l": f"{length:g}u", "ng": str(fingers),
+                               "m": "1", "spiceprefix": "X"}))
+
+    def hbt(name, collector, base, emitter):
+        found.append(Instance("sg13g2_pr/npn13G2.sym", name, {"C": collector, "B": base, "E": emitter, "S": "GND"},
+                              {"model": "npn13G2", "spiceprefix": "X", "Nx": str(REPLICA_NX)}))
+
+    def resistors(prefix, rppd, first, last, middle=None):
+        nets = [first] + [f"{prefix}_{index}" for index in range(1, rppd.segments)] + [last]
+        if middle:
+            nets[rppd.segments // 2] = middle
+        for index in range(rppd.segments):
+            found.append(Instance("sg13g2_pr/rppd.sym", f"{prefix}_{index + 1}", {"P": nets[index], "M": nets[index + 1]},
+                                  {"model": "rppd", "w": number_text(rppd.width), "l": number_text(rppd.length),
+                                   "m": "1", "b": "0", "body": "GND", "spiceprefix": "X"}))
+
+    def mims(prefix, mim, plus, minus):
+        for index in range(1, mim.units + 1):
+            found.append(Instance("sg13g2_pr/cap_cmim.sym", f"{prefix}_{index}", {"c0": plus, "c1": minus},
+                                  {"model": "cap_cmim", "w": number_text(mim.width), "l": number_text(mim.length),
+                                   "m": "1", "spiceprefix": "X"}))
+
+    # enable input and supply switch
+    mos("MEP", "enable_p", "ENB", "EN", "VCC", "VCC")
+    mos("MEN", "enable_n", "ENB", "EN", "GND", "GND")
+    mos("MSW", "switch", "VSW", "ENB", "VCC", "VCC")
+
+    # PTAT cell, with a cascode under each PMOS from the diode on the QA side, so that both collectors
+    # sit near V_BE and Q8 cannot float up while the cell carries no current
+    mos("MPA", "ptat_p", "XA", "PG", "VSW", "VSW")
+    mos("MPB", "ptat_p", "PG", "PG", "VSW", "VSW")
+    mos("MDA", "stack_n", "XA", "XA", "B", "GND")
+    mos("MDB", "stack_n", "PG", "XA", "C8", "GND")
+    hbt("QA", "B", "B", "GND")
+    for index in range(1, PTAT_RATIO + 1):
+        hbt(f"Q8_{index}", "C8", "B", "E8")
+    resistors("RPTAT", bias.r_ptat, "E8", "GND")
+
+    # start-up: pulls PG down until the cell's own copy lifts SA, and is reset while EN is low. The
+    # weak pull-down from the divider's tap brings SA back down whenever the cell carries no current,
+    # so that the cell has no second stable state.
+    mos("MSP", "sense_p", "SA", "PG", "VSW", "VSW")
+    mos("MSR", "logic_n", "SA", "ENB", "GND", "GND")
+    mos("MSD", "pull_n", "SA", "VTAP", "GND", "GND")
+    mos("MIP", "logic_p", "SK", "SA", "VSW", "VSW")
+    mos("MIN", "logic_n", "SK", "SA", "GND", "GND")
+    mos("MKICK", "kick_n", "PG", "SK", "GND", "GND")
+
+    # M0 and the cascode gate stack, both fed a copy of I_0
+    mos("MPM", "ptat_p", "G0", "PG", "VSW", "VSW")
+    mos("M0", "mirror_n", "G0", "G0", "GND", "GND")
+    mos("MPS", "ptat_p", "VCG", "PG", "VSW", "VSW")
+    mos("MCD", "stack_n", "VCG", "VCG", "SL", "GND")
+    mos("MSL", "mirror_n", "SL", "SL", "GND", "GND")
+
+    # filter to M1's gate
+    resistors("RF", bias.r_filter, "G0", "G1")
+    mims("CF", bias.c_filter, "G1", "GND")
+
+    # mirror M1 = k M0 with its cascode, turnaround P0 : P1 = 1 : p
+    for index in range(1, bias.mirror + 1):
+        mos(f"M1_{index}", "mirror_n", "DM1", "G1", "GND", "GND")
+        mos(f"MC_{index}", "stack_n", "D0", "VCG", "DM1", "GND")
+    mos("MP0", "ptat_p", "D0", "D0", "VSW", "VSW")
+    for index in range(1, bias.turnaround + 1):
+        mos(f"MP1_{index}", "ptat_p", "VB1", "D0", "VSW", "VSW")
+
+    # replica with N R_b in its base
+    hbt("QR", "VB1", "BR", "GND")
+    resistors("RN", bias.r_replica, "VB1", "BR")
+
+    # V_B2 divider
+    resistors("RT", bias.r_top, "VSW", "VB2")
+    resistors("RD", bias.r_bottom, "VB2", "GND", middle="VTAP")
+    return found
+
+
+def element_tables(bias):
+    """Tables of the sizing file for the bias cell."""
+    scalars = {"mirror": bias.mirror, "turnaround": bias.turnaround, "replica_ratio": bias.replica_ratio,
+               "reference": bias.reference, "beta": bias.beta, "core_current": bias.core_current,
+               "divider_ratio": bias.divider_ratio}
+    elements = {name: getattr(bias, name) for name in ("r_ptat", "r_replica", "r_top", "r_bottom", "r_filter",
+                                                       "c_filter")}
+    return scalars, elements
+
+
+def read(path):
+    """The bias cell of a sizing file written by howtune size."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CascodeError(f"no sizing file at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+        table = data["bias"]
+        parts = {}
+        for name in ("r_ptat", "r_replica", "r_top", "r_bottom", "r_filter"):
+            entry = table[name]
+            parts[name] = Rppd(int(entry["segments"]), float(entry["w"]), float(entry["l"]))
+        entry = table["c_filter"]
+        parts["c_filter"] = Mim(int(entry["units"]), float(entry["w"]), float(entry["l"]))
+        return Bias(mirror=int(table["mirror"]), turnaround=int(table["turnaround"]),
+                    replica_ratio=int(table["replica_ratio"]), reference=float(table["reference"]),
+                    beta=float(table["beta"]), core_current=float(table["core_current"]),
+                    divider_ratio=float(table["divider_ratio"]), zero_to_supply=int(data["c_zero"]["to_supply"]),
+                    **parts)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CascodeError(f"{path} holds no bias cell: {type(error).__name__} {error}") from None
