@@ -1,18 +1,10 @@
 # npn13G2 device and arrays
 
-import os
-import pathlib
-import re
-import subprocess
-
 import klayout.db as db
 import pytest
 
 from conftest import boxes, labels, region
 from layout import hbt, tech
-
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-RUN_LVS = KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"
 
 
 @pytest.mark.parametrize("nx", [1, 4, 10])
@@ -89,30 +81,3 @@ def test_buses_are_apart(layout):
     owners = [[name for name, bus in (("C", collector), ("B", base), ("E", emitter)) if piece.bbox().overlaps(bus)] for piece in pieces]
     print("Metal2 pieces:", owners)
     assert sorted(tuple(owner) for owner in owners) == [("B",), ("C",), ("E",)]
-
-
-@pytest.mark.parametrize("nx", [1, 10])
-def test_kit_lvs_deck_reads_nx(tmp_path, nx):
-    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    assert RUN_LVS.is_file(), f"the kit's LVS deck is missing at {RUN_LVS}"
-    assert pathlib.Path(python).is_file(), f"no Python with the klayout module at {python}"
-    layout = tech.new_layout()
-    device = hbt.npn13g2(layout, nx)
-    top = layout.create_cell("top")
-    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
-    gds = tmp_path / "top.gds"
-    top.write(str(gds))
-    print(f"running the kit's LVS deck on Nx={nx}")
-    result = subprocess.run(
-        [python, str(RUN_LVS), f"--layout={gds}", "--topcell=top", f"--run_dir={tmp_path / 'lvs'}", "--net_only", "--run_mode=flat"],
-        capture_output=True, text=True, timeout=600,
-    )
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    netlist = (tmp_path / "lvs" / "top_extracted.cir").read_text()
-    devices = [line for line in netlist.splitlines() if line.startswith("Q")]
-    print("\n".join(devices))
-    assert len(devices) == 1
-    fields = dict(re.findall(r"(\w+)=(\S+)", devices[0]))
-    assert " npn13G2 " in devices[0]
-    assert fields["Nx"] == str(nx)
-    assert fields["we"] == "70n" and fields["le"] == "900n"

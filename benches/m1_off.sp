@@ -1,0 +1,98 @@
+* LNA operating point, enabled, with the gate of M1 held at 0 V as while its filter charges
+XDUT in out vcc 0 en lna
+VVCC vcc 0 {vdd}
+VEN en 0 {vdd}
+
+* M1 off: its gate held at ground
+VHOLD xdut.xbias.g1 0 0
+
+* ports and pads
+RS in 0 50
+RL out 0 50
+CPIN in 0 150f
+CPOUT out 0 150f
+
+.control
+op
+
+* device probes: written by python -m howtune.probes from build/netlist/lna.spice; do not edit
+let vce = unitvec(19)
+let lv = unitvec(24)
+* hbt xcascode.xq1_1
+let vce[0] = v(xdut.xcascode.mid) - v(xdut.xcascode.e1)
+* hbt xcascode.xq1_2
+let vce[1] = v(xdut.xcascode.mid) - v(xdut.xcascode.e1)
+* hbt xcascode.xq1_3
+let vce[2] = v(xdut.xcascode.mid) - v(xdut.xcascode.e1)
+* hbt xcascode.xq1_4
+let vce[3] = v(xdut.xcascode.mid) - v(xdut.xcascode.e1)
+* hbt xcascode.xq1_5
+let vce[4] = v(xdut.xcascode.mid) - v(xdut.xcascode.e1)
+* hbt xcascode.xq2_1
+let vce[5] = v(xdut.xcascode.c2) - v(xdut.xcascode.mid)
+* hbt xcascode.xq2_2
+let vce[6] = v(xdut.xcascode.c2) - v(xdut.xcascode.mid)
+* hbt xcascode.xq2_3
+let vce[7] = v(xdut.xcascode.c2) - v(xdut.xcascode.mid)
+* hbt xcascode.xq2_4
+let vce[8] = v(xdut.xcascode.c2) - v(xdut.xcascode.mid)
+* hbt xbias.xqa
+let vce[9] = v(xdut.xbias.b)
+* hbt xbias.xq8_1
+let vce[10] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_2
+let vce[11] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_3
+let vce[12] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_4
+let vce[13] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_5
+let vce[14] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_6
+let vce[15] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_7
+let vce[16] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_8
+let vce[17] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xqr
+let vce[18] = v(xdut.vb1)
+* lv xbias.xm0
+let lv[0] = abs(0)
+let lv[1] = abs(v(xdut.xbias.g0))
+let lv[2] = abs(v(xdut.xbias.g0))
+let lv[3] = abs(v(xdut.xbias.g0))
+let lv[4] = abs(v(xdut.xbias.g0))
+let lv[5] = abs(0)
+* lv xbias.xmsl
+let lv[6] = abs(0)
+let lv[7] = abs(v(xdut.xbias.sl))
+let lv[8] = abs(v(xdut.xbias.sl))
+let lv[9] = abs(v(xdut.xbias.sl))
+let lv[10] = abs(v(xdut.xbias.sl))
+let lv[11] = abs(0)
+* lv xbias.xm1_1
+let lv[12] = abs(v(xdut.xbias.dm1) - v(xdut.xbias.g1))
+let lv[13] = abs(v(xdut.xbias.dm1))
+let lv[14] = abs(v(xdut.xbias.dm1))
+let lv[15] = abs(v(xdut.xbias.g1))
+let lv[16] = abs(v(xdut.xbias.g1))
+let lv[17] = abs(0)
+* lv xbias.xm1_2
+let lv[18] = abs(v(xdut.xbias.dm1) - v(xdut.xbias.g1))
+let lv[19] = abs(v(xdut.xbias.dm1))
+let lv[20] = abs(v(xdut.xbias.dm1))
+let lv[21] = abs(v(xdut.xbias.g1))
+let lv[22] = abs(v(xdut.xbias.g1))
+let lv[23] = abs(0)
+let ic1_ma = (@q.xdut.xcascode.xq1_1.qnpn13g2[ic] + @q.xdut.xcascode.xq1_2.qnpn13g2[ic] + @q.xdut.xcascode.xq1_3.qnpn13g2[ic] + @q.xdut.xcascode.xq1_4.qnpn13g2[ic] + @q.xdut.xcascode.xq1_5.qnpn13g2[ic]) * 1e3
+* end of device probes
+
+* figures
+let vce_max_v = vecmax(vce)
+let lv_vmax_v = vecmax(lv)
+print vce_max_v lv_vmax_v
+let m1_drain_v = v(xdut.xbias.dm1)
+print m1_drain_v
+
+.endc
+.end
