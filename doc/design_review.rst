@@ -12,20 +12,17 @@ limits and mode changes, and budgets). A second review of the plan followed.
 The tables below give each finding, its fix and the row, bench, fault entry
 or test that will cover it.
 
-Apart from the coverage of findings 6, 7, 8 and 10, which cite the project's
-spiral model, its reading of the kit's deck and its sizing, the figures in these tables come
-from the hand calculations of the design review and from its short
-ngspice runs of a simplified core (kit VBIC devices, spirals as an inductance
-with series resistance, 150 fF pads, no extraction). The second review of the
-plan made no runs, and its figures are hand calculations only. Of the block,
-the cascode core cells (q1_array, q2_array, cex and lna_core) and the spiral
-cells (lg, le and ld) are built, with layout, schematic, and DRC, LVS and
-extraction in signoff. The extraction bar of the spiral cells stands open
-for a reason of signoff's own (``doc/spirals.rst``). The spiral cells cover
-finding 10 and bear on finding 7. ``howtune size`` and its tests against
-ngspice cover finding 8 and bear on findings 6 and 7. Every other coverage
-entry in the tables is planned. When you
-add the part that a finding names, you should also add the coverage entry
+The failing cases in these tables come from the hand calculations of the
+design review and from its short ngspice runs of a simplified core (kit VBIC
+devices, spirals as an inductance with series resistance, 150 fF pads, no
+extraction). The coverage column says what now judges each case, and where
+it cites a figure, it names the run. Of the block, the cascode core cells
+(q1_array, q2_array, cex and lna_core), the spiral cells (lg, le and ld) and
+the bias cell are built, with layout, schematic, and DRC, LVS and extraction
+in signoff. The signal path ``cascode`` and the top cell ``lna`` are
+schematics so far, so every row of the specification runs on the schematic
+of ``lna`` only. A coverage entry marked planned waits for a part that is not
+built yet. When you add that part, you should also add the coverage entry
 given for it.
 
 Findings of the design review
@@ -52,8 +49,11 @@ Findings of the design review
        with a Thevenin resistance of 5 kohm or less. Its ratio is set from
        loaded values. The dc rows are run at both supply ends and both
        temperature ends of every corner.
-     - Planned. Rows vce, lv_stress and icc of the dc bench, at both supply
-       ends and both temperature ends of every corner.
+     - Rows vce, lv_stress and icc of the dc bench, at both supply ends and
+       both temperature ends of every corner, met on the schematic of
+       ``lna``. The divider draws 94 uA with a Thevenin resistance of
+       5 kohm. The highest V_CE is 1.425 V, Q2's at ss, wcs, 2.625 V and
+       -40 C (``doc/bias.rst``).
    * - 2
      - In power-down V_B2 and the node between Q1 and Q2 are at 0 V while
        Q2's collector stays at VCC, so V_CE2 is 2.5 to 2.625 V. After EN
@@ -65,8 +65,9 @@ Findings of the design review
        sg13_hv_pmos switch, and every node of the block falls to 0 V in
        power-down. VCC_SW ramps more slowly than V_B2 settles. Q2 therefore
        acts as a follower, and V_CE2 stays near 0.22 VCC_SW + V_BE.
-     - Planned. Row vce_wake of the wake bench over both edges, and row
-       vce_off of the pd bench.
+     - The switch and VSW are built, and rows vce_off and vce_off_ends of
+       the pd bench are met on the schematic of ``lna`` (at most 0.6 mV).
+       Row vce_wake of the wake bench over both edges is planned.
    * - 3
      - The first one-shot was a capacitive differentiator. When EN falls it
        drives the precharge gate to -2.5 V while C_zero still holds V_B2 at
@@ -112,11 +113,14 @@ Findings of the design review
      - The typical core current is about 4.7 mA, and the spread over the
        corners is an input to the sizing. NF and S21 are checked at
        slow_hot, where the current is 0.82 times that at tt.
-     - Planned. Row icc at both supply ends and both temperature ends of
-       every corner, and row icc_mc. ``howtune size`` takes the spread from
-       ``spec/lna.toml`` (0.82 and 1.21), keeps the core current at tt
-       under (6 - 0.2 - 0.2) mA / 1.21 = 4.63 mA, and predicts S21 and NF
-       at slow_hot with 0.82 times the current (``doc/sizing.rst``).
+     - Row icc at both supply ends and both temperature ends of every
+       corner, and row icc_mc, met on the schematic of ``lna``: at most
+       5.686 mA, and 3.42 to 4.83 mA over the 30 samples. The reference is
+       now a PTAT cell (finding 16 and ``doc/bias.rst``). ``howtune size``
+       takes the spread from the dc bench through ``spec/lna.toml`` (at
+       most 1.394 of tt), keeps the core current at tt under
+       (6 - 0.337 - 0.2) mA / 1.394 = 3.92 mA, and predicts S21 and NF at
+       slow_hot, where g_m is lowest.
    * - 7
      - With L_g at a Q of 10, which is what a 10 um wide inductor2 on
        TopMetal2 gives, the input stage alone has an NF of 2.58 dB at
@@ -206,7 +210,10 @@ The design review found these parts of the plan in order:
   0.52 to 0.84 V.
 - In power-down every LV device sees 0 V.
 - The bias starts up through its resistor reference and has no second
-  stable state.
+  stable state. This was said of the plain reference. The PTAT cell that
+  replaced it has a zero-current state, and its start-up had one more with
+  its sense node high, which the dc bench found in one mismatch sample. A
+  weak pull-down of the sense node (``doc/bias.rst``) removed it.
 - Cutting a turn from L_e makes S11 fail, because R_in drops to 15 to
   20 ohm.
 - LVS catches a short from Q2's base to its collector. This one is run now,
@@ -219,6 +226,86 @@ The design review found these parts of the plan in order:
   does r_b of 12.1 ohm per Nx = 10 device.
 - The base-current compensation of the mirror leaves a residual of about 4% at tt.
 - The block needs about 0.45 mm2.
+
+Findings of the review of the bias and enable sections
+-------------------------------------------------------
+
+The bias and enable sections of the plan were revised after the sizing, and
+two more reviews read them with short ngspice transients on the kit's
+models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - 12
+     - Charged from I_0 alone while the precharge switch is closed, C_f of
+       10 pF needs 192 to 230 ns to reach 0.46 V, the whole one-shot. With
+       a VCC_SW ramp of 100 ns the core is at 41 to 54% of its final
+       current 1 us after EN rises.
+     - high
+     - A boost branch adds about nine times I_0 into a device nine times M0
+       during the pulse, which starts once VCC_SW is up. C_f may be smaller
+       with a larger R_f.
+     - C_f is 2 pF with R_f of 1 Mohm. The precharge, its boost and the
+       wake rows are planned.
+   * - 13
+     - While M1's gate is still charging, M1 is off and its drain floats to
+       1.42 to 1.65 V during the ramp and 1.61 to 1.64 V in DC with the
+       reference at zero, against 1.32 V.
+     - high
+     - An sg13_hv_nmos cascode on M1's drain, with its gate near 1.1 V from a
+       stack on the reference.
+     - The cascode MC is built, its gate from the stack MCD over MSL. Rows lv_stress_m1_off (M1's gate held at 0 V) and
+       lv_stress_ref_off (the reference held at zero current), met on the
+       schematic of ``lna`` at every corner and end: at most 0.78 V. Rows
+       lv_stress_wake and lv_stress_wake_ends are planned.
+   * - 14
+     - V_B2 lags the VCC_SW ramp through 5 kohm and its bypass, and V_CE2
+       peaks at 1.51 to 2.17 V.
+     - high
+     - The divider is compensated: its bypass is split between VCC_SW and
+       ground in the ratio of the lower to the upper resistor.
+     - Built: 13 of C_zero's 17 units return to VCC_SW and 4 to ground,
+       against a resistor ratio of 0.749. Rows vce_wake and vce_wake_ends
+       are planned.
+   * - 15
+     - With V_B2 up and Q1 without current, Q1's collector creeps to
+       V_B2 - V_BE2, and V_CE1 reaches 1.50 to 1.60 V.
+     - medium
+     - A bleed of about 100 kohm from that node to ground.
+     - The bleed is a 100 kohm rppd in ``cascode``. Row vce_m1_off holds
+       M1's gate at 0 V, so that Q1 carries no current: at most 1.41 V at
+       every corner and end, after V_CE1 at tt was lowered to 1.05 V in the
+       sizing inputs (it reached 1.47 V at 1.1 V). Its noise adds at most
+       0.0003 dB to NF. Rows vce_wake and vce_wake_ends are planned.
+   * - 16
+     - MP1 also feeds the base current of all N + 1 emitters, so I_C1 =
+       N p k I_0 / (1 + (N + 1)/beta), and the core reached 6.11 mA at ff,
+       2.625 V and 85 C.
+     - medium
+     - A beta helper within both voltage limits, or the beta term carried by
+       the sizing, with the tt current set so that the highest total stays
+       under 6 mA.
+     - No helper: an sg13_hv_nmos helper puts QR at 1.52 to 1.71 V at five
+       of seven points (``python scripts/bias_study.py``). The sizing
+       carries the beta term, and ``tests/test_bias.py`` holds the dc
+       bench's I_C1 at tt within 3% of the hand value with it (0.6%) and
+       outside 3% without it. Rows icc and icc_mc.
+   * - 17
+     - A Thevenin resistance of 5 kohm needs at least 85 uA of divider
+       current, the PTAT cell with M0 and M1 at least 4 I_0, and the bias
+       about 0.35 mA at the hot end. A 1500 um switch drops 64 mV at 7 mA.
+     - low
+     - Budget revised, and a switch of about 2000 um.
+     - The dc bench prints the bias current (0.272 mA at tt, 0.344 mA at
+       ff, bcs, 2.625 V and 85 C) and the switch's drop (19.3 mV at 4.16 mA
+       at slow_hot, ``doc/bias.rst``). Row icc.
 
 Second review of the plan
 -------------------------
@@ -246,13 +333,14 @@ until the parts they judge are built.
        about 1.65 V at 30 nA. At tt, slow_hot and fast_cold, the only points
        where vce_wake runs, the same sum stays at or below about 1.45 V.
      - high
-     - In the bias, a bleed of about 20 uA draws from Q1's collector until
-       the core conducts. The wake bench runs vce_peak_v at both supply ends
-       and both temperature ends of every corner.
-     - Planned rows vce_wake_ends, wake_ends and lv_stress_wake_ends (the
+     - A bleed of 100 kohm from Q1's collector to ground (finding 15). The
+       wake bench runs vce_peak_v at both supply ends and both temperature
+       ends of every corner.
+     - Row vce_m1_off holds the DC end of this state: at most 1.41 V.
+       Planned rows vce_wake_ends, wake_ends and lv_stress_wake_ends (the
        wake bench's vce_peak_v, gain_error_db and lv_peak_v at both supply
        ends and both temperature ends of every corner).
-     - not built yet
+     - bleed built, wake bench not yet
    * - P2
      - The pd bench runs at the three corners only, while the leakage of the
        wide HV switch is highest at ff, 2.625 V and 85 C. The ``at`` ranges
@@ -263,11 +351,12 @@ until the parts they judge are built.
      - The pd bench runs ioff_ua at both supply ends and both temperature
        ends of every corner, so the HV switches are judged where they leak
        most.
-     - Planned row ioff_ends (pd.ioff_ua at most 1 uA at both supply ends
-       and both temperature ends of every corner, a stretch row as
-       ioff_stretch is), with vce_off_ends and lv_stress_off_ends for the
-       other power-down figures.
-     - not built yet
+     - Row ioff_ends (pd.ioff_ua at most 1 uA at both supply ends and both
+       temperature ends of every corner, a stretch row as ioff_stretch is),
+       with vce_off_ends and lv_stress_off_ends for the other power-down
+       figures. Met on the schematic of ``lna``: at most 0.024 uA, at ff,
+       bcs, 2.625 V and 85 C.
+     - built
    * - P3
      - The p1db bench drives one frequency (1.845 GHz), but op1db_stretch
        asks for the lowest OP1dB over the band. The collector load changes

@@ -1,10 +1,11 @@
 # Device probes of the dc and pd testbenches
 
 import pathlib
+import re
 
 import pytest
 
-from howtune import probes
+from howtune import ngspice, probes
 from howtune.probes import Device, ProbeError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -139,3 +140,35 @@ def test_writes_the_block_in_place(tmp_path):
     text = bench.read_text()
     assert text.startswith("* title\n.control\nop\n") and text.endswith("print vce\n.endc\n")
     assert probes.missing(text, case_devices(), "bench") == []
+
+
+# What the block computes, in ngspice
+
+def block_values(tmp_path, voltages, found):
+    """vecmax of vce and lv from the block, with each node held at a voltage by a source."""
+    sources = [f"V{index} {node} 0 {value}" for index, (node, value) in enumerate(voltages.items())]
+    block = [line for line in probes.block(found) if not line.startswith("let ic1_ma")]
+    deck = "\n".join(["* probe block in ngspice", *sources, *(f"R{index} {node} 0 1k" for index, node in
+                                                              enumerate(voltages)),
+                      ".control", "op", *block, "let vce_max_v = vecmax(vce)", "let lv_vmax_v = vecmax(lv)",
+                      "print vce_max_v lv_vmax_v", ".endc", ".end", ""])
+    output = ngspice.run(deck, tmp_path, "block.sp")
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.4), (1.4, 1.2)])
+def test_block_takes_the_greatest_v_ce_in_both_orders(tmp_path, first, second):
+    found = [Device("x.q1", "hbt", ("c1", "b", "e1", "0")), Device("x.q2", "hbt", ("c2", "b", "0", "0")),
+             Device("x.m0", "lv", ("d", "g", "0", "0"))]
+    values = block_values(tmp_path, {"c1": first + 0.1, "e1": 0.1, "c2": second, "b": 0.8, "d": 0.3, "g": 0.4},
+                          found)
+    print(values)
+    assert values["vce_max_v"] == pytest.approx(max(first, second), abs=1e-9)
+
+
+@pytest.mark.parametrize("drain, gate", [(-1.3, 0.5), (0.5, -1.3)])
+def test_block_takes_the_greatest_lv_pair_of_either_sign(tmp_path, drain, gate):
+    found = [Device("x.q1", "hbt", ("c1", "b", "0", "0")), Device("x.m0", "lv", ("d", "g", "s", "0"))]
+    values = block_values(tmp_path, {"c1": 1.0, "b": 0.8, "d": drain, "g": gate, "s": 0.2}, found)
+    print(values)
+    assert values["lv_vmax_v"] == pytest.approx(1.8, abs=1e-9)
