@@ -5,7 +5,7 @@ import math
 import pathlib
 import tomllib
 
-from howtune import cascode
+from howtune import cascode, schematic
 from howtune.cascode import CascodeError, Mim, Rppd
 from howtune.network import KELVIN
 from howtune.schematic import Instance
@@ -127,10 +127,6 @@ def even(rppd):
 
 # Schematic of the bias cell
 
-def number_text(value):
-    return f"{value:.6g}"
-
-
 def instances(bias):
     """Kit devices of the bias cell, each HBT, MOS unit, MIM unit and rppd segment an instance of its own."""
     found = []
@@ -142,23 +138,13 @@ def instances(bias):
                                "m": "1", "spiceprefix": "X"}))
 
     def hbt(name, collector, base, emitter):
-        found.append(Instance("sg13g2_pr/npn13G2.sym", name, {"C": collector, "B": base, "E": emitter, "S": "GND"},
-                              {"model": "npn13G2", "spiceprefix": "X", "Nx": str(REPLICA_NX)}))
+        found.append(schematic.npn(name, collector, base, emitter, REPLICA_NX))
 
     def resistors(prefix, rppd, first, last, middle=None):
-        nets = [first] + [f"{prefix}_{index}" for index in range(1, rppd.segments)] + [last]
-        if middle:
-            nets[rppd.segments // 2] = middle
-        for index in range(rppd.segments):
-            found.append(Instance("sg13g2_pr/rppd.sym", f"{prefix}_{index + 1}", {"P": nets[index], "M": nets[index + 1]},
-                                  {"model": "rppd", "w": number_text(rppd.width), "l": number_text(rppd.length),
-                                   "m": "1", "b": "0", "body": "GND", "spiceprefix": "X"}))
+        found.extend(schematic.rppd_chain(prefix, rppd, first, last, middle))
 
     def mims(prefix, mim, plus, minus):
-        for index in range(1, mim.units + 1):
-            found.append(Instance("sg13g2_pr/cap_cmim.sym", f"{prefix}_{index}", {"c0": plus, "c1": minus},
-                                  {"model": "cap_cmim", "w": number_text(mim.width), "l": number_text(mim.length),
-                                   "m": "1", "spiceprefix": "X"}))
+        found.extend(schematic.mim_units(prefix, mim, plus, minus))
 
     # enable input and supply switch
     mos("MEP", "enable_p", "ENB", "EN", "VCC", "VCC")

@@ -190,6 +190,36 @@ def read_symbol(symbol):
     return KitSymbol(path, pins, properties["format"], attributes(properties.get("template", "")))
 
 
+# Kit devices as instances
+
+def number_text(value):
+    return f"{value:.6g}"
+
+
+def npn(name, collector, base, emitter, nx):
+    return Instance("sg13g2_pr/npn13G2.sym", name, {"C": collector, "B": base, "E": emitter, "S": "GND"},
+                    {"model": "npn13G2", "spiceprefix": "X", "Nx": str(nx)})
+
+
+def rppd_chain(prefix, rppd, first, last, middle=None):
+    """One rppd instance for each segment, in series from first to last, with middle at the centre joint."""
+    nets = [first] + [f"{prefix}_{index}" for index in range(1, rppd.segments)] + [last]
+    if middle:
+        nets[rppd.segments // 2] = middle
+    return [Instance("sg13g2_pr/rppd.sym", f"{prefix}_{index + 1}", {"P": nets[index], "M": nets[index + 1]},
+                     {"model": "rppd", "w": number_text(rppd.width), "l": number_text(rppd.length),
+                      "m": "1", "b": "0", "body": "GND", "spiceprefix": "X"})
+            for index in range(rppd.segments)]
+
+
+def mim_units(prefix, mim, plus, minus, first=1):
+    """One cap_cmim instance for each unit, numbered from first."""
+    return [Instance("sg13g2_pr/cap_cmim.sym", f"{prefix}_{index}", {"c0": plus, "c1": minus},
+                     {"model": "cap_cmim", "w": number_text(mim.width), "l": number_text(mim.length),
+                      "m": "1", "spiceprefix": "X"})
+            for index in range(first, first + mim.units)]
+
+
 # Check the inputs
 
 def check_net(net, where):

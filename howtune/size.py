@@ -262,10 +262,6 @@ CELL = "cascode"
 PORTS = (("RFIN", "in"), ("RFOUT", "out"), ("VCC", "inout"), ("VB1", "in"), ("VB2", "in"), ("GND", "inout"))
 
 
-def number_text(value):
-    return f"{value:.6g}"
-
-
 def instances(sizing, zero_to_supply):
     """Kit devices of the signal path, each MIM unit, rppd segment and HBT an instance of its own.
 
@@ -273,28 +269,19 @@ def instances(sizing, zero_to_supply):
     found = []
 
     def hbts(prefix, count, collector, base, emitter):
-        for index in range(1, count + 1):
-            found.append(Instance("sg13g2_pr/npn13G2.sym", f"{prefix}_{index}",
-                                  {"C": collector, "B": base, "E": emitter, "S": "GND"},
-                                  {"model": "npn13G2", "spiceprefix": "X", "Nx": str(cascode.NX)}))
+        found.extend(schematic.npn(f"{prefix}_{index}", collector, base, emitter, cascode.NX)
+                     for index in range(1, count + 1))
 
     def mims(prefix, mim, plus, minus, first=1):
-        for index in range(first, first + mim.units):
-            found.append(Instance("sg13g2_pr/cap_cmim.sym", f"{prefix}_{index}", {"c0": plus, "c1": minus},
-                                  {"model": "cap_cmim", "w": number_text(mim.width), "l": number_text(mim.length),
-                                   "m": "1", "spiceprefix": "X"}))
+        found.extend(schematic.mim_units(prefix, mim, plus, minus, first))
 
     def resistors(prefix, rppd, first, last):
-        nets = [first] + [f"{prefix}_{index}" for index in range(1, rppd.segments)] + [last]
-        for index in range(rppd.segments):
-            found.append(Instance("sg13g2_pr/rppd.sym", f"{prefix}_{index + 1}", {"P": nets[index], "M": nets[index + 1]},
-                                  {"model": "rppd", "w": number_text(rppd.width), "l": number_text(rppd.length),
-                                   "m": "1", "b": "0", "body": "GND", "spiceprefix": "X"}))
+        found.extend(schematic.rppd_chain(prefix, rppd, first, last))
 
     def spiral(name, spiral, first, second):
         found.append(Instance("sg13g2_pr/inductor.sym", name, {"p": first, "m": second, "XXX": "GND"},
-                              {"w": number_text(spiral.width), "s": number_text(spiral.space),
-                               "d": number_text(spiral.diameter), "nr_r": str(spiral.turns), "m": "1",
+                              {"w": schematic.number_text(spiral.width), "s": schematic.number_text(spiral.space),
+                               "d": schematic.number_text(spiral.diameter), "nr_r": str(spiral.turns), "m": "1",
                                "spiceprefix": "X"}))
 
     mims("CIN", sizing.c_in, "RFIN", "G")
