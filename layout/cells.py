@@ -9,7 +9,7 @@ import klayout.db as db
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from layout import guard, hbt, mim, spiral, tech, vias
+from layout import bias, guard, hbt, mim, spiral, tech, vias
 
 # first-cut sizes of the plan, until howtune size writes a sizing file
 Q1_DEVICES = 3
@@ -156,6 +156,7 @@ BUILDERS = {
     "lg": lambda layout: spiral_cell(layout, "lg"),
     "le": lambda layout: spiral_cell(layout, "le"),
     "ld": lambda layout: spiral_cell(layout, "ld"),
+    "bias": bias.bias_cell,
 }
 
 

@@ -1,10 +1,4 @@
 # MOS devices
-#
-# Fingers stand side by side along x, sources and drains alternating and starting with a source.
-# Sources come out on a Metal1 and Metal2 bus below the fingers, drains on Metal2 stripes that rise
-# over the gate strap to a Metal2 bus above, and the gates on a poly strap under a Metal1 bar that
-# ends in a Metal1 and Metal2 pad left of the fingers. A ring closes the device: a p+ substrate tie
-# around an NMOS, an n+ well tap inside the NWell of a PMOS.
 
 import dataclasses
 import math

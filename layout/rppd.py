@@ -1,9 +1,4 @@
 # Rppd resistors
-#
-# Each segment is a straight strip of width w: a PolyRes body of length l under SalBlock, between
-# two GatPoly heads that hold a row of contacts exactly Rppd.c from the SalBlock. The kit's rppd
-# model, its LVS deck and Magic all read l as the length of that body. Segments stand side by side
-# and Metal1 joins them head to head in series. A substrate ring around the chain is the body terminal.
 
 import dataclasses
 
@@ -100,7 +95,10 @@ def head_metal(x, w, y, outward):
 
 
 def rppd_chain(layout, w, l, count, name=None, space=SPACE):
-    """count straight rppd segments of width w and length l in um, in series, in a cell of its own."""
+    """count straight rppd segments of width w and length l in um, in series, in a cell of its own.
+
+    l is the PolyRes body under SalBlock between the contact heads, which is the length that the kit's
+    rppd model, its LVS deck and Magic all read."""
     check(w, l, count, space)
     name = name or f"rppd_w{number_text(w)}_l{number_text(l)}_n{count}"
     if layout.cell(name) is not None:

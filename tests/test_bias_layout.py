@@ -1,0 +1,190 @@
+# Bias cell layout
+
+import collections
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT, region
+from howtune import bias as circuit
+from howtune.cascode import CascodeError
+from layout import bias, tech
+from test_mos import off_grid
+
+SIZING = ROOT / "spec" / "cascode_sizing.toml"
+PORTS = {port for port, _ in circuit.PORTS}
+
+
+LAYOUTS = []
+
+
+def build(folder, sizing=SIZING):
+    """Top cell of the bias GDS written from a sizing file and read back; the layout is kept alive."""
+    path = bias.build(folder, sizing)
+    layout = db.Layout()
+    layout.read(str(path))
+    LAYOUTS.append(layout)
+    return layout.cell(circuit.CELL)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("gds"))
+
+
+def listed(sizing=SIZING):
+    return circuit.instances(circuit.read(sizing))
+
+
+def um(value):
+    return round(value * tech.DBU, 3)
+
+
+def gates(cell):
+    """Finger count and total width in um of the drawn MOS gates, by kind and length."""
+    found = region(cell, "GatPoly") & region(cell, "Activ")
+    pmos = found.inside(region(cell, "NWell"))
+    thick = (found - pmos).inside(region(cell, "ThickGateOx"))
+    totals = collections.defaultdict(lambda: [0, 0.0])
+    for kind, shapes in (("sg13_hv_pmos", pmos), ("sg13_hv_nmos", thick), ("sg13_lv_nmos", found - pmos - thick)):
+        for polygon in shapes.each():
+            box = polygon.bbox()
+            total = totals[kind, um(box.width())]
+            total[0] += 1
+            total[1] = round(total[1] + um(box.height()), 3)
+    return {key: tuple(value) for key, value in totals.items()}
+
+
+def listed_gates(instances):
+    totals = collections.defaultdict(lambda: [0, 0.0])
+    for instance in instances:
+        if instance.params["model"] in ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_nmos"):
+            total = totals[instance.params["model"], float(instance.params["l"].rstrip("u"))]
+            total[0] += int(instance.params["ng"])
+            total[1] = round(total[1] + float(instance.params["w"].rstrip("u")), 3)
+    return {key: tuple(value) for key, value in totals.items()}
+
+
+def sides(cell, name):
+    """Width and length in um of each merged shape of a layer, counted."""
+    return collections.Counter((um(polygon.bbox().width()), um(polygon.bbox().height()))
+                               for polygon in region(cell, name).each())
+
+
+def listed_sides(instances, model):
+    return collections.Counter(tuple(round(float(instance.params[key]) * 1e6, 3) for key in ("w", "l"))
+                               for instance in instances if instance.params["model"] == model)
+
+
+def emitter_count(instances):
+    return sum(int(instance.params["Nx"]) for instance in instances if instance.params["model"] == "npn13G2")
+
+
+def port_labels(cell):
+    """Each label of the top cell with the name of the metal it sits on, if any shape of it is there."""
+    found = {}
+    layout = cell.layout()
+    for name in tech.LAYERS:
+        if not name.endswith(".text"):
+            continue
+        metal = name[:-len(".text")]
+        shapes = region(cell, metal)
+        for shape in cell.shapes(tech.layer(layout, name)).each():
+            if shape.is_text():
+                spot = db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))
+                found[shape.text_string] = metal if shapes.interacting(spot).count() else None
+    return found
+
+
+def test_every_mos_finger_is_drawn(drawn):
+    assert gates(drawn) == listed_gates(listed())
+
+
+def test_every_hbt_emitter_is_drawn(drawn):
+    assert region(drawn, "EmWind").count() == emitter_count(listed())
+
+
+def test_every_rppd_segment_is_drawn_with_its_length(drawn):
+    assert sides(drawn, "PolyRes") == listed_sides(listed(), "rppd")
+
+
+def test_every_mim_unit_is_drawn(drawn):
+    assert sides(drawn, "MIM") == listed_sides(listed(), "cap_cmim")
+
+
+def test_ports_are_labelled_on_metal(drawn):
+    found = port_labels(drawn)
+    assert set(found) == PORTS
+    assert all(found.values()), found
+    assert found["VCC"] == found["VSW"] == "TopMetal1"
+
+
+def test_drawing_is_on_grid(drawn):
+    assert off_grid(drawn) == []
+
+
+def test_square_of_hbts_has_qa_in_the_middle(layout):
+    rows, matched = bias.arrange(bias.parts(layout, listed()))
+    square = [rows[index] for index in matched]
+    assert [len(row) for row in square] == [3, 3, 3]
+    assert square[1][1].name == bias.CENTRE
+    assert sorted(part.name for row in square for part in row if part.name != bias.CENTRE) == \
+        sorted(f"{bias.AROUND}_{index}" for index in range(1, circuit.PTAT_RATIO + 1))
+
+
+def test_square_of_hbts_is_evenly_spaced(drawn):
+    rows = collections.defaultdict(list)
+    for polygon in region(drawn, "EmWind").each():
+        rows[polygon.bbox().center().y].append(polygon.bbox().center().x)
+    square = sorted(y for y, xs in rows.items() if len(xs) == 3)
+    assert len(square) == 3
+    assert square[1] - square[0] == square[2] - square[1]
+    columns = [sorted(rows[y]) for y in square]
+    assert columns[0] == columns[1] == columns[2]
+    assert columns[0][1] - columns[0][0] == columns[0][2] - columns[0][1]
+
+
+def changed(source, target, section, key, value):
+    """Write a copy of a sizing file with one key of one table set to a new value."""
+    text = source.read_text()
+    pattern = rf"(\[{re.escape(section)}\][^\[]*?^{key} = )[^\n]*"
+    text, count = re.subn(pattern, rf"\g<1>{value}", text, count=1, flags=re.MULTILINE | re.DOTALL)
+    assert count == 1, f"no {key} in [{section}]"
+    target.write_text(text)
+    return target
+
+
+def test_drawing_follows_a_changed_sizing_file(tmp_path):
+    sizing = pathlib.Path(shutil.copy(SIZING, tmp_path / "sizing.toml"))
+    sizing = changed(sizing, sizing, "bias.r_ptat", "l", "2.0e-05")
+    sizing = changed(sizing, sizing, "bias.r_filter", "segments", "30")
+    sizing = changed(sizing, sizing, "bias", "turnaround", "4")
+    instances = listed(sizing)
+    cell = build(tmp_path / "gds", sizing)
+
+    segments = sides(cell, "PolyRes")
+    assert segments == listed_sides(instances, "rppd")
+    assert segments[1.0, 20.0] == 1
+    assert segments[0.5, 48.96] == 30
+    assert gates(cell) == listed_gates(instances)
+    before = listed_gates(listed())["sg13_hv_pmos", 2.0]
+    assert gates(cell)["sg13_hv_pmos", 2.0] == (before[0] + 4, before[1] + 40.0)
+
+
+def test_missing_sizing_file_is_refused(tmp_path):
+    with pytest.raises(CascodeError, match="no sizing file"):
+        bias.build(tmp_path, tmp_path / "missing.toml")
+
+
+def test_command_line_names_a_missing_sizing_file(tmp_path):
+    missing = tmp_path / "missing.toml"
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "bias.py"), "--sizing", str(missing),
+                             "--out", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert f"no sizing file at {missing}" in result.stderr
+    assert not (tmp_path / "bias.gds").exists()
