@@ -5,7 +5,7 @@ Sizing the cascode
 the LNA. It reads the sizing inputs in ``spec/lna.toml``, the rows and
 corners of the specification in ``signoff/lna.limits.toml`` and the npn13G2
 table of ``howtune char``, searches the sizing with the nodal equations of
-the signal path, and writes four files:
+the signal path, sizes the bias cell from the result, and writes these files:
 
 .. list-table::
    :header-rows: 1
@@ -13,26 +13,30 @@ the signal path, and writes four files:
    * - File
      - Contents
    * - ``spec/cascode_sizing.toml``
-     - every element with its drawn sizes and value, the feeds of the
-       testbench, and the predicted figures at each corner over the band
+     - every element with its drawn sizes and value, the ideal feeds of the
+       testbenches, the sizes of the bias cell, and the predicted figures at
+       each corner over the band
    * - ``xschem/cascode.sch``
      - the schematic of the signal path, drawn from a jinja2 template with
        the kit's symbols
    * - ``xschem/cascode.sym``
      - its symbol, for the top schematic
-   * - ``build/netlist/cascode.spice``
-     - the netlist that xschem writes from the schematic
+   * - ``xschem/bias.sch`` and ``xschem/bias.sym``
+     - the schematic and symbol of the bias cell (``doc/bias.rst``)
+   * - ``build/netlist/cascode.spice`` and ``build/netlist/bias.spice``
+     - the netlists that xschem writes from the two schematics
 
 Run it from a clone with the Python environment installed::
 
     howtune size cascode --band 1.71e9,1.98e9 --spec spec/lna.toml
 
 ``--band`` replaces the band of the sizing inputs, and ``--out DIR`` writes
-all four files into one folder instead. The command prints its progress, the
+all the files into one folder instead. The command prints its progress, the
 table of predicted figures at tt and at both extreme corners over the band,
-and the elements it chose. It took 13.1 s in the benchmark run below, on
-one thread. The sizing file, the schematic and the
-symbol are committed, each with the command that made it in its header, and
+the elements it chose, g_m against tt at each corner with the corner where
+it is lowest, and the sizes of the bias cell. The call took 20.9 s in the
+benchmark run below, on one thread. The sizing file, the schematics and the
+symbols are committed, each with the command that made it in its header, and
 a test makes them again and compares (``tests/test_size.py``).
 
 The signal path
@@ -40,10 +44,15 @@ The signal path
 
 The cell ``cascode`` holds the signal path of the plan: C_in from RFIN, R_b
 from the bias feed VB1, L_g, Q1 with C_ex from its base to its emitter, L_e,
-Q2 with C_zero and R_stab at its base, L_d fed through R_cc with C_dec, and
-the output match of a shunt C at Q2's collector and a series C_out to
-RFOUT. Every element is a kit device: npn13G2 of Nx = 10, cap_cmim, rppd and
-the kit's inductor device (the inductor2 PCell, with the model of
+the bleed R_bleed from the node between Q1 and Q2 to GND, Q2 with R_stab from
+its base VB2 to a node Z, L_d fed through R_cc with C_dec, and the output
+match of a shunt C at Q2's collector and a series C_out to RFOUT. C_zero's
+units return from Z to VCC and to GND. ``to_supply`` of them (13 of 17) go
+to VCC, in the ratio of the V_B2 divider, so that the divider is compensated,
+and the rest go to GND. The nodal equations take the supply as AC ground, so
+there R_stab runs from B2 to Z and C_zero from Z to ground, which is the
+same network. Every element is a kit device: npn13G2 of Nx = 10, cap_cmim,
+rppd and the kit's inductor device (the inductor2 PCell, with the model of
 ``doc/spirals.rst``). Each HBT, MIM unit and rppd segment is an instance of
 its own, with no ``m=``.
 
@@ -61,23 +70,27 @@ its own, with no ``m=``.
      - RF output, DC blocked by C_out
    * - VCC
      - inout
-     - supply of the core, VCC_SW of the bias cell
+     - supply of the core, VSW of the bias cell
    * - VB1
      - in
-     - base feed of Q1 through R_b, from the replica's base-collector node
+     - base feed of Q1 through R_b, from the replica's collector in the bias
+       cell
    * - VB2
      - in
-     - base of Q2, from the V_B2 divider
+     - base of Q2, from the V_B2 divider of the bias cell
    * - GND
      - inout
      - ground and substrate
 
-The bias is not drawn yet. Until it is, the testbenches feed VB1 from an
-ideal reference current into one npn13G2 of Nx = 10 whose base has the
-bank's R_b (the replica of the plan, with N equal to the number of Q1
-devices), and VB2 from an ideal source through 5 kohm, the Thevenin
-resistance of the planned divider. These ideal sources are in the
-testbenches only.
+The bias cell ``bias`` is drawn as a schematic of its own, and the top cell
+``lna`` joins it to ``cascode`` (``doc/bias.rst``). The signal path's own
+testbenches do not use it. They feed VB1 from an ideal reference current
+into one npn13G2 of Nx = 10 whose base has N times R_b, with N the number
+of Q1 devices, and VB2 from an ideal source through 5 kohm, the Thevenin
+resistance of the divider. These feeds are the ``[testbench]`` table of the
+sizing file (0.782 mA and 1.839 V for the present sizing). They are in the
+testbenches only and are never drawn. The drawn bias cell is in the
+``[bias]`` and ``[bias.*]`` tables.
 
 Sizing inputs
 -------------
@@ -96,13 +109,17 @@ relative to the project's root, the folder above the one that holds it.
    * - ``[ports]``
      - source and load resistance, and the pad load of 150 fF at each RF pin
    * - ``[operating_point]``
-     - V_CE of Q1 (1.1 V) and Q2 (1.2 V), and the divider's Thevenin
-       resistance at VB2
+     - V_CE of Q1 (1.05 V) and Q2 (1.25 V), and the divider's Thevenin
+       resistance at VB2 (5 kohm)
    * - ``[current]``
-     - current of the bias circuits (0.2 mA) and room for mismatch (0.2 mA)
+     - supply current of the bias cell where the total is highest (0.337 mA,
+       from the dc bench) and room for mismatch (0.2 mA)
    * - ``[spread]``
-     - core current at each corner against tt: 0.82 at slow_hot and 1.21 at
-       fast_cold (design review, finding 6)
+     - core current at each corner against tt, 0.992 at slow_hot and 0.906 at
+       fast_cold, and ``highest`` (1.394), the largest over every corner at
+       both supply ends and both temperature ends, which is fast_cold at
+       2.625 V and 85 C. The reference is a PTAT cell (``doc/bias.rst``,
+       How the sizing takes the bias).
    * - ``[margins]``
      - how far inside each row the prediction should stay, for extraction
        and for the error of the prediction
@@ -110,7 +127,12 @@ relative to the project's root, the folder above the one that holds it.
      - the agreement with ngspice that the tests hold: S21 1.5 dB, NF
        0.5 dB, S11 3 dB, IIP3 3 dB
    * - ``[fixed]``
-     - C_in, C_zero, R_stab, R_cc and C_dec, which the search does not trade
+     - C_in, C_zero, R_stab, R_cc, C_dec and R_bleed (100 kohm), which the
+       search does not trade
+   * - ``[bias]``
+     - the bias cell's mirror ratios M1 : M0 = k = 2 and P1 : P0 = p = 3, the
+       R_f C_f filter to M1's gate (1 Mohm, 2 pF), and the supply switch's
+       drop at tt (14 mV)
    * - ``[spirals]``
      - trace widths and turns to choose from, and the least Q of L_g at 85 C
    * - ``[search]``
@@ -122,10 +144,11 @@ library (typ, slow for wcs, fast for bcs), and the factors of the kit's
 corner libraries on the MIM area capacitance (0.9 at bcs, 1.1 at wcs) and
 on the rppd sheet resistance (234, 260 and 286 ohm/sq).
 
-The highest core current at tt is the supply row less the bias and the room
-for mismatch, divided by the largest spread: (6 - 0.2 - 0.2) mA / 1.21 =
-4.628 mA. The least Q of L_g is 9 at 85 C, not the plan's 12, which no
-inductor2 of 5 to 6 nH reaches under GFil.i (``doc/spirals.rst``).
+The highest core current at tt is the supply row less the bias cell's
+current and the room for mismatch, divided by the largest of the corner
+spreads and ``highest``: (6 - 0.337 - 0.2) mA / 1.394 = 3.919 mA. The
+least Q of L_g is 9 at 85 C, not the plan's 12, which no inductor2 of 5 to
+6 nH reaches under GFil.i (``doc/spirals.rst``).
 
 Equations
 ---------
@@ -156,16 +179,20 @@ Into Q1's base,
 
 with Z_t = 1 / (g_m' / beta + j omega (C_pi + C_ex)) and g_m' = g_m /
 (1 + g_m r_e). Because C_ex returns to the outer emitter, r_e degenerates
-the junction. The real part is near R_Le + g_m' L_e / C_t. For four
-devices at 4.6 mA with the chosen C_ex and L_e that is 52 ohm against
-46 ohm from the nodal equations, where C_bc takes the rest, and the closed
-form with C_bc gives 43 ohm (``pytest tests/test_cascode.py -s``).
+the junction. The real part is near R_Le + g_m' L_e / C_t. For the case
+that ``pytest tests/test_cascode.py -s`` holds, the previous sizing's four
+devices at 4.6 mA with C_ex of 1.226 pF and L_e of 0.477 nH, that is 52 ohm
+against 46 ohm from the nodal equations, where C_bc takes the rest, and the
+closed form with C_bc gives 43 ohm.
 
 **Noise.** Every resistor, including r_b and r_e at the junction
 temperature, has its thermal noise, the junctions have the shot noise of
 I_B and I_C, and each spiral has the correlated noise 4kT Re(Y) of its
 two-port. The source is at 290 K and the load is noiseless. NF is the ratio
-of all output noise to that of the source.
+of all output noise to that of the source. The bleed's noise is carried too.
+It adds at most 0.0003 dB to NF at the three corners (the equations with and
+without it), and 0.0004 dB at 1.845 GHz in the ngspice noise breakdown of
+the next section.
 
 **IIP3.** The intercept follows from the Volterra series to third order,
 solved by nonlinear currents on the same nodal equations. The collector
@@ -207,8 +234,10 @@ two thirds of Q1's devices, rounded up.
 The chosen sizing
 -----------------
 
-These figures come from the committed ``spec/cascode_sizing.toml``, made by
-the command above.
+These figures come from the printout of the command above, run again for
+this guide with ``--out`` into a scratch folder. The sizing file, schematics
+and symbols it wrote equal the committed ones, and its netlists differ from
+those in ``build/netlist`` only in the path on their first line.
 
 .. list-table::
    :header-rows: 1
@@ -217,41 +246,44 @@ the command above.
      - Value
      - Drawn as
    * - Q1
-     - 4.621 mA at tt
-     - 4 npn13G2 of Nx = 10
+     - 3.909 mA at tt
+     - 5 npn13G2 of Nx = 10
    * - Q2
      -
-     - 3 npn13G2 of Nx = 10
+     - 4 npn13G2 of Nx = 10
    * - C_in
      - 8.00 pF
      - 14 cap_cmim of 19.46 um
    * - R_b
-     - 3.433 kohm
-     - rppd of 1 x 13.09 um
+     - 4.790 kohm
+     - rppd of 1 x 18.37 um
    * - L_g
-     - 6.44 nH, Q 10.8 at 85 C
-     - inductor2 of 4 turns, w 12.5 um, d 198.68 um
+     - 5.96 nH, Q 10.5 at 85 C
+     - inductor2 of 4 turns, w 12.5 um, d 185.26 um
    * - C_ex
-     - 1.226 pF
-     - 3 cap_cmim of 16.45 um
+     - 1.309 pF
+     - 3 cap_cmim of 17.00 um
    * - L_e
-     - 0.477 nH, Q 8.0 at 85 C
-     - inductor2 of 1 turn, w 30 um, d 212.74 um
+     - 0.593 nH, Q 8.5 at 85 C
+     - inductor2 of 1 turn, w 30 um, d 255.89 um
    * - L_d
-     - 5.07 nH, Q 8.5 at 85 C
-     - inductor2 of 4 turns, w 10 um, d 156.86 um
+     - 5.91 nH, Q 10.5 at 85 C
+     - inductor2 of 4 turns, w 12.5 um, d 183.72 um
    * - shunt C
-     - 0.888 pF
-     - 2 cap_cmim of 17.15 um
+     - 0.679 pF
+     - 2 cap_cmim of 14.99 um
    * - C_out
-     - 0.683 pF
-     - 2 cap_cmim of 15.04 um
+     - 0.597 pF
+     - 1 cap_cmim of 19.90 um
    * - C_zero, R_stab
      - 10.0 pF, 10.0 ohm
-     - 17 cap_cmim of 19.75 um, rppd of 20 x 0.5 um
+     - 17 cap_cmim of 19.75 um (13 to VCC, 4 to GND), rppd of 20 x 0.5 um
    * - R_cc, C_dec
      - 30.1 ohm, 20.0 pF
      - rppd of 10 x 0.89 um, 34 cap_cmim of 19.75 um
+   * - R_bleed
+     - 100.0 kohm
+     - 4 rppd segments of 0.5 x 48.96 um
 
 Predicted figures over the band, before extraction:
 
@@ -265,32 +297,33 @@ Predicted figures over the band, before extraction:
      - fast_cold
    * - S21, lowest
      - 14 dB or more
-     - 20.24 dB
-     - 15.95 dB
-     - 20.82 dB
+     - 19.52 dB
+     - 16.11 dB
+     - 19.05 dB
    * - NF, highest
      - 2.5 dB or less
-     - 1.46 dB
-     - 2.25 dB
-     - 0.86 dB
+     - 1.43 dB
+     - 2.18 dB
+     - 0.85 dB
    * - S11, highest
      - -10 dB or less
-     - -19.73 dB
-     - -11.83 dB
-     - -11.72 dB
+     - -19.97 dB
+     - -13.59 dB
+     - -14.20 dB
    * - IIP3, lowest
      - -10 dBm or more
-     - -6.39 dBm
-     - -7.21 dBm
-     - -4.42 dBm
+     - -6.85 dBm
+     - -6.53 dBm
+     - -7.89 dBm
 
-Every row is met at every corner, but the margins are not all kept. S11 at
-fast_cold and at slow_hot sits about 0.2 dB short of its 2 dB margin, and NF
-at slow_hot is 0.05 dB short of its 0.3 dB margin. Both follow from the
-current spread of the reference: g_m and with it the real part of the input
-impedance move by about 1.6 times from slow_hot to fast_cold. At slow_hot
-the MIMs are 10% larger, so the gain tilts from 18.5 dB at 1.71 GHz to
-16.0 dB at 1.98 GHz.
+Every row is met at every corner with its margin. The least slack is
++0.038 tolerances, at NF at slow_hot, and IIP3 at fast_cold is as close, at
+-7.89 dBm against the -8 dBm that its margin asks for. With the PTAT
+reference the core current stays near its tt value at both extreme corners
+(0.992 and 0.906 of it). g_m goes with the current over the absolute
+temperature, and the printout gives it as 0.831 of tt at slow_hot, where it
+is lowest, and 1.166 at fast_cold. At slow_hot the MIMs are 10% larger, so
+the gain tilts from 19.09 dB at 1.755 GHz to 16.11 dB at 1.98 GHz.
 
 Held against ngspice
 --------------------
@@ -301,8 +334,8 @@ with the predictions of the sizing file. S21 and NF are compared at each of
 the seven frequencies, S11 on its highest value over the band (its nulls
 move by tens of dB), and IIP3 at the pair 1.84 and 1.85 GHz, from a
 two-tone transient of -30 dBm tones read by ``benches/ip3.py`` over one
-100 ns period of the spacing. The figures come from ``pytest
-tests/test_hold.py -s``.
+100 ns period of the spacing. The figures come from a run of ``pytest
+tests/test_hold.py -s`` on the present sizing, made for this guide.
 
 .. list-table::
    :header-rows: 1
@@ -313,39 +346,41 @@ tests/test_hold.py -s``.
      - Largest difference
      - Tolerance
    * - S21, 1.71 to 1.98 GHz
-     - 20.24 to 21.47 dB
-     - 20.08 to 21.30 dB
-     - 0.17 dB
+     - 19.52 to 21.03 dB
+     - 19.35 to 20.84 dB
+     - 0.20 dB
      - 1.5 dB
    * - S11, highest
-     - -19.73 dB
-     - -18.96 dB
-     - 0.77 dB
+     - -19.97 dB
+     - -19.21 dB
+     - 0.76 dB
      - 3 dB
    * - NF, 1.71 to 1.98 GHz
-     - 1.29 to 1.46 dB
-     - 1.32 to 1.51 dB
+     - 1.24 to 1.43 dB
+     - 1.28 to 1.49 dB
      - 0.06 dB
      - 0.5 dB
    * - IIP3 at 1.84/1.85 GHz
-     - -5.73 dBm
-     - -4.82 dBm
-     - 0.91 dB
+     - -6.17 dBm
+     - -5.07 dBm
+     - 1.11 dB
      - 3 dB
 
 The IIP3 prediction is not calibrated. Both sides of the pair are
-predicted lower than simulated, at -2.82 and -5.73 dBm against -2.61 and
--4.82 dBm, so the prediction is on the safe side. S21 is predicted
-0.17 dB high. In the testbench each Q1 device carries 0.893 mA against
-0.925 mA in the replica, because the DC drop across L_e lowers Q1's V_BE,
-which the equations leave out. NF is predicted up to 0.06 dB low. The
-equations have no noise of the VBIC model's parasitic base resistance
-rbp, which gave about 3% of the output noise in an ngspice breakdown at
-1.845 GHz.
+predicted lower than simulated, at -4.17 and -6.17 dBm against -3.94 and
+-5.07 dBm (the predicted sides are printed by ``pytest
+tests/test_cascode.py -s``), so the prediction is on the safe side. S21 is
+predicted 0.17 to 0.20 dB high. In an ngspice operating point of the same
+tt testbench, each Q1 device carries 0.760 mA, against 0.782 mA in the
+equations and 0.776 mA in the replica. The DC drop of 1.4 mV across L_e
+lowers Q1's V_BE, which the equations leave out. NF is predicted 0.04 to
+0.06 dB low. The equations have no noise of the VBIC model's parasitic base
+resistance rbp, which gave 1.0% of the output noise (0.04 dB of NF) in an
+ngspice noise breakdown of the tt testbench at 1.845 GHz.
 
-At the extreme corners the same testbenches were run once by the
-benchmark below (``scripts/benchmark_size.py``, not in CI). IIP3 was not
-simulated there.
+At the extreme corners the same testbenches were run by the benchmark below
+(``scripts/benchmark_size.py``, not in CI), on the sizing of its own size
+call, which equals the committed one. IIP3 was simulated at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -356,23 +391,23 @@ simulated there.
      - fast_cold, predicted
      - fast_cold, ngspice
    * - S21, lowest
-     - 15.95 dB
-     - 15.44 dB
-     - 20.82 dB
-     - 20.72 dB
+     - 16.11 dB
+     - 15.52 dB
+     - 19.05 dB
+     - 18.92 dB
    * - S11, highest
-     - -11.83 dB
-     - -11.02 dB
-     - -11.72 dB
-     - -12.05 dB
+     - -13.59 dB
+     - -12.48 dB
+     - -14.20 dB
+     - -14.51 dB
    * - NF, highest
-     - 2.25 dB
-     - 2.35 dB
-     - 0.86 dB
-     - 0.89 dB
+     - 2.18 dB
+     - 2.29 dB
+     - 0.85 dB
+     - 0.88 dB
 
-At slow_hot ngspice leaves S11 1.0 dB inside its row and S21 1.4 dB, before
-extraction.
+At slow_hot ngspice leaves S11 2.5 dB inside its row, S21 1.5 dB and NF
+0.21 dB, before extraction.
 
 Speed
 -----
@@ -387,7 +422,8 @@ Everything runs on one thread. You run it by hand::
 
     build/venv/bin/python scripts/benchmark_size.py
 
-In the run of that command on 8 cores, with nothing else running:
+In its run for this guide, on 8 cores with nothing else running, the two
+took:
 
 .. list-table::
    :header-rows: 1
@@ -396,21 +432,20 @@ In the run of that command on 8 cores, with nothing else running:
      - howtune size
      - ngspice grid
    * - time
-     - 13.1 s
-     - 228.7 s
+     - 22.9 s
+     - 419.1 s
    * - evaluations or points
      - 400
      - 32
    * - time of each
-     - 32.8 ms
-     - 7.15 s
+     - 57.3 ms
+     - 13.1 s
 
-The grid took 17.4 times as long as the call, and one point took 218 times
-as long as one evaluation of the equations. The two-tone transient is
-7.0 s of each point. The best grid point (3.24 mA, 0.86 pF, 7.95 kohm,
-4.24 nH, coupling 0.6) left S11 at slow_hot at -10.27 dB in ngspice against
--11.02 dB for the call's sizing, and scored -0.575 tolerances of slack
-against the call's -0.327 over the rows that both simulated. Note that an
+The grid took 18.3 times as long as the call, and one point took 229 times
+as long as one evaluation of the equations. The best grid point (3.53 mA,
+0.86 pF, 7.95 kohm, 4.24 nH, coupling 1.0) scored -0.330 tolerances of slack
+(IIP3 at tt, -8.99 dBm) against -0.187 for the call's sizing in ngspice (NF
+at slow_hot, 2.29 dB) over the rows that both simulated. Note that an
 evaluation covers three tone pairs at three corners, where a grid point
 simulates one pair at tt.
 
@@ -424,6 +459,6 @@ characterisation table, a garbled ``--band``, and a band outside the
 characterisation. The characterisation reads its hybrid-pi from 10 MHz up,
 and the equations use it up to f_T / 5 at the least current per device of
 the search, which must take in twice the band's top frequency for the
-intercept. It also writes nothing when L_g stays under its least Q. When
-xschem fails on the schematic, the files already written are put back as
-they were.
+intercept. It also writes nothing when L_g stays under its least Q, or when
+V_B2 cannot be divided from the supply less the switch's drop. When xschem
+fails on a schematic, the files already written are put back as they were.

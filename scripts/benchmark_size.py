@@ -13,7 +13,7 @@ import shutil
 import sys
 import time
 
-from howtune import bench, cascode, ngspice, schematic, size
+from howtune import bench, bias, cascode, ngspice, schematic, size
 from howtune.cli import parse_band
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -78,10 +78,11 @@ def write_point(sizer, sizing, figures, folder, command):
     """Schematic, netlist and sizing file of one point, and the sizing data the testbenches read."""
     title = ["Cascode signal path of the sizing benchmark; do not edit", f"Command: {command}"]
     ports = [schematic.Port(name, direction) for name, direction in size.PORTS]
-    schematic_path, _ = schematic.write(folder, size.CELL, title, ports, size.instances(sizing))
+    cell = bias.design(sizing, sizer.table, sizer.setting, sizer.corners["tt"], sizer.spec.bias)
+    schematic_path, _ = schematic.write(folder, size.CELL, title, ports, size.instances(sizing, cell.zero_to_supply))
     netlist = schematic.netlist(schematic_path, folder, command)
     sizing_path = folder / "cascode_sizing.toml"
-    sizing_path.write_text(size.sizing_text(sizer, sizing, figures, command))
+    sizing_path.write_text(size.sizing_text(sizer, sizing, figures, command, cell))
     return netlist, size.read_sizing(sizing_path)[1]
 
 
