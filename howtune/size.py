@@ -468,10 +468,11 @@ def report_lines(sizer, sizing, figures):
 
 def run(spec_path, band=None, sizing_path=None, schematic_folder=None, netlist_folder=None, command="howtune size",
         report=print):
-    """Size the signal path and write the sizing file, the schematic, its symbol and its netlist.
+    """Size the signal path and the bias cell, and write the sizing file, both schematics, their symbols
+    and their netlists.
 
     Everything is checked and rendered before the first file is written, and a failed netlist takes
-    back what was written.
+    back the sizing file, schematics and symbols that were written.
     """
     root = pathlib.Path(__file__).resolve().parent.parent
     spec = specs.read(spec_path, band=band)
