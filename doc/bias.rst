@@ -341,9 +341,11 @@ How the sizing takes the bias
 current where the total is highest (0.337 mA), the spread of I_C1 against tt
 at each corner (slow_hot 0.992, fast_cold 0.906), and its largest value over
 every corner and end (1.394, at ff, bcs, 2.625 V and 85 C). These come from
-``signoff sim signoff/lna.toml dc --schematic`` on the sizing before the last
-one, which the last sizing moved by under 0.5%. The switch drop at tt
-(14 mV) sets the divider.
+``signoff sim signoff/lna.toml dc --schematic`` on an earlier sizing, with
+V_CE1 at 1.1 V and before the start-up's pull-down. On the committed sizing
+the same run gives 0.344 mA, 0.994, 0.902 and 1.366, so the committed inputs
+hold the highest spread 2% high, which errs towards a lower core current.
+The switch drop at tt (14 mV) sets the divider.
 
 ``howtune size`` keeps the core current at tt under (6 - 0.337 - 0.2) mA /
 1.394 = 3.919 mA, with 0.2 mA of room for mismatch, and chose 3.909 mA.
