@@ -1,20 +1,14 @@
 # Bias cell layout
 
-import argparse
 import collections
 import dataclasses
 import math
 import pathlib
 import re
-import sys
 
 import klayout.db as db
 
-if __package__ in (None, ""):
-    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-
 from howtune import bias as circuit
-from howtune.cascode import CascodeError
 from layout import hbt, mim, mos, rppd, tech, vias
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -535,32 +529,3 @@ def bias_cell(layout, sizing=SIZING):
         metal, box = where[port]
         tech.label(cell, metal, port, *(tech.snap(value) for value in centre(box)))
     return cell
-
-
-def build(folder, sizing=SIZING):
-    layout = tech.new_layout()
-    cell = bias_cell(layout, sizing)
-    path = pathlib.Path(folder) / f"{cell.name}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    # no PCell context, so that the GDS reads back without the kit's library
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    cell.write(str(path), options)
-    return path
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the GDS of the bias cell from a sizing file.")
-    parser.add_argument("--sizing", default=str(SIZING), help="sizing file (default: spec/cascode_sizing.toml)")
-    parser.add_argument("--out", default="build/gds", help="output folder")
-    args = parser.parse_args(argv)
-    try:
-        path = build(args.out, args.sizing)
-    except CascodeError as error:
-        parser.exit(1, f"bias layout: {error}\n")
-    print(f"writing {path}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

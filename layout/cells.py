@@ -181,7 +181,11 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; cells are {', '.join(BUILDERS)}")
     for name in args.cells:
-        print(f"writing {build(name, args.out)}")
+        try:
+            path = build(name, args.out)
+        except ValueError as error:
+            parser.exit(1, f"cells: {name}: {error}\n")
+        print(f"writing {path}")
     return 0
 
 

@@ -23,18 +23,16 @@ PORTS = {port for port, _ in circuit.PORTS}
 LAYOUTS = []
 
 
-def build(folder, sizing=SIZING):
-    """Top cell of the bias GDS written from a sizing file and read back; the layout is kept alive."""
-    path = bias.build(folder, sizing)
-    layout = db.Layout()
-    layout.read(str(path))
+def build(sizing=SIZING):
+    """Top cell of the bias layout drawn from a sizing file; the layout is kept alive."""
+    layout = tech.new_layout()
     LAYOUTS.append(layout)
-    return layout.cell(circuit.CELL)
+    return bias.bias_cell(layout, sizing)
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    return build(tmp_path_factory.mktemp("gds"))
+def drawn():
+    return build()
 
 
 def listed(sizing=SIZING):
@@ -165,7 +163,7 @@ def test_drawing_follows_a_changed_sizing_file(tmp_path):
     sizing = changed(sizing, sizing, "bias.r_filter", "segments", "30")
     sizing = changed(sizing, sizing, "bias", "turnaround", "4")
     instances = listed(sizing)
-    cell = build(tmp_path / "gds", sizing)
+    cell = build(sizing)
 
     segments = sides(cell, "PolyRes")
     assert segments == listed_sides(instances, "rppd")
@@ -178,13 +176,17 @@ def test_drawing_follows_a_changed_sizing_file(tmp_path):
 
 def test_missing_sizing_file_is_refused(tmp_path):
     with pytest.raises(CascodeError, match="no sizing file"):
-        bias.build(tmp_path, tmp_path / "missing.toml")
+        build(tmp_path / "missing.toml")
 
 
 def test_command_line_names_a_missing_sizing_file(tmp_path):
-    missing = tmp_path / "missing.toml"
-    result = subprocess.run([sys.executable, str(ROOT / "layout" / "bias.py"), "--sizing", str(missing),
-                             "--out", str(tmp_path)], capture_output=True, text=True)
+    # a copy of the code without the sizing file, so that cells.py finds none at its default path
+    for folder in ("layout", "howtune"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    missing = tmp_path / "spec" / "cascode_sizing.toml"
+    result = subprocess.run([sys.executable, str(tmp_path / "layout" / "cells.py"), "bias", "--out", str(tmp_path / "gds")],
+                            capture_output=True, text=True)
+    print(result.stderr)
     assert result.returncode != 0
     assert f"no sizing file at {missing}" in result.stderr
-    assert not (tmp_path / "bias.gds").exists()
+    assert not (tmp_path / "gds" / "bias.gds").exists()
