@@ -219,12 +219,8 @@ def read(path):
     try:
         data = tomllib.loads(path.read_text())
         table = data["bias"]
-        parts = {}
-        for name in ("r_ptat", "r_replica", "r_top", "r_bottom", "r_filter"):
-            entry = table[name]
-            parts[name] = Rppd(int(entry["segments"]), float(entry["w"]), float(entry["l"]))
-        entry = table["c_filter"]
-        parts["c_filter"] = Mim(int(entry["units"]), float(entry["w"]), float(entry["l"]))
+        parts = {name: cascode.element(name, table[name])
+                 for name in ("r_ptat", "r_replica", "r_top", "r_bottom", "r_filter", "c_filter")}
         return Bias(mirror=int(table["mirror"]), turnaround=int(table["turnaround"]),
                     replica_ratio=int(table["replica_ratio"]), reference=float(table["reference"]),
                     beta=float(table["beta"]), core_current=float(table["core_current"]),

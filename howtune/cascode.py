@@ -104,6 +104,15 @@ class Rppd:
         return cls(segments, width, round(length / STEP) * STEP)
 
 
+def element(name, entry):
+    """The MIM, rppd or spiral of a table of a sizing file, by the prefix of its name."""
+    if name.startswith("c_"):
+        return Mim(int(entry["units"]), float(entry["w"]), float(entry["l"]))
+    if name.startswith("r_"):
+        return Rppd(int(entry["segments"]), float(entry["w"]), float(entry["l"]))
+    return inductor.Spiral(float(entry["w"]), float(entry["s"]), float(entry["d"]), int(entry["nr_r"]))
+
+
 # Spirals
 
 class SpiralChooser:

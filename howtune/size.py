@@ -406,14 +406,7 @@ def read_sizing(path):
         devices = data["devices"]
         parts = {}
         for name in ELEMENTS:
-            entry = data[name]
-            if name.startswith("c_"):
-                parts[name] = Mim(int(entry["units"]), float(entry["w"]), float(entry["l"]))
-            elif name.startswith("r_"):
-                parts[name] = Rppd(int(entry["segments"]), float(entry["w"]), float(entry["l"]))
-            else:
-                parts[name] = cascode.inductor.Spiral(float(entry["w"]), float(entry["s"]), float(entry["d"]),
-                                                      int(entry["nr_r"]))
+            parts[name] = cascode.element(name, data[name])
         sizing = cascode.Sizing(q1_devices=int(devices["q1"]), q2_devices=int(devices["q2"]),
                                 current=float(devices["current"]), **parts)
         return sizing, data
