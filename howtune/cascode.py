@@ -299,6 +299,11 @@ class Setting:
     b2_feed: float
     vce_q1: float
     vce_q2: float
+    layout: tuple = ()
+
+    def allowance(self, key):
+        """A layout allowance of spec/lna.toml [layout], 0 when none is given."""
+        return dict(self.layout).get(key, 0.0)
 
 
 def devices(sizing, corner, table, setting):
@@ -376,7 +381,14 @@ def signal_path(sizing, corner, table, setting, frequencies, noisy=False, output
     add_spiral(network, sizing.l_g, "G", "B1", temperature, noisy)
     add_mim(network, sizing.c_ex, "B1", "E1", corner)
     add_spiral(network, sizing.l_e, "E1", GROUND, temperature, noisy)
-    inner_q1 = add_hbt(network, q1, "MID", "B1", "E1", "1", noisy)
+    base, emitter = "B1", "E1"
+    if setting.allowance("r_b1") > 0:
+        base = "BQ1"
+        network.resistor("B1", base, setting.allowance("r_b1"), temperature if noisy else None)
+    if setting.allowance("r_e1") > 0:
+        emitter = "EQ1"
+        network.resistor(emitter, "E1", setting.allowance("r_e1"), temperature if noisy else None)
+    inner_q1 = add_hbt(network, q1, "MID", base, emitter, "1", noisy)
     add_rppd(network, sizing.r_bleed, "MID", GROUND, corner, noisy)
 
     # cascode device and its base
@@ -392,6 +404,14 @@ def signal_path(sizing, corner, table, setting, frequencies, noisy=False, output
     if output_match:
         add_mim(network, sizing.c_shunt, "C2", GROUND, corner)
         add_mim(network, sizing.c_out, "C2", "OUT", corner)
+
+    # wiring capacitance of the drawn layout
+    for node, key in (("IN", "rfin"), ("G", "g"), ("B1", "b1"), ("E1", "e1"), ("MID", "mid"), ("C2", "c2"),
+                      ("OUT", "rfout")):
+        if setting.allowance(key) > 0:
+            network.capacitor(node, GROUND, setting.allowance(key))
+    if setting.allowance("b1_e1") > 0:
+        network.capacitor("B1", "E1", setting.allowance("b1_e1"))
     return network, (q1, inner_q1), (q2, inner_q2)
 
 

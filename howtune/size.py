@@ -50,7 +50,8 @@ class Sizer:
         self.spec = spec
         self.table = cascode.DeviceTable(rows)
         self.report = report
-        self.setting = cascode.Setting(spec.source, spec.load, spec.pad, spec.b2_feed, spec.vce_q1, spec.vce_q2)
+        self.setting = cascode.Setting(spec.source, spec.load, spec.pad, spec.b2_feed, spec.vce_q1, spec.vce_q2,
+                                       tuple(sorted(spec.layout.items())))
         self.corners = {name: cascode.Corner(name, corner.device, corner.temperature, corner.current,
                                              corner.capacitance, corner.resistance, corner.vcc)
                         for name, corner in spec.corners.items()}
@@ -361,6 +362,10 @@ def sizing_text(sizer, sizing, figures, command, bias):
              f"source = {toml_value(spec.source)}",
              f"load = {toml_value(spec.load)}",
              f"pad = {toml_value(spec.pad)}",
+             "",
+             "# layout allowances that the predictions hold, from spec/lna.toml: F to ground, and ohm in series",
+             "[layout]",
+             *(f"{key} = {toml_value(value)}" for key, value in spec.layout.items()),
              "",
              "# ideal feeds of the signal path's own testbenches only, never drawn: a reference into one",
              "# npn13G2 of Nx = 10, and V_B2 through the divider's Thevenin resistance",

@@ -19,6 +19,10 @@ RESISTANCE = {None: 1.0, "bcs": 234.0 / 260.0, "wcs": 286.0 / 260.0}
 # elements of the signal path that the sizing does not trade
 FIXED = ("c_in", "c_zero", "r_stab", "r_cc", "c_dec", "r_bleed")
 
+# layout allowances: capacitance from a node of the signal path to ground (b1_e1 across Q1's base and
+# emitter), and the wire resistance in series with Q1's tied bases and tied emitters
+LAYOUT = ("rfin", "g", "b1", "e1", "b1_e1", "mid", "c2", "rfout", "r_b1", "r_e1")
+
 
 class SpecError(ValueError):
     pass
@@ -73,6 +77,7 @@ class Spec:
     bias: dict
     spirals: dict
     search: dict
+    layout: dict = dataclasses.field(default_factory=lambda: {key: 0.0 for key in LAYOUT})
 
     @property
     def current_ceiling(self):
@@ -167,7 +172,7 @@ def read(path, root=None, band=None):
     data = load_toml(path)
     where = str(path)
     check_keys(data, ("limits", "characterisation", "band", "ports", "operating_point", "current",
-                      "spread", "margins", "tolerances", "fixed", "bias", "spirals", "search"), where)
+                      "spread", "margins", "tolerances", "fixed", "bias", "spirals", "search", "layout"), where)
     for key in ("limits", "characterisation"):
         if not isinstance(data.get(key), str):
             raise SpecError(f"{where}: {key} must name a file")
@@ -219,6 +224,15 @@ def read(path, root=None, band=None):
     if corner_specs["tt"].current != 1.0:
         raise SpecError(f"{where} [spread]: tt must be 1")
     highest = number(spread, "highest", f"{where} [spread]", 0)
+
+    # layout allowances, none when the table is absent
+    layout = data.get("layout", {})
+    if not isinstance(layout, dict):
+        raise SpecError(f"{where}: layout must be a table")
+    unknown = sorted(set(layout) - set(LAYOUT))
+    if unknown:
+        raise SpecError(f"{where} [layout]: unknown key {', '.join(unknown)}; keys are {', '.join(LAYOUT)}")
+    layout = {key: number(layout, key, f"{where} [layout]", -1e-30) if key in layout else 0.0 for key in LAYOUT}
 
     fixed = table(data, "fixed", where)
     check_keys(fixed, FIXED, f"{where} [fixed]")
@@ -280,4 +294,4 @@ def read(path, root=None, band=None):
         bias_current=number(current, "bias", f"{where} [current]", -1e-30),
         current_margin=number(current, "margin", f"{where} [current]", -1e-30),
         rows=built, corners=corner_specs, highest_current=highest, fixed=fixed, bias=bias, spirals=spirals,
-        search=search)
+        search=search, layout=layout)

@@ -1,38 +1,97 @@
-# Cascode core cells
+# Signal path cells
 
 import argparse
 import pathlib
 import sys
+import tomllib
 
 import klayout.db as db
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from layout import bias, guard, hbt, mim, spiral, tech, vias
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# first-cut sizes of the plan, until howtune size writes a sizing file
-Q1_DEVICES = 3
-Q2_DEVICES = 2
-EMITTERS = 10
-CEX_UNITS = 4
-CEX_SIDE = 14.09
+from howtune import cascode as cascode_model, size  # noqa: E402
+from layout import bias, guard, hbt, mim, rppd, spiral, tech  # noqa: E402
+from layout import cascode as cascode_layout  # noqa: E402
 
-# first-cut spirals of the plan: trace width, space and inner diameter in um, and turns
-SPIRALS = {
-    "lg": (12.5, 2.1, 255.0, 3),
-    "le": (3.0, 2.1, 34.1, 2),
-    "ld": (10.0, 2.1, 220.0, 3),
+SIZING = ROOT / "spec" / "cascode_sizing.toml"
+
+# MIM arrays of the signal path: cell, sizing element and the units of each row from the bottom up
+MIM_ROWS = {
+    "cin": ("c_in", 1),
+    "cex": ("c_ex", 1),
+    "csh": ("c_shunt", 1),
+    "cout": ("c_out", 1),
+    "cdec": ("c_dec", 2),
 }
+
+# rppd resistors of the signal path
+RESISTORS = {"rb": "r_b", "rstab": "r_stab", "rcc": "r_cc", "rbleed": "r_bleed"}
+
+# spirals of the signal path
+SPIRAL_ELEMENTS = {"lg": "l_g", "le": "l_e", "ld": "l_d"}
 
 # substrate ring around a spiral's marker
 SPIRAL_RING_GAP = 2.0
 SPIRAL_RING_WIDTH = 1.0
 
-# spacing between the blocks of the core
-ARRAY_GAP = 1.0
-CEX_GAP = 3.0
-STRAP_WIDTH = 3.0
+
+def read_sizing(path=None):
+    """The sizing file's elements and its raw tables.
+
+    A spiral of no turns is read as one turn here and drawn as its cut (see spiral_cell)."""
+    path = pathlib.Path(path or SIZING)
+    if not path.is_file():
+        raise ValueError(f"no sizing file at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+        devices = data["devices"]
+        parts = {}
+        for name in size.ELEMENTS:
+            entry = data[name]
+            if name in SPIRAL_ELEMENTS.values() and int(entry["nr_r"]) == 0:
+                entry = dict(entry, nr_r=1)
+            parts[name] = cascode_model.element(name, entry)
+        sizing = cascode_model.Sizing(q1_devices=int(devices["q1"]), q2_devices=int(devices["q2"]),
+                                      current=float(devices["current"]), **parts)
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path} is not a sizing file: {type(error).__name__} {error}") from None
+    return sizing, data
+
+
+def microns(value):
+    """A length of the sizing file, in m, as um on the layout grid."""
+    micro = round(value * 1e6, 4)
+    if not tech.on_grid(micro):
+        raise ValueError(f"a length of {micro} um is off the {tech.GRID} um grid")
+    return tech.snap(micro)
+
+
+def spiral_geometry(coil):
+    """Width, space, diameter in um and turns of a sizing file's spiral."""
+    return (round(coil.width * 1e6, 4), round(coil.space * 1e6, 4), round(coil.diameter * 1e6, 4), coil.turns)
+
+
+def spiral_table(sizing, data):
+    """Geometry of each spiral, with the turns that the sizing file gives."""
+    table = {}
+    for name, element in SPIRAL_ELEMENTS.items():
+        width, space, diameter, _ = spiral_geometry(getattr(sizing, element))
+        table[name] = (width, space, diameter, int(data[element]["nr_r"]))
+    return table
+
+
+def sized_spirals(path=None):
+    """Geometry of each spiral of a sizing file, by cell."""
+    return spiral_table(*read_sizing(path))
+
+
+def row_split(units, rows):
+    """units shared out over rows, the larger rows first."""
+    rows = max(1, min(rows, units))
+    return [units // rows + (index < units % rows) for index in range(rows)]
 
 
 def center(box):
@@ -52,86 +111,56 @@ def label_array(array, dx=0.0, dy=0.0, cell=None):
     tech.label(cell, "Metal1", "GND", left + hbt.TIE_WIDTH / 2, bottom + 1.5)
 
 
-def q1_array(layout):
-    array = hbt.npn13g2_array(layout, "q1_array", EMITTERS, Q1_DEVICES)
+def q1_array(layout, sizing):
+    array = hbt.npn13g2_array(layout, "q1_array", cascode_model.NX, sizing.q1_devices)
     label_array(array)
     return array
 
 
-def q2_array(layout):
-    array = hbt.npn13g2_array(layout, "q2_array", EMITTERS, Q2_DEVICES)
+def q2_array(layout, sizing):
+    array = hbt.npn13g2_array(layout, "q2_array", cascode_model.NX, sizing.q2_devices)
     label_array(array)
     return array
 
 
-def cex(layout):
-    array = mim.cmim_array(layout, "cex", CEX_SIDE, CEX_SIDE, CEX_UNITS)
+def mim_cell(layout, sizing, name):
+    element, rows = MIM_ROWS[name]
+    capacitor = getattr(sizing, element)
+    array = mim.cmim_array(layout, name, microns(capacitor.width), microns(capacitor.length), capacitor.units,
+                           rows=row_split(capacitor.units, rows))
     tech.label(array.cell, "Metal3", "PLUS", *center(array.plus_pad))
     tech.label(array.cell, "Metal3", "MINUS", *center(array.minus_pad))
     return array
 
 
-def lna_core(layout):
-    lower = q1_array(layout)
-    upper = q2_array(layout)
-    capacitor = cex(layout)
-    cell = layout.create_cell("lna_core")
-
-    # Q1 at the origin, Q2 centred above it
-    width_lower = lower.tie[2] - lower.tie[0]
-    width_upper = upper.tie[2] - upper.tie[0]
-    upper_dx = tech.snap(lower.tie[0] + (width_lower - width_upper) / 2 - upper.tie[0])
-    upper_dy = tech.snap(lower.collector[3] + ARRAY_GAP - upper.base[1])
-    cell.insert(db.DCellInstArray(lower.cell.cell_index(), db.DTrans()))
-    cell.insert(db.DCellInstArray(upper.cell.cell_index(), db.DTrans(db.DVector(upper_dx, upper_dy))))
-
-    # C_ex below Q1, its top-plate pad under the left end of Q1's base bus
-    plus = capacitor.plus_pad
-    cex_dx = tech.snap(lower.base[0] - plus[0])
-    cex_dy = tech.snap(lower.base[1] - CEX_GAP - plus[3])
-    cell.insert(db.DCellInstArray(capacitor.cell.cell_index(), db.DTrans(db.DVector(cex_dx, cex_dy))))
-    plus = moved(plus, cex_dx, cex_dy)
-    minus = moved(capacitor.minus_pad, cex_dx, cex_dy)
-
-    # MID: Metal3 from Q1's collector bus up to Q2's emitter strap
-    upper_emitter = moved(upper.emitter, upper_dx, upper_dy)
-    upper_tie = moved(upper.tie, upper_dx, upper_dy)
-    mid = (upper_tie[0], lower.collector[1], upper_tie[2], upper_emitter[3])
-    tech.box(cell, "Metal3", *mid)
-    vias.cuts_between(cell, "Metal2", "Metal3", mid[0], lower.collector[1], mid[2], lower.collector[3])
-
-    # B1: Metal3 from Q1's base bus down to the top-plate pad
-    strap = (plus[0], plus[1], plus[0] + STRAP_WIDTH, lower.base[3])
-    tech.box(cell, "Metal3", *strap)
-    vias.cuts_between(cell, "Metal2", "Metal3", strap[0], lower.base[1], strap[2], lower.base[3])
-
-    # E1: Metal4 from the right end of Q1's emitter strap down to the bottom-plate pad
-    emitter = lower.emitter
-    drop = (emitter[2] - STRAP_WIDTH, minus[1], emitter[2], emitter[3])
-    if drop[0] < lower.tie[2]:
-        raise ValueError("the emitter strap ends inside Q1's tie, so Metal4 has no room to drop")
-    tech.box(cell, "Metal4", *drop)
-    vias.cuts_between(cell, "Metal3", "Metal4", drop[0], emitter[1], drop[2], emitter[3])
-    if drop[0] < minus[0] or drop[2] > minus[2]:
-        pad = (min(drop[0], minus[0]), minus[1], max(drop[2], minus[2]), minus[3])
-        tech.box(cell, "Metal4", *pad)
-
-    # GND: Metal1 between the ties of Q1 and Q2
-    tie_strap = (upper_tie[0], lower.tie[3] - hbt.TIE_WIDTH, upper_tie[0] + hbt.TIE_WIDTH, upper_tie[1] + hbt.TIE_WIDTH)
-    tech.box(cell, "Metal1", *tie_strap)
-
-    # pins
-    tech.label(cell, "Metal2", "B1", *center(lower.base))
-    tech.label(cell, "Metal3", "E1", *center(lower.emitter))
-    tech.label(cell, "Metal3", "MID", *center(mid))
-    tech.label(cell, "Metal2", "B2", *center(moved(upper.base, upper_dx, upper_dy)))
-    tech.label(cell, "Metal2", "C2", *center(moved(upper.collector, upper_dx, upper_dy)))
-    tech.label(cell, "Metal1", "GND", lower.tie[0] + hbt.TIE_WIDTH / 2, lower.tie[1] + 1.5)
-    return cell
+def czero(layout, sizing, data):
+    """C_zero: one top plate Z, with the units that return to VCC in one row and those to GND in the other."""
+    capacitor = sizing.c_zero
+    supply = int(data["c_zero"]["to_supply"])
+    rows = [count for count in (capacitor.units - supply, supply) if count > 0]
+    array = mim.cmim_array(layout, "czero", microns(capacitor.width), microns(capacitor.length), capacitor.units,
+                           rows=rows, joined=False)
+    tech.label(array.cell, "Metal3", "Z", *center(array.plus_pad))
+    returns = ["GND", "VCC"] if len(rows) == 2 else (["VCC"] if supply else ["GND"])
+    for net, pad in zip(returns, array.minus_pads):
+        tech.label(array.cell, "Metal3", net, *center(pad))
+    return array
 
 
-def spiral_cell(layout, name):
-    coil = spiral.inductor2(layout, *SPIRALS[name])
+def resistor_cell(layout, sizing, name):
+    resistor = getattr(sizing, RESISTORS[name])
+    chain = rppd.rppd_chain(layout, microns(resistor.width), microns(resistor.length), resistor.segments, name)
+    for pin, (metal, box) in chain.pins.items():
+        tech.label(chain.cell, metal, pin, *center(box))
+    return chain
+
+
+def spiral_cell(layout, sizing, data, name):
+    """A spiral of the sizing file in its substrate ring; a spiral of no turns is its cut, a short from LA to LB."""
+    width, space, diameter, turns = spiral_table(sizing, data)[name]
+    if turns == 0:
+        return cut_spiral_cell(layout, name, width, space, diameter)
+    coil = spiral.inductor2(layout, width, space, diameter, turns)
     cell = layout.create_cell(name)
     cell.insert(db.DCellInstArray(coil.cell.cell_index(), db.DTrans()))
 
@@ -148,21 +177,41 @@ def spiral_cell(layout, name):
     return cell
 
 
+def cut_spiral_cell(layout, name, width, space, diameter):
+    """The feeds of a single turn joined by a TopMetal2 bar where the turn would be."""
+    cell = layout.create_cell(name)
+    feed = tech.snap(width)
+    half = tech.snap(space / 2)
+    tech.box(cell, "TopMetal2", -half - feed, -1.0, half + feed, 1.0 + feed)
+    tech.label(cell, "TopMetal2", "LA", -half - feed / 2, 0.0)
+    tech.label(cell, "TopMetal2", "LB", half + feed / 2, 0.0)
+    outline = guard.substrate_ring(cell, -half - feed - 2.0, -3.0, half + feed + 2.0, -2.0 + 0.5, width=SPIRAL_RING_WIDTH)
+    tech.label(cell, "Metal1", "GND", (outline[0] + outline[2]) / 2, outline[1] + SPIRAL_RING_WIDTH / 2)
+    return cell
+
+
 BUILDERS = {
     "q1_array": q1_array,
     "q2_array": q2_array,
-    "cex": cex,
-    "lna_core": lna_core,
-    "lg": lambda layout: spiral_cell(layout, "lg"),
-    "le": lambda layout: spiral_cell(layout, "le"),
-    "ld": lambda layout: spiral_cell(layout, "ld"),
-    "bias": bias.bias_cell,
+    **{name: (lambda name: lambda layout, sizing, data: mim_cell(layout, sizing, name))(name) for name in MIM_ROWS},
+    "czero": lambda layout, sizing, data: czero(layout, sizing, data),
+    **{name: (lambda name: lambda layout, sizing, data: resistor_cell(layout, sizing, name))(name) for name in RESISTORS},
+    **{name: (lambda name: lambda layout, sizing, data: spiral_cell(layout, sizing, data, name))(name) for name in SPIRAL_ELEMENTS},
+    "cascode": lambda layout, sizing, data: cascode_layout.cascode_cell(layout, sizing, data),
 }
 
 
-def build(name, folder):
+def build(name, folder, sizing_path=None):
     layout = tech.new_layout()
-    BUILDERS[name](layout)
+    if name == "bias":
+        bias.bias_cell(layout, sizing_path or SIZING)
+    else:
+        sizing, data = read_sizing(sizing_path)
+        builder = BUILDERS[name]
+        if name in ("q1_array", "q2_array"):
+            builder(layout, sizing)
+        else:
+            builder(layout, sizing, data)
     path = pathlib.Path(folder) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     # no PCell context, so that the GDS reads back without the kit's library
@@ -173,16 +222,18 @@ def build(name, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the GDS of the cascode core cells.")
-    parser.add_argument("cells", nargs="*", default=list(BUILDERS), help="cells to write (default: all)")
+    names = [*BUILDERS, "bias"]
+    parser = argparse.ArgumentParser(description="Write the GDS of the signal path's cells and the bias cell.")
+    parser.add_argument("cells", nargs="*", default=names, help="cells to write (default: all)")
     parser.add_argument("--out", default="build/gds", help="output folder")
+    parser.add_argument("--sizing", default=None, help=f"sizing file (default: {SIZING.relative_to(ROOT)})")
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in BUILDERS]
+    unknown = [name for name in args.cells if name not in names]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; cells are {', '.join(BUILDERS)}")
+        parser.error(f"unknown cell {', '.join(unknown)}; cells are {', '.join(names)}")
     for name in args.cells:
         try:
-            path = build(name, args.out)
+            path = build(name, args.out, args.sizing)
         except ValueError as error:
             parser.exit(1, f"cells: {name}: {error}\n")
         print(f"writing {path}")

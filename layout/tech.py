@@ -42,25 +42,32 @@ LAYERS = {
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.text": (126, 25),
+    "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
     "TopMetal2.text": (134, 25),
     "PolyRes": (128, 0),
     "Vmim": (129, 0),
 }
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # Cut layers between neighbouring metals: size, space, enclosure by the metal below and above
-# Via1: V1.a, V1.b1, V1.c1; Via2 to Via4: Vn.a, Vn.b1, Vn.c1 and Mn.c1; TopVia1: TV1.a, TV1.b, TV1.c, TV1.d
+# Via1: V1.a, V1.b1, V1.c1; Via2 to Via4: Vn.a, Vn.b1, Vn.c1 and Mn.c1; TopVia1: TV1.a, TV1.b, TV1.c, TV1.d;
+# TopVia2: TV2.a, TV2.b, TV2.c, TV2.d
 CUTS = {
     ("Metal1", "Metal2"): ("Via1", 0.19, 0.29, 0.05, 0.05),
     ("Metal2", "Metal3"): ("Via2", 0.19, 0.29, 0.05, 0.05),
     ("Metal3", "Metal4"): ("Via3", 0.19, 0.29, 0.05, 0.05),
     ("Metal4", "Metal5"): ("Via4", 0.19, 0.29, 0.05, 0.05),
     ("Metal5", "TopMetal1"): ("TopVia1", 0.42, 0.42, 0.10, 0.42),
+    ("TopMetal1", "TopMetal2"): ("TopVia2", 0.90, 1.06, 0.50, 0.50),
 }
 
-MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20, "TopMetal1": 1.64}
+MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20, "TopMetal1": 1.64,
+             "TopMetal2": 2.00}
+
+# TopMetal1 and TopMetal2 space (TM1.b, TM2.b)
+TOP_SPACE = {"TopMetal1": 1.64, "TopMetal2": 2.00}
 
 # Contacts on Activ: Cnt.a, Cnt.b, Cnt.c, and Metal1 endcap M1.c1
 CONT_SIZE = 0.16

@@ -1,14 +1,18 @@
-# Core cells against their schematics
+# Signal path cells against the sizing file and their netlists
 
 import re
+import shutil
+import tomllib
 
 import klayout.db as db
 import pytest
 
 from conftest import ROOT, region
-from layout import cells, hbt, tech
+from howtune import leaves
+from layout import cells, extract, tech
 
-CELLS = ["q1_array", "q2_array", "cex", "lna_core", "lg", "le", "ld"]
+LEAVES = leaves.CELLS
+SIZING = tomllib.loads((ROOT / "spec" / "cascode_sizing.toml").read_text())
 
 
 def read_subcircuits(path):
@@ -35,11 +39,11 @@ def read_subcircuits(path):
 LAYOUTS = {}
 
 
-def read_gds(name):
+def read_gds(name, folder=None):
     """Top cell of a built GDS; the layout is kept so that the cell stays valid."""
-    path = ROOT / "build" / "gds" / f"{name}.gds"
+    path = (folder or ROOT / "build" / "gds") / f"{name}.gds"
     assert path.is_file(), f"{path} is missing: run make gds"
-    layout = LAYOUTS.setdefault(name, db.Layout())
+    layout = LAYOUTS.setdefault(str(path), db.Layout())
     if layout.cell(name) is None:
         layout.read(str(path))
     return layout.cell(name)
@@ -56,7 +60,11 @@ def top_labels(cell):
     return found
 
 
-@pytest.mark.parametrize("name", CELLS)
+def units(cell, layer="MIM"):
+    return [box.to_dtype(cell.layout().dbu) for box in (polygon.bbox() for polygon in region(cell, layer).each())]
+
+
+@pytest.mark.parametrize("name", LEAVES)
 def test_every_port_is_labelled(name):
     circuits = read_subcircuits(ROOT / "build" / "netlist" / f"{name}.spice")
     ports = set(circuits[name]["ports"])
@@ -65,53 +73,181 @@ def test_every_port_is_labelled(name):
     assert found == ports
 
 
-@pytest.mark.parametrize("name, devices", [("q1_array", cells.Q1_DEVICES), ("q2_array", cells.Q2_DEVICES)])
-def test_arrays_match_their_schematics(name, devices):
+def test_cascode_labels_its_ports_and_inner_nets():
+    circuit = read_subcircuits(ROOT / "build" / "netlist" / "cascode.spice")["cascode"]
+    nets = {word for words in circuit["instances"] for word in words[1:] if "=" not in word}
+    found = top_labels(read_gds("cascode"))
+    print(f"cascode labels {sorted(found)}")
+    assert set(circuit["ports"]) <= found
+    assert found <= set(circuit["ports"]) | nets
+    assert {"G", "B1", "E1", "MID", "C2", "VD", "Z"} <= found
+
+
+@pytest.mark.parametrize("name, key", [("q1_array", "q1"), ("q2_array", "q2")])
+def test_arrays_follow_the_sizing(name, key):
+    devices = int(SIZING["devices"][key])
     circuit = read_subcircuits(ROOT / "build" / "netlist" / f"{name}.spice")[name]
     transistors = [words for words in circuit["instances"] if words[5] == "npn13G2"]
     assert len(transistors) == len(circuit["instances"]) == devices
-    assert all(words[1:5] == ["C", "B", "E", "GND"] and words[6] == f"Nx={cells.EMITTERS}" for words in transistors)
+    assert all(words[1:5] == ["C", "B", "E", "GND"] and words[6] == "Nx=10" for words in transistors)
 
     cell = read_gds(name)
     trans = region(cell, "TRANS")
     windows = region(cell, "EmWind")
     assert trans.count() == devices
     for marker in trans.each():
-        assert windows.interacting(db.Region(marker)).count() == cells.EMITTERS
+        assert windows.interacting(db.Region(marker)).count() == 10
 
 
-def test_cex_matches_its_schematic():
-    circuit = read_subcircuits(ROOT / "build" / "netlist" / "cex.spice")["cex"]
-    assert len(circuit["instances"]) == cells.CEX_UNITS
-    side = f"{cells.CEX_SIDE}e-6"
+@pytest.mark.parametrize("name, element", [("cin", "c_in"), ("cex", "c_ex"), ("csh", "c_shunt"), ("cout", "c_out"),
+                                           ("cdec", "c_dec"), ("czero", "c_zero")])
+def test_mim_arrays_follow_the_sizing(name, element):
+    entry = SIZING[element]
+    side = (entry["w"] * 1e6, entry["l"] * 1e6)
+    circuit = read_subcircuits(ROOT / "build" / "netlist" / f"{name}.spice")[name]
+    assert len(circuit["instances"]) == entry["units"]
     for words in circuit["instances"]:
         fields = dict(re.findall(r"(\w+)=(\S+)", " ".join(words)))
-        assert words[1:4] == ["PLUS", "MINUS", "cap_cmim"]
-        assert fields["w"] == side and fields["l"] == side and fields["m"] == "1"
+        assert words[3] == "cap_cmim" and fields["m"] == "1"
+        assert (float(fields["w"]) * 1e6, float(fields["l"]) * 1e6) == pytest.approx(side)
 
-    cell = read_gds("cex")
-    units = region(cell, "MIM")
-    assert units.count() == cells.CEX_UNITS
-    for unit in units.each():
-        box = unit.bbox().to_dtype(cell.layout().dbu)
-        assert box.width() == pytest.approx(cells.CEX_SIDE) and box.height() == pytest.approx(cells.CEX_SIDE)
+    drawn = units(read_gds(name))
+    assert len(drawn) == entry["units"]
+    for box in drawn:
+        assert (box.width(), box.height()) == pytest.approx(side)
 
 
-def test_core_connects_the_cascode():
-    circuit = read_subcircuits(ROOT / "build" / "netlist" / "lna_core.spice")["lna_core"]
-    instances = {words[0]: words[1:] for words in circuit["instances"]}
-    assert instances["xq1"] == ["MID", "B1", "E1", "GND", "q1_array"]
-    assert instances["xq2"] == ["C2", "B2", "MID", "GND", "q2_array"]
-    assert instances["xcex"] == ["B1", "E1", "cex"]
+def test_czero_returns_its_units_to_vcc_and_gnd():
+    circuit = read_subcircuits(ROOT / "build" / "netlist" / "czero.spice")["czero"]
+    returns = [words[2] for words in circuit["instances"]]
+    supply = SIZING["c_zero"]["to_supply"]
+    assert returns.count("VCC") == supply and returns.count("GND") == SIZING["c_zero"]["units"] - supply
 
-    # the core holds each block once
-    cell = read_gds("lna_core")
+
+@pytest.mark.parametrize("name, element", [("rb", "r_b"), ("rstab", "r_stab"), ("rcc", "r_cc"), ("rbleed", "r_bleed")])
+def test_resistors_follow_the_sizing(name, element):
+    entry = SIZING[element]
+    circuit = read_subcircuits(ROOT / "build" / "netlist" / f"{name}.spice")[name]
+    assert len(circuit["instances"]) == entry["segments"]
+    bodies = units(read_gds(name), "PolyRes")
+    assert len(bodies) == entry["segments"]
+    for box in bodies:
+        assert (box.width(), box.height()) == pytest.approx((entry["w"] * 1e6, entry["l"] * 1e6))
+
+
+def test_cascode_holds_every_cell_once():
+    cell = read_gds("cascode")
     children = sorted(instance.cell.name for instance in cell.each_inst())
-    assert children == ["cex", "q1_array", "q2_array"]
-    assert region(cell, "TRANS").count() == cells.Q1_DEVICES + cells.Q2_DEVICES
+    print("cascode holds", children)
+    assert children == sorted(LEAVES)
+    assert region(cell, "TRANS").count() == SIZING["devices"]["q1"] + SIZING["devices"]["q2"]
+
+
+def changed_sizing(tmp_path, edit):
+    text = (ROOT / "spec" / "cascode_sizing.toml").read_text()
+    path = tmp_path / "sizing.toml"
+    path.write_text(edit(text))
+    return path
+
+
+def set_value(text, table, key, value):
+    """A sizing file with one key of one table set to a new value."""
+    start = text.index(f"[{table}]\n")
+    end = text.find("\n[", start + 1)
+    block = text[start:end]
+    changed, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", block, count=1, flags=re.MULTILINE)
+    assert count == 1, f"no {key} in [{table}]"
+    return text[:start] + changed + text[end:]
+
+
+def test_layout_follows_a_changed_sizing(tmp_path):
+    def edit(text):
+        text = set_value(text, "devices", "q1", 4)
+        text = set_value(text, "c_in", "units", 10)
+        text = set_value(text, "l_g", "nr_r", 3)
+        return set_value(text, "l_g", "d", 2.0e-4)
+
+    sizing = changed_sizing(tmp_path, edit)
+    out = tmp_path / "gds"
+    assert cells.main(["q1_array", "cin", "lg", "cascode", "--sizing", str(sizing), "--out", str(out)]) == 0
+    assert region(read_gds("q1_array", out), "TRANS").count() == 4
+    assert len(units(read_gds("cin", out))) == 10
+    layout, top = extract.read_cell("lg", out / "lg.gds")
+    (coil,) = extract.spiral_cells(layout)
+    shape = extract.measure(coil)
+    print("lg drawn from the changed sizing:", shape)
+    assert shape["turns"] == 3 and shape["inner"] == pytest.approx(200.0)
+    whole = read_gds("cascode", out)
+    assert region(whole, "TRANS").count() == 4 + SIZING["devices"]["q2"]
+    assert len(units(whole)) == sum(SIZING[name]["units"] for name in ("c_ex", "c_shunt", "c_out", "c_dec", "c_zero")) + 10
+
+
+def test_cut_le_is_drawn_as_a_short(tmp_path):
+    sizing = changed_sizing(tmp_path, lambda text: set_value(text, "l_e", "nr_r", 0))
+    out = tmp_path / "gds"
+    assert cells.main(["le", "cascode", "--sizing", str(sizing), "--out", str(out)]) == 0
+    le = read_gds("le", out)
+    assert region(le, "TopMetal2").count() == 1
+    assert not extract.spiral_cells(le.layout())
+    assert len(extract.spiral_cells(read_gds("cascode", out).layout())) == 2
+
+
+def test_garbled_sizing_is_refused(tmp_path, capsys):
+    sizing = changed_sizing(tmp_path, lambda text: text.replace("[c_in]", "[c_in"))
+    with pytest.raises(SystemExit):
+        cells.main(["cin", "--sizing", str(sizing), "--out", str(tmp_path)])
+    assert "is not a sizing file" in capsys.readouterr().err
+
+
+def test_missing_sizing_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        cells.main(["cin", "--sizing", str(tmp_path / "none.toml"), "--out", str(tmp_path)])
+    assert "no sizing file" in capsys.readouterr().err
 
 
 def test_unknown_cell_is_refused(capsys):
     with pytest.raises(SystemExit):
         cells.main(["nocell", "--out", "unused"])
     assert "unknown cell nocell" in capsys.readouterr().err
+
+
+def test_leaf_netlists_refuse_a_garbled_sizing(tmp_path, capsys):
+    sizing = changed_sizing(tmp_path, lambda text: set_value(text, "c_in", "units", "\"many\""))
+    with pytest.raises(SystemExit):
+        leaves.main(["cin", "--sizing", str(sizing), "--out", str(tmp_path)])
+    assert "is not a sizing file" in capsys.readouterr().err
+
+
+def test_leaf_netlist_of_a_cut_spiral_is_dropped(tmp_path):
+    sizing = changed_sizing(tmp_path, lambda text: set_value(text, "l_e", "nr_r", 0))
+    stale = tmp_path / "le.spice"
+    shutil.copy(ROOT / "build" / "netlist" / "le.spice", stale)
+    assert leaves.main(["le", "lg", "--sizing", str(sizing), "--out", str(tmp_path)]) == 0
+    assert not stale.exists()
+    assert (tmp_path / "lg.spice").is_file()
+
+
+def test_floorplan_of_the_plan():
+    cell = read_gds("cascode")
+    layout = cell.layout()
+    markers = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in
+                      db.Region(cell.begin_shapes_rec(layout.layer(27, 0))).merged().each()), key=lambda box: box.left)
+    trans = sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region(cell, "TRANS").each()),
+                   key=lambda box: box.bottom)
+    assert len(markers) == 3
+    lg, le, ld = markers
+    q1 = [box for box in trans if box.bottom == trans[0].bottom]
+    q2 = [box for box in trans if box.bottom != trans[0].bottom]
+    assert len(q1) == SIZING["devices"]["q1"] and len(q2) == SIZING["devices"]["q2"]
+    q1_span = (min(box.left for box in q1), max(box.right for box in q1))
+    print(f"L_g {lg}, L_e {le}, L_d {ld}, Q1 from {q1_span[0]:.1f} to {q1_span[1]:.1f} um")
+
+    # L_e directly under Q1, Q2 over Q1, L_g and L_d on either side
+    assert le.left < q1_span[0] and q1_span[1] < le.right and le.top < min(box.bottom for box in q1)
+    assert min(box.bottom for box in q2) > max(box.top for box in q1)
+    assert lg.right < q1_span[0] and ld.left > q1_span[1]
+    assert lg.right < le.left and ld.left > le.right
+
+    # ports on the top metal
+    texts = {shape.text_string for shape in cell.shapes(tech.layer(layout, "TopMetal2.text")).each() if shape.is_text()}
+    assert {"RFIN", "RFOUT", "VCC", "VB1", "VB2", "GND"} <= texts

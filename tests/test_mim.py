@@ -2,6 +2,7 @@
 
 import re
 
+import klayout.db as db
 import pytest
 
 from conftest import boxes, region
@@ -33,12 +34,35 @@ def test_plates_and_vias_keep_their_enclosures(layout):
     assert (region(array.cell, "TopVia1") & units).is_empty()
 
 
-def test_cex_is_the_first_cut_value(layout):
-    total = cells.CEX_UNITS * mim.mim_capacitance(cells.CEX_SIDE, cells.CEX_SIDE)
-    print(f"C_ex = {total * 1e12:.4f} pF")
-    # hand calculation: 4 x (1.5 fF/um2 x 14.09^2 um2 + 0.04 fF/um x 4 x 14.09 um) = 1.2002 pF
-    assert total == pytest.approx(1.2002e-12, rel=1e-4)
-    assert total == pytest.approx(1.2e-12, rel=5e-3)
+def test_cex_is_the_sizing_value(layout):
+    sizing, data = cells.read_sizing()
+    capacitor = sizing.c_ex
+    side = capacitor.width * 1e6
+    total = capacitor.units * mim.mim_capacitance(side, capacitor.length * 1e6)
+    # hand calculation: units x (1.5 fF/um2 x side^2 + 0.04 fF/um x 4 x side)
+    by_hand = capacitor.units * (1.5e-15 * side ** 2 + 0.04e-15 * 4 * side)
+    print(f"C_ex = {total * 1e12:.4f} pF of {capacitor.units} units of {side} um, by hand {by_hand * 1e12:.4f} pF")
+    assert total == pytest.approx(by_hand, rel=1e-4)
+    assert total == pytest.approx(data["c_ex"]["value"], rel=5e-3)
+
+
+def test_rows_share_the_units_and_join_their_top_plates(layout):
+    array = mim.cmim_array(layout, "rows", 10.0, 10.0, 5, rows=[3, 2])
+    drawn = boxes(array.cell, "MIM")
+    assert len(drawn) == 5
+    assert sorted({bottom for _, bottom, _, _ in drawn}) == [0.0, pytest.approx(10.0 + 2 * tech.MIM_METAL5_ENCLOSURE + mim.ROW_GAP)]
+    assert len(array.minus_pads) == 2
+    assert array.plus_pad[1] < array.minus_pads[0][3] < array.minus_pads[1][1] < array.plus_pad[3]
+    assert array.minus_pad[3] == pytest.approx(array.minus_pads[1][3])
+
+
+def test_rows_keep_their_bottom_plates_apart_unless_joined(layout):
+    array = mim.cmim_array(layout, "apart", 10.0, 10.0, 5, rows=[3, 2], joined=False)
+    metal5 = region(array.cell, "Metal5")
+    first, second = (db.Region(db.Box(*(round(value / layout.dbu) for value in pad))) for pad in array.minus_pads)
+    assert metal5.interacting(first).count() == 1
+    assert (metal5.interacting(first) & metal5.interacting(second)).is_empty()
+    assert array.minus_pad == array.minus_pads[0]
 
 
 def test_kit_model_gives_the_same_capacitance(tmp_path):

@@ -227,7 +227,7 @@ def test_bad_xschem_run_fails(tmp_path, demo, monkeypatch, script, match):
     assert not (tmp_path / "netlist" / "demo.spice").exists()
 
 
-@pytest.mark.parametrize("cell", ["q1_array", "lna_core"])
+@pytest.mark.parametrize("cell", ["cascode", "lna"])
 def test_netlist_matches_the_makefile(tmp_path, cell):
     # Run both on a schematic of the project, the second one with a symbol from xschem/
     assert shutil.which("make"), "make is not on PATH"

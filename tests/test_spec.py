@@ -180,6 +180,11 @@ REFUSALS = [
     refusal("unknown bias key", lambda text: replace(text, "mirror = 2", "mirror = 2\nhelper = true"),
             r"\[bias\]: unknown key helper"),
     refusal("bleed missing", lambda text: replace(text, "r_bleed = 100e3\n", ""), "r_bleed is missing"),
+    refusal("unknown layout key", lambda text: replace(text, "c2 = 130e-15", "c2 = 130e-15\nc3 = 1e-15"),
+            r"\[layout\]: unknown key c3"),
+    refusal("layout below zero", lambda text: replace(text, "c2 = 130e-15", "c2 = -1e-15"), "c2 = -1e-15 must be above"),
+    refusal("layout as text", lambda text: replace(text, "r_b1 = 0.32", 'r_b1 = "0.32"'), "r_b1 must be a number"),
+    refusal("layout not a table", lambda text: "layout = 1\n" + drop_table(text, "layout"), "layout must be a table"),
 ]
 
 
@@ -284,3 +289,11 @@ def test_command_refuses_empty_band(tmp_path, capsys, monkeypatch):
     # stand in for the search, which an empty band would otherwise start
     monkeypatch.setattr(cli.sizing, "run", lambda *arguments, **options: None)
     assert_refused(capsys, tmp_path / "out", ["--spec", str(SPEC), "--band", ""], "band")
+
+
+def test_layout_allowances_are_read_and_default_to_none(tmp_path):
+    read = spec.read(SPEC)
+    print("layout allowances:", read.layout)
+    assert read.layout["c2"] == pytest.approx(130e-15) and read.layout["r_e1"] == pytest.approx(0.13)
+    path = write_case(tmp_path, drop_table(SPEC.read_text(), "layout"))
+    assert spec.read(path, root=tmp_path).layout == {key: 0.0 for key in spec.LAYOUT}

@@ -15,6 +15,7 @@ from layout import cells, extract, spiral, spiral_check, tech
 SPIRAL_CELLS = ["lg", "le", "ld"]
 DECK_TABLE = ROOT / "tests" / "cases" / "inductor2_deck.csv"
 PATCHES = sorted((ROOT / "tests" / "cases").glob("spiral_*.patch"))
+SPIRALS = cells.sized_spirals()
 
 
 def read_deck_table():
@@ -93,11 +94,11 @@ def test_marker_just_under_the_rule_is_drawn(layout):
 
 
 def test_largest_marker_under_the_rule_is_drawn(layout):
-    coil = spiral.inductor2(layout, *cells.SPIRALS["lg"])
+    coil = spiral.inductor2(layout, *SPIRALS["lg"])
     left, _, right, _ = coil.marker
     print(f"lg marker {right - left:.2f} um wide")
-    assert right - left == pytest.approx(inductor.Spiral(*(value * 1e-6 for value in cells.SPIRALS["lg"][:3]),
-                                                         cells.SPIRALS["lg"][3]).marker_width * 1e6)
+    assert right - left == pytest.approx(inductor.Spiral(*(value * 1e-6 for value in SPIRALS["lg"][:3]),
+                                                         SPIRALS["lg"][3]).marker_width * 1e6)
     assert right - left < 400
 
 
@@ -110,7 +111,7 @@ def test_cell_holds_one_spiral_with_its_pins(name):
     pins = extract.pins(spirals[0])
     assert sorted(pins) == ["LA", "LB"]
     shape = extract.measure(spirals[0])
-    width, space, diameter, turns = cells.SPIRALS[name]
+    width, space, diameter, turns = SPIRALS[name]
     assert (shape["width"], shape["space"], shape["inner"], shape["turns"]) == (width, space, diameter, turns)
 
 
@@ -124,7 +125,7 @@ def test_extraction_puts_the_inductor_back(name):
     assert len(devices) == 1
     assert devices[0][1:5] == ["LA", "LB", "GND", "inductor"]
     (listed,) = spiral_check.listed_spirals(built("pex", name))
-    width, space, diameter, turns = cells.SPIRALS[name]
+    width, space, diameter, turns = SPIRALS[name]
     assert listed["turns"] == turns
     assert (listed["width"], listed["space"]) == pytest.approx((width, space))
     assert listed["diameter"] == pytest.approx(diameter + 2 * (turns - 1) * extract.PCELL_STEP)
@@ -187,11 +188,19 @@ def test_built_spirals_match_their_netlists(capsys):
     assert "spiral geometry: PASS" in capsys.readouterr().out
 
 
+def test_signal_path_spirals_match_its_netlists(capsys):
+    assert spiral_check.main(["cascode", "--gds", str(ROOT / "build" / "gds"), "--netlists",
+                              str(ROOT / "build" / "netlist"), str(ROOT / "build" / "pex")]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "spiral geometry: PASS" in output
+
+
 @pytest.fixture(scope="module")
 def project_copy(tmp_path_factory):
     """The parts of the project that draw the cells, for patches to change."""
     copy = tmp_path_factory.mktemp("project")
-    for folder in ("layout", "howtune"):
+    for folder in ("layout", "howtune", "spec"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     return copy
 
@@ -232,7 +241,9 @@ def test_missing_netlist_fails(tmp_path):
 def test_netlist_without_spiral_fails(tmp_path):
     netlist = write_netlist(tmp_path / "lg.spice", "R1 LA LB 1k")
     problems = spiral_check.check("lg", built("gds", "lg"), [netlist])
-    assert problems == ["%s: drawn inductor2 (w=12.5 s=2.1 d=255.04 turns=3) is in no instance" % netlist]
+    width, space, diameter, turns = SPIRALS["lg"]
+    drawn = f"w={width:g} s={space:g} d={diameter + 2 * (turns - 1) * extract.PCELL_STEP:g} turns={turns}"
+    assert problems == [f"{netlist}: drawn inductor2 ({drawn}) is in no instance"]
 
 
 def pair(first, second):
@@ -289,14 +300,14 @@ def test_missing_magic_setup_fails(tmp_path, monkeypatch):
 
 def test_two_spirals_in_one_cell_come_back_as_two_devices(tmp_path):
     layout = tech.new_layout()
-    first = spiral.inductor2(layout, *cells.SPIRALS["ld"])
-    second = spiral.inductor2(layout, *cells.SPIRALS["le"])
+    first = spiral.inductor2(layout, *SPIRALS["lg"])
+    second = spiral.inductor2(layout, *SPIRALS["ld"])
     top = layout.create_cell("pair")
     top.insert(db.DCellInstArray(first.cell.cell_index(), db.DTrans()))
     shift = db.DVector(first.marker[2] - second.marker[0] + 10, 0)
     top.insert(db.DCellInstArray(second.cell.cell_index(), db.DTrans(shift)))
 
-    # L_d's LB joins L_e's LA on TopMetal1 below both; the other ends are pins
+    # L_g's LB joins L_d's LA on TopMetal1 below both; the other ends are pins
     _, joined = first.pins["LB"]
     _, other = second.pins["LA"]
     other = cells.moved(other, shift.x, 0)
@@ -320,4 +331,4 @@ def test_two_spirals_in_one_cell_come_back_as_two_devices(tmp_path):
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert sorted(words[1:5] for words in devices) == [["A", "MID", "GND", "inductor"], ["MID", "B", "GND", "inductor"]]
     widths = {words[1]: words[5] for words in devices}
-    assert widths == {"A": "w=10u", "MID": "w=3u"}
+    assert widths == {"A": f"w={SPIRALS['lg'][0]:g}u", "MID": f"w={SPIRALS['ld'][0]:g}u"}

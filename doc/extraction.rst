@@ -1,0 +1,124 @@
+Figures after extraction
+========================
+
+The binding rows of the specification (S21, S11, NF and IIP3 over 1.71 to
+1.98 GHz) hold after extraction. ``scripts/extraction_figures.py`` runs the
+signal path's own testbenches on the schematic netlist of ``cascode`` and on
+its extracted netlist, at the corners tt, slow_hot and fast_cold, and sets
+the two side by side with the limit of each row.
+
+The testbenches are those that the sizing is held against (Sizing the
+cascode, section Held against ngspice). They feed VB1 and VB2 from the
+ideal feeds of the ``[testbench]`` table of the sizing file, put a 150 fF
+pad on each RF port, and take each corner's supply, temperature and kit
+libraries from the specification. The bias cell is not part of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench
+     - Taken over the band as
+   * - S21
+     - ``sp`` at the seven frequencies of ``[prediction.*]``, 1.71 to
+       1.98 GHz
+     - the least value
+   * - S11
+     - the same ``sp`` run
+     - the greatest value
+   * - NF
+     - ``.noise`` at the same frequencies, from a 50 ohm source at 290 K
+       into a noiseless load
+     - the greatest value
+   * - IIP3
+     - a two-tone transient of -30 dBm tones for each pair of
+       ``iip3_pairs`` (1.71/1.72, 1.84/1.85 and 1.97/1.98 GHz), read by
+       ``benches/ip3.py`` over one 100 ns period of the spacing
+     - the least over the three pairs, each pair giving the lower of its
+       two intercepts
+
+Running it
+----------
+
+You need the schematic netlist (``make netlists``) and the extracted
+netlist. Each must define ``.subckt cascode RFIN RFOUT VCC VB1 VB2 GND``
+with its ports in exactly this order, because the testbenches connect them
+by position. Run from the project's root::
+
+    build/venv/bin/python scripts/extraction_figures.py \
+        --schematic build/netlist/cascode.spice \
+        --extracted build/pex/cascode.spice \
+        --sizing spec/cascode_sizing.toml --spec spec/lna.toml \
+        --jobs 3 --out build/extraction
+
+The script makes 30 ngspice runs: for each netlist and corner, one ``sp``,
+one ``.noise`` and three two-tone transients. Each run has its own folder
+under ``build/extraction/runs/`` and one ngspice thread. ``--jobs`` sets
+the number of worker processes, each running one ngspice at a time
+(default 1). The ``sp`` and ``.noise`` runs take about 0.1 s each and run
+first, so that a netlist that ngspice refuses stops the script within a
+second. A two-tone transient took 13 to 23 s in the runs made for this
+guide, and the whole script took 102 to 118 s with ``--jobs 3`` on a
+shared machine of 8 cores. The script prints a line for each finished run,
+then the table, then the frequency (or tone pair) at which each figure of
+the extracted netlist falls.
+
+Every input is checked before the first run. The script stops with exit
+status 2, and writes no table, when a netlist is missing, has no
+``cascode`` subcircuit or has its ports in another order, when the sizing
+file cannot be read or lacks the predictions' frequencies and tone pairs
+at a corner, when a run fails or its output cannot be read, when a value
+is not a finite number, when a figure is missing, or when a netlist or the
+sizing file changed while the runs were made. After the first failure no
+further run is started. Tables of an earlier run are deleted at the start,
+so a failed run never leaves an old table behind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - every row is met after extraction
+   * - 1
+     - a row misses its limit after extraction. The tables are written
+       and the misses are printed.
+   * - 2
+     - an input or a run failed; no table is written
+
+The table
+---------
+
+The script writes the table as ``extraction_figures.csv`` and as
+``extraction_figures.rst`` (a ``list-table``) in the folder of ``--out``.
+Both begin with the command, the date, and the path and sha256 of each
+netlist and of the sizing file, so that you can tell which run made them.
+In the CSV file these header lines begin with ``#``. The limits are the
+rows of the specification as ``howtune.spec`` reads them from the locked
+limits file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Contents
+   * - corner
+     - tt, slow_hot or fast_cold
+   * - figure
+     - S21 least, S11 greatest, NF greatest or IIP3 least
+   * - schematic, extracted
+     - the figure from each netlist, in dB (IIP3 in dBm)
+   * - change
+     - extracted less schematic
+   * - limit
+     - the row's limit, at least 14 dB (S21), at most -10 dB (S11), at
+       most 2.5 dB (NF) and at least -10 dBm (IIP3). The CSV file gives the
+       bound (``>=`` or ``<=``) and the limit in two columns.
+   * - margin
+     - how far the extracted figure lies inside the limit, negative when
+       it misses
+
+Figures
+-------
+
+.. include:: extraction_figures.rst
