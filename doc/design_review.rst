@@ -16,12 +16,12 @@ The failing cases in these tables come from the hand calculations of the
 design review and from its short ngspice runs of a simplified core (kit VBIC
 devices, spirals as an inductance with series resistance, 150 fF pads, no
 extraction). The coverage column says what now judges each case, and where
-it cites a figure, it names the run. Of the block, the cascode core cells
-(q1_array, q2_array, cex and lna_core), the spiral cells (lg, le and ld) and
-the bias cell are built, with layout, schematic, and DRC, LVS and extraction
-in signoff. The signal path ``cascode`` and the top cell ``lna`` are
-schematics so far, so every row of the specification runs on the schematic
-of ``lna`` only. A coverage entry marked planned waits for a part that is not
+it cites a figure, it names the run. Of the block, the signal path
+``cascode`` with its cells and the bias cell are built, with layout,
+schematic, and DRC, LVS and extraction in signoff. The top cell ``lna`` is a
+schematic so far, so every row of the specification runs on the schematic of
+``lna`` only, and the signal path's own figures after extraction are in
+Figures after extraction. A coverage entry marked planned waits for a part that is not
 built yet. When you add that part, you should also add the coverage entry
 given for it.
 
@@ -239,10 +239,12 @@ The design review found these parts of the plan in order:
   its sense node high, which the dc bench found in one mismatch sample. A
   weak pull-down of the sense node (``doc/bias.rst``) removed it.
 - Cutting a turn from L_e makes S11 fail, because R_in drops to 15 to
-  20 ohm.
+  20 ohm. The fault entry le_cut_turn cuts the one turn of the sized L_e in
+  the sizing file and the schematic, and the layout, drawn from the sizing
+  file, follows with a short in its place.
 - LVS catches a short from Q2's base to its collector. This one is run now,
   as the fault entry q2_base_collector_short, which signoff plants in the
-  layout of lna_core and which LVS of lna_core catches.
+  layout of cascode and which LVS of cascode catches.
 - Q1's base settles in about 50 ns and the mirror nodes in nanoseconds. The
   VBIC thermal time constant is 5.5 ns.
 - R_b adds about 0.01 to the noise factor.

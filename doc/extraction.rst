@@ -2,10 +2,12 @@ Figures after extraction
 ========================
 
 The binding rows of the specification (S21, S11, NF and IIP3 over 1.71 to
-1.98 GHz) hold after extraction. ``scripts/extraction_figures.py`` runs the
-signal path's own testbenches on the schematic netlist of ``cascode`` and on
-its extracted netlist, at the corners tt, slow_hot and fast_cold, and sets
-the two side by side with the limit of each row.
+1.98 GHz) are met after extraction at tt, slow_hot and fast_cold, with the
+least margin in NF at slow_hot (0.14 dB). ``scripts/extraction_figures.py``
+runs the signal path's own testbenches on the schematic netlist of
+``cascode`` and on its extracted netlist (Layout of the signal path, section
+Own extraction), at the three corners, and sets the two side by side with
+the limit of each row. ``make extraction`` runs it. CI does not run it.
 
 The testbenches are those that the sizing is held against (Sizing the
 cascode, section Held against ngspice). They feed VB1 and VB2 from the
@@ -57,9 +59,9 @@ under ``build/extraction/runs/`` and one ngspice thread. ``--jobs`` sets
 the number of worker processes, each running one ngspice at a time
 (default 1). The ``sp`` and ``.noise`` runs take about 0.1 s each and run
 first, so that a netlist that ngspice refuses stops the script within a
-second. A two-tone transient took 13 to 23 s in the runs made for this
-guide, and the whole script took 102 to 118 s with ``--jobs 3`` on a
-shared machine of 8 cores. The script prints a line for each finished run,
+second. A two-tone transient takes 14 to 21 s, and the whole script took 104 s
+with ``--jobs 3`` on a shared machine of 8 cores (the run of the table
+below). The script prints a line for each finished run,
 then the table, then the frequency (or tone pair) at which each figure of
 the extracted netlist falls.
 
@@ -120,5 +122,13 @@ limits file.
 
 Figures
 -------
+
+The sizing holds the layout's wiring as allowances (``[layout]`` in
+``spec/lna.toml``), so the schematic alone is tuned for capacitance that it
+does not have. Its output resonance lies above the band's centre, and the
+wiring of the drawn cell brings it back: S21 at slow_hot falls from 17.04 to
+15.59 dB at 1.98 GHz, and rises at the bottom of the band at tt and
+fast_cold. NF rises by 0.09 to 0.17 dB with the wiring resistance at the
+input. The table below is the run that the documents quote.
 
 .. include:: extraction_figures.rst

@@ -149,7 +149,17 @@ The highest core current at tt is the supply row less the bias cell's
 current and the room for mismatch, divided by the largest of the corner
 spreads and ``highest``: (6 - 0.337 - 0.2) mA / 1.394 = 3.919 mA. The
 least Q of L_g is 9 at 85 C, not the plan's 12, which no inductor2 of 5 to
-6 nH reaches under GFil.i (``doc/spirals.rst``).
+6 nH reaches under GFil.i (``doc/spirals.rst``). The trace widths end at
+25 um, because the corners of a 30 um trace break the kit's slit rule for
+TopMetal2 (Slt.c.TM2).
+
+The layout allowances of ``[layout]`` are the wiring of the drawn
+``cascode`` as its own extraction gives it: capacitance from RFIN, G, B1,
+E1, MID, C2 and RFOUT to ground and from B1 to E1, and wire resistance in
+series with Q1's tied bases and emitters. The equations add them to the
+signal path, so the predictions are those of the drawn cell, and the search
+sizes the output match and the spirals with them (Layout of the signal
+path, section Where the margin went).
 
 Equations
 ---------
@@ -247,7 +257,7 @@ those in ``build/netlist`` only in the path on their first line.
      - Value
      - Drawn as
    * - Q1
-     - 3.909 mA at tt
+     - 3.903 mA at tt
      - 5 npn13G2 of Nx = 10
    * - Q2
      -
@@ -256,26 +266,26 @@ those in ``build/netlist`` only in the path on their first line.
      - 8.00 pF
      - 14 cap_cmim of 19.46 um
    * - R_b
-     - 4.790 kohm
-     - rppd of 1 x 18.37 um
+     - 6.627 kohm
+     - rppd of 1 x 25.52 um
    * - L_g
-     - 5.96 nH, Q 10.5 at 85 C
-     - inductor2 of 4 turns, w 12.5 um, d 185.26 um
+     - 6.63 nH, Q 10.9 at 85 C
+     - inductor2 of 4 turns, w 12.5 um, d 203.90 um
    * - C_ex
-     - 1.309 pF
-     - 3 cap_cmim of 17.00 um
+     - 1.132 pF
+     - 2 cap_cmim of 19.37 um
    * - L_e
-     - 0.593 nH, Q 8.5 at 85 C
-     - inductor2 of 1 turn, w 30 um, d 255.89 um
+     - 0.564 nH, Q 7.3 at 85 C
+     - inductor2 of 1 turn, w 25 um, d 238.50 um
    * - L_d
-     - 5.91 nH, Q 10.5 at 85 C
-     - inductor2 of 4 turns, w 12.5 um, d 183.72 um
+     - 5.54 nH, Q 8.7 at 85 C
+     - inductor2 of 4 turns, w 10 um, d 170.13 um
    * - shunt C
-     - 0.679 pF
-     - 2 cap_cmim of 14.99 um
+     - 0.631 pF
+     - 2 cap_cmim of 14.45 um
    * - C_out
-     - 0.597 pF
-     - 1 cap_cmim of 19.90 um
+     - 0.616 pF
+     - 2 cap_cmim of 14.28 um
    * - C_zero, R_stab
      - 10.0 pF, 10.0 ohm
      - 17 cap_cmim of 19.75 um (13 to VCC, 4 to GND), rppd of 20 x 0.5 um
@@ -286,7 +296,7 @@ those in ``build/netlist`` only in the path on their first line.
      - 100.0 kohm
      - 4 rppd segments of 0.5 x 48.96 um
 
-Predicted figures over the band, before extraction:
+Predicted figures over the band, with the layout allowances of ``[layout]``:
 
 .. list-table::
    :header-rows: 1
@@ -298,44 +308,51 @@ Predicted figures over the band, before extraction:
      - fast_cold
    * - S21, lowest
      - 14 dB or more
-     - 19.52 dB
-     - 16.11 dB
-     - 19.05 dB
+     - 19.34 dB
+     - 16.07 dB
+     - 18.93 dB
    * - NF, highest
      - 2.5 dB or less
-     - 1.43 dB
-     - 2.18 dB
-     - 0.85 dB
+     - 1.48 dB
+     - 2.23 dB
+     - 0.89 dB
    * - S11, highest
      - -10 dB or less
-     - -19.97 dB
-     - -13.59 dB
-     - -14.20 dB
+     - -19.16 dB
+     - -13.24 dB
+     - -13.82 dB
    * - IIP3, lowest
      - -10 dBm or more
-     - -6.85 dBm
-     - -6.53 dBm
-     - -7.89 dBm
+     - -7.12 dBm
+     - -6.88 dBm
+     - -8.16 dBm
 
-Every row is met at every corner with its margin. The least slack is
-+0.038 tolerances, at NF at slow_hot, and IIP3 at fast_cold is as close, at
--7.89 dBm against the -8 dBm that its margin asks for. With the PTAT
-reference the core current stays near its tt value at both extreme corners
-(0.992 and 0.906 of it). g_m goes with the current over the absolute
-temperature, and the printout gives it as 0.831 of tt at slow_hot, where it
-is lowest, and 1.166 at fast_cold. At slow_hot the MIMs are 10% larger, so
-the gain tilts from 19.09 dB at 1.755 GHz to 16.11 dB at 1.98 GHz.
+Every row is met at every corner, but not every row with its margin. The
+least slack is -0.053 tolerances, at NF at slow_hot (2.23 dB against the
+2.2 dB that its 0.3 dB margin asks for), and IIP3 at fast_cold is at
+-8.16 dBm against the -8 dBm of its margin. The allowances cost both: the
+wiring resistance at Q1's base and emitter adds noise, and the capacitance
+on C2 asks for a smaller L_d of lower Q. The search reports the best that it
+found and writes it. After extraction NF at slow_hot is 2.36 dB, 0.14 dB
+inside its limit (Figures after extraction). With the PTAT reference the
+core current stays near its tt value at both extreme corners (0.992 and
+0.906 of it). g_m goes with the current over the absolute temperature, and
+the printout gives it as 0.831 of tt at slow_hot, where it is lowest, and
+1.166 at fast_cold. At slow_hot the MIMs are 10% larger, so the gain tilts
+from 18.66 dB at 1.755 GHz to 16.07 dB at 1.98 GHz.
 
 Held against ngspice
 --------------------
 
 ``tests/test_hold.py`` simulates ``build/netlist/cascode.spice`` at tt with
-the kit's models and the testbench feeds described above, and compares it
-with the predictions of the sizing file. S21 and NF are compared at each of
-the seven frequencies, S11 on its highest value over the band (its nulls
-move by tens of dB), and IIP3 at the pair 1.84 and 1.85 GHz, from a
-two-tone transient of -30 dBm tones read by ``benches/ip3.py`` over one
-100 ns period of the spacing. The figures come from a run of ``pytest
+the kit's models and the testbench feeds described above, with the sizing
+file's layout allowances added as capacitors and resistors (so that it is
+the circuit that the predictions describe), and compares it with the
+predictions of the sizing file. S21 and NF are compared at each of the
+seven frequencies, S11 on its highest value over the band (its nulls move by
+tens of dB), and IIP3 at the pair 1.84 and 1.85 GHz, from a two-tone
+transient of -30 dBm tones read by ``benches/ip3.py`` over one 100 ns
+period of the spacing. The figures come from a run of ``pytest
 tests/test_hold.py -s`` on the present sizing, made for this guide.
 
 .. list-table::
@@ -347,41 +364,41 @@ tests/test_hold.py -s`` on the present sizing, made for this guide.
      - Largest difference
      - Tolerance
    * - S21, 1.71 to 1.98 GHz
-     - 19.52 to 21.03 dB
-     - 19.35 to 20.84 dB
-     - 0.20 dB
+     - 19.34 to 20.69 dB
+     - 19.12 to 20.46 dB
+     - 0.23 dB
      - 1.5 dB
    * - S11, highest
-     - -19.97 dB
-     - -19.21 dB
-     - 0.76 dB
+     - -19.16 dB
+     - -18.35 dB
+     - 0.81 dB
      - 3 dB
    * - NF, 1.71 to 1.98 GHz
-     - 1.24 to 1.43 dB
-     - 1.28 to 1.49 dB
+     - 1.29 to 1.48 dB
+     - 1.32 to 1.54 dB
      - 0.06 dB
      - 0.5 dB
    * - IIP3 at 1.84/1.85 GHz
-     - -6.17 dBm
-     - -5.07 dBm
-     - 1.11 dB
+     - -6.44 dBm
+     - -5.58 dBm
+     - 0.86 dB
      - 3 dB
 
-The IIP3 prediction is not calibrated. Both sides of the pair are
-predicted lower than simulated, at -4.17 and -6.17 dBm against -3.94 and
--5.07 dBm (the predicted sides are printed by ``pytest
-tests/test_cascode.py -s``), so the prediction is on the safe side. S21 is
-predicted 0.17 to 0.20 dB high. In an ngspice operating point of the same
-tt testbench, each Q1 device carries 0.760 mA, against 0.782 mA in the
-equations and 0.776 mA in the replica. The DC drop of 1.4 mV across L_e
-lowers Q1's V_BE, which the equations leave out. NF is predicted 0.04 to
-0.06 dB low. The equations have no noise of the VBIC model's parasitic base
-resistance rbp, which gave 1.0% of the output noise (0.04 dB of NF) in an
-ngspice noise breakdown of the tt testbench at 1.845 GHz.
+The IIP3 prediction is not calibrated and lies on the safe side. S21 is
+predicted 0.2 dB high. In an ngspice operating point of the tt testbench of
+an earlier sizing, each Q1 device carried 0.760 mA, against 0.782 mA in the
+equations, because the DC drop across L_e lowers Q1's V_BE, which the
+equations leave out. NF is predicted 0.04 to 0.06 dB low. The equations have
+no noise of the VBIC model's parasitic base resistance rbp, which gave 1.0%
+of the output noise (0.04 dB of NF) in an ngspice noise breakdown of that
+earlier tt testbench at 1.845 GHz.
 
 At the extreme corners the same testbenches were run by the benchmark below
-(``scripts/benchmark_size.py``, not in CI), on the sizing of its own size
-call, which equals the committed one. IIP3 was simulated at tt only.
+(``scripts/benchmark_size.py``, not in CI), on the sizing of commit f52ee6e,
+before the layout allowances and the 25 um limit of the spiral widths. It has
+not been run again on the present sizing, whose figures after extraction at
+all three corners are in Figures after extraction. IIP3 was simulated at tt
+only.
 
 .. list-table::
    :header-rows: 1
@@ -407,8 +424,8 @@ call, which equals the committed one. IIP3 was simulated at tt only.
      - 0.85 dB
      - 0.88 dB
 
-At slow_hot ngspice leaves S11 2.5 dB inside its row, S21 1.5 dB and NF
-0.21 dB, before extraction.
+At slow_hot ngspice left S11 2.5 dB inside its row, S21 1.5 dB and NF
+0.21 dB on that sizing, before extraction.
 
 With the real bias
 ~~~~~~~~~~~~~~~~~~

@@ -12,10 +12,12 @@ holds a spiral.
 Cells
 -----
 
-The first-cut geometries are in ``SPIRALS`` of ``layout/cells.py``, and the
-schematics in ``xschem/lg.sch``, ``le.sch`` and ``ld.sch`` carry the same
-values on the kit's inductor symbol. The ports of each cell are LA and LB
-(the two ends, on TopMetal1) and GND (the substrate ring, on Metal1).
+The geometries come from the sizing file (``[l_g]``, ``[l_e]`` and
+``[l_d]`` of ``spec/cascode_sizing.toml``), and ``howtune/leaves.py``
+writes each cell's netlist with the same values on the kit's inductor device.
+The ports of each cell are LA and LB (the two ends, on TopMetal1, or on
+TopMetal2 for a single turn) and GND (the substrate ring, on Metal1). The
+present sizing gives:
 
 .. list-table::
    :header-rows: 1
@@ -26,28 +28,37 @@ values on the kit's inductor symbol. The ports of each cell are LA and LB
      - s (um)
      - d (um)
      - Turns
+     - L and Q at 1.845 GHz, 85 C (sizing file)
    * - ``lg``
      - base inductor L_g
      - 12.5
      - 2.1
-     - 255
-     - 3
+     - 203.90
+     - 4
+     - 6.63 nH, 10.9
    * - ``le``
      - degeneration L_e
-     - 3
+     - 25
      - 2.1
-     - 34.1
-     - 2
+     - 238.50
+     - 1
+     - 0.564 nH, 7.3
    * - ``ld``
      - load L_d
      - 10
      - 2.1
-     - 220
-     - 3
+     - 170.13
+     - 4
+     - 5.54 nH, 8.7
+
+The trace widths of the sizing end at 25 um, because the corners of a wider
+trace break the kit's slit rule for TopMetal2 (Slt.c.TM2).
 
 The model gives the figures below, printed by
-``pytest tests/test_inductor.py -s -k band_figures`` for the geometries
-that the own extraction reports. L and R are those of the series branch,
+``pytest tests/test_inductor.py -s -k band_figures`` for the plan's first-cut
+geometries (12.5 um, 255 um and 3 turns for lg; 3 um, 34.1 um and 2 turns for
+le; 10 um, 220 um and 3 turns for ld), which the tests keep as the model's
+cases. L and R are those of the series branch,
 and Q is omega L / R. The single-ended Q is the Q seen at one end with the
 other end and the substrate grounded, so it also holds the substrate loss.
 
@@ -97,7 +108,7 @@ rule reaches more than 4.58 nH (the same test, on its 1 um grid of d).
 The two-turn L_e of the plan has 2.69 ohm of series resistance at 27 C,
 because a coil of 0.3 nH with two turns needs a narrow trace and its feeds
 are long beside it. A single wider turn would have less, and the choice
-belongs to the sizing.
+belongs to the sizing, which takes one turn of 25 um.
 
 What the kit's deck reports
 ---------------------------
@@ -205,7 +216,9 @@ Own extraction
 
 ``make pex`` runs ``layout/extract.py`` on every cell that holds a spiral
 and writes ``build/pex/CELL.spice``, which signoff reads as the cell's
-``extracted`` netlist. For each cell it:
+``extracted`` netlist. For ``cascode`` it also empties the HBTs to their pins
+and adds the wire resistance (Layout of the signal path, section Own
+extraction). For each cell it:
 
 1. flattens every cell but the spirals into the top cell,
 2. measures each spiral across the middle of its octagon (turns, w, s and
@@ -225,7 +238,7 @@ netgen run on the own netlists (``build/signoff/lna/cells/CELL/given``)
 ends with "Circuits match uniquely" for each. Its pex bar, that the
 netlist holds at least half of the capacitance that Magic finds, cannot be
 met. Magic, given the whole layout, counts the spiral's own metal as wiring
-(127.5 fF for ``lg``), and that capacitance sits inside the inductor model as
+(149.7 fF for ``lg``), and that capacitance sits inside the inductor model as
 its oxide capacitance. The three pex items therefore stand in
 ``signoff/pending`` with reasons that begin with ``tool:``. In their place,
 ``tests/test_spiral.py`` runs Magic on the whole layout and holds the
@@ -239,16 +252,16 @@ model's oxide capacitance plus the netlist's wiring to it within 15%:
      - Model oxide (fF)
      - Own netlist wiring (fF)
    * - ``lg``
-     - 127.54
-     - 127.70
+     - 149.72
+     - 149.95
      - 0.054
    * - ``le``
-     - 4.32
-     - 3.94
-     - 0.146
+     - 77.07
+     - 79.32
+     - 0.156
    * - ``ld``
-     - 88.03
-     - 87.93
+     - 100.42
+     - 100.36
      - 0.043
 
 Geometry check

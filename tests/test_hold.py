@@ -24,13 +24,51 @@ def design():
     return spec, sizer.corners["tt"], sizing, data
 
 
+# nodes of the sizing's equations as the schematic names them
+NODES = {"rfin": "RFIN", "g": "G", "b1": "B1", "e1": "E1", "mid": "MID", "c2": "C2", "rfout": "RFOUT"}
+
+
+def with_allowances(text, layout):
+    """The schematic netlist with the layout allowances that the predictions hold, as ngspice elements."""
+    lines, q1 = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and re.match(r"XQ1_\d+$", words[0]):
+            assert words[1:4] == ["MID", "B1", "E1"], line
+            words[2] = "B1Q" if layout["r_b1"] > 0 else "B1"
+            words[3] = "E1Q" if layout["r_e1"] > 0 else "E1"
+            line, q1 = " ".join(words), q1 + 1
+        if line.strip().lower() == ".ends":
+            if layout["r_b1"] > 0:
+                lines.append(f"RLB1 B1 B1Q {layout['r_b1']:.6g}")
+            if layout["r_e1"] > 0:
+                lines.append(f"RLE1 E1Q E1 {layout['r_e1']:.6g}")
+            lines += [f"CL{key.upper()} {node} GND {layout[key]:.6g}" for key, node in NODES.items() if layout[key] > 0]
+            if layout["b1_e1"] > 0:
+                lines.append(f"CLB1E1 B1 E1 {layout['b1_e1']:.6g}")
+        lines.append(line)
+    assert q1 > 0, "no Q1 device in the netlist"
+    return "\n".join(lines) + "\n"
+
+
 @pytest.fixture(scope="module")
-def small_signal(design, tmp_path_factory):
+def held(design, tmp_path_factory):
+    """The netlist that the predictions describe: the schematic with the sizing file's layout allowances."""
+    _, _, _, data = design
+    layout = {key: float(data["layout"][key]) for key in specs.LAYOUT}
+    path = tmp_path_factory.mktemp("held") / "cascode.spice"
+    path.write_text(with_allowances(NETLIST.read_text(), layout))
+    print("layout allowances:", layout)
+    return path
+
+
+@pytest.fixture(scope="module")
+def small_signal(design, held, tmp_path_factory):
     spec, tt, _, data = design
     frequencies = np.array(data["prediction"]["tt"]["frequencies"])
     folder = tmp_path_factory.mktemp("hold")
-    s21, s11 = bench.s_parameters(NETLIST, tt, data, frequencies, folder / "sp")
-    nf = bench.noise_figure(NETLIST, tt, data, frequencies, folder / "noise")
+    s21, s11 = bench.s_parameters(held, tt, data, frequencies, folder / "sp")
+    nf = bench.noise_figure(held, tt, data, frequencies, folder / "noise")
     return frequencies, s21, s11, nf
 
 
@@ -80,11 +118,21 @@ def test_nf_holds(design, small_signal):
     assert compare("NF", nf, data["prediction"]["tt"]["nf_db"], tolerance) <= tolerance
 
 
-def test_iip3_holds(design, tmp_path):
+def test_iip3_holds(design, held, tmp_path):
     spec, tt, _, data = design
     prediction = data["prediction"]["tt"]
     low, high = prediction["iip3_pairs"][1]
-    measured = bench.intercept(NETLIST, tt, data, low, high, tmp_path)
+    measured = bench.intercept(held, tt, data, low, high, tmp_path)
     print(f"two-tone at {low / 1e9:g}/{high / 1e9:g} GHz: {measured}")
     tolerance = spec.rows["iip3"].tolerance
     assert compare("IIP3", measured["iip3_dbm"], prediction["iip3_dbm"][1], tolerance) <= tolerance
+
+
+def test_allowances_become_elements():
+    layout = {key: 0.0 for key in specs.LAYOUT}
+    layout.update(c2=130e-15, r_b1=0.5)
+    text = with_allowances(".subckt cascode RFIN RFOUT VCC VB1 VB2 GND\nXQ1_1 MID B1 E1 GND npn13G2 Nx=10\n.ends\n", layout)
+    print(text)
+    assert "XQ1_1 MID B1Q E1 GND npn13G2 Nx=10" in text
+    assert "RLB1 B1 B1Q 0.5" in text and "CLC2 C2 GND 1.3e-13" in text
+    assert "RLE1" not in text and "CLG " not in text

@@ -1,0 +1,220 @@
+Layout of the signal path
+=========================
+
+The signal path ``cascode`` is drawn from the sizing file. ``layout/cells.py``
+reads ``spec/cascode_sizing.toml`` (or the file that ``--sizing`` names) and
+draws each of its cells with the device counts and geometries found there, and
+``layout/cascode.py`` places them and draws the wiring. ``howtune/leaves.py``
+writes the netlist of each cell from the same file, so that every cell has a
+schematic of its own for LVS. ``make gds`` and ``make netlists`` run both.
+When you run ``howtune size`` again, the layout follows without any edit.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents, from the sizing file
+     - Ports
+   * - ``q1_array``, ``q2_array``
+     - Q1 and Q2, ``[devices] q1`` and ``q2`` npn13G2 of Nx = 10 side by
+       side with shared ties
+     - C, B, E, GND
+   * - ``cin``, ``cex``, ``csh``, ``cout``
+     - C_in, C_ex, the shunt C and C_out, cap_cmim units in one row
+     - PLUS (top plate), MINUS
+   * - ``cdec``
+     - C_dec, in two rows with their plates joined
+     - PLUS, MINUS
+   * - ``czero``
+     - C_zero, one top plate Z over a row returning to GND and a row of
+       ``to_supply`` units returning to VCC
+     - Z, VCC, GND
+   * - ``rb``, ``rstab``, ``rcc``, ``rbleed``
+     - R_b, R_stab, R_cc and R_bleed, straight rppd segments in series
+     - PLUS, MINUS, SUB
+   * - ``lg``, ``le``, ``ld``
+     - the kit's inductor2 with the sizing's w, s, d and nr_r, in a
+       substrate ring. A spiral of no turns is drawn as its cut, a
+       TopMetal2 bar from LA to LB.
+     - LA, LB, GND
+   * - ``cascode``
+     - all of the above, wired
+     - RFIN, RFOUT, VCC, VB1, VB2, GND
+
+Each cell is signed off on its own (drc, lvs and pex), and so is ``cascode``.
+``tests/test_cells.py`` draws the cells again from a changed sizing file (four
+Q1 devices, ten C_in units, an L_g of three turns and 200 um) and checks that
+the layout follows, and that a cut L_e is drawn as a short.
+
+Floorplan
+---------
+
+L_e lies directly under Q1, turned so that its two feeds face up, with LA (E1)
+under the right end of Q1's emitter strap and LB (GND) beside it. Q2 sits over
+Q1. L_g is to the left of L_e, turned so that its feeds face the core, and
+RFIN leaves at the left edge through C_in, which lies under L_g. L_d is to the
+right of L_e with its feeds facing the core, and C_sh and C_out lie between Q2
+and L_d. C_zero, R_stab and C_dec fill the space over Q2 between the two upper
+spirals. VB1, VB2, VCC, RFOUT and GND leave at the top edge. Every port is
+labelled on TopMetal2, and every inner net of the signal path (G, B1, E1, MID,
+C2, VD and Z) carries one label at the point where its capacitors and
+resistors join it.
+
+The cell measures 1128.3 x 595.8 um, 0.672 mm2 (``signoff run``, figure
+cascode.area_um2 = 672290). Each spiral keeps 30 um between its substrate ring
+and the next spiral.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+   * - E1
+     - The emitter strap of Q1 is stacked up to TopMetal2, and a 30 um
+       TopMetal2 strip runs from its right end straight down to L_e's LA feed.
+   * - B1
+     - A TopMetal1 band the width of L_g's feed runs from its LB feed under
+       Q1, and drops to the base bus on Metal3 under each Q1 device.
+   * - MID
+     - Metal3 from Q1's collector bus to Q2's emitter strap, with R_bleed to
+       its right.
+   * - C2
+     - Q2's collector bus is stacked up to TopMetal1 on its own outline, and a
+       TopMetal1 band runs to L_d's LB feed, with C_sh and C_out dropping to
+       it.
+   * - GND
+     - A TopMetal2 spine from L_e's LB feed to a bus along the top edge, with
+       the ties of Q1 and Q2, C_sh, the ground row of C_zero and C_dec on it.
+   * - VB2
+     - From Q2's base bus up a TopMetal2 riser to R_stab and the top edge,
+       crossing the ground bus on TopMetal1.
+
+Two things forced the sizing to change while the layout was drawn. The kit's
+DRC deck wants slits in TopMetal2 wider than 30 um (Slt.c.TM2), and the corners
+of a 30 um spiral trace break that rule, so ``[spirals] widths`` in
+``spec/lna.toml`` now ends at 25 um. The wiring of the drawn layout takes part
+of the margin of S21 and NF at slow_hot, so ``spec/lna.toml`` gives the sizing
+layout allowances (section Where the margin went).
+
+Own extraction
+--------------
+
+Magic cannot extract the kit's inductor2, and its extraction of an npn13G2
+finds one emitter and exchanges le and we, so ``layout/extract.py`` extracts
+``cascode`` itself (``make pex`` writes ``build/pex/cascode.spice``):
+
+1. Every cell but the spirals and the HBT device cells is flattened. Each
+   spiral and each HBT becomes a cell of its own name that holds only its pins.
+2. Magic extracts that layout without resistance. The MIM units and rppd
+   segments stay Magic's devices, and the pin cells are black boxes.
+3. KLayout's ``klayout.pex.RNetExtractor`` gives the wire resistance of every
+   net that reaches a pin, with the kit's sheet and via resistances. Each pin
+   has a node of its own (``E1__q1_array_3_E``), the net's label keeps the
+   net's name, and Magic's devices and capacitors stay on that node.
+4. Each spiral stands again as the kit's inductor device with the deck's w, s,
+   d and nr_r as drawn, and each HBT as an npn13G2 of its cell's Nx.
+5. Metal that only couples, such as the rppd bodies, is tied to GND through
+   1e15 ohm, so that ngspice finds an operating point.
+
+``signoff`` takes the result as the cell's ``extracted`` netlist. It matched
+the schematic and holds 1018 fF of wiring against the 1284 fF that Magic
+finds in the whole layout, where Magic counts the spirals' own metal (the
+model's oxide capacitance, 330 fF) as wiring (``layout/extract.py cascode
+--resistance --capacitance``; ``signoff run``, pex of cascode).
+
+The resistance in series with Q1 comes from that netlist by nodal analysis
+(``layout/series.py``, written by ``make pex`` to
+``build/pex/cascode_series.csv``). The device figures are r_e and r_b of the
+characterisation at typ, Nx = 10 and 0.78 mA per device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Wiring
+     - Device
+     - Share
+   * - Q1's emitters, tied, to L_e's E1 end
+     - 0.126 ohm
+     - r_e 0.569 ohm (five in parallel)
+     - 22%
+   * - Q1's bases, tied, to L_g's B1 end
+     - 0.313 ohm
+     - r_b 2.43 ohm (five in parallel)
+     - 13%
+   * - each Q1 device's emitter
+     - 0.19 to 0.28 ohm
+     - r_e 2.85 ohm
+     - 7 to 10%
+   * - each Q1 device's base
+     - 0.75 to 0.87 ohm
+     - r_b 12.2 ohm
+     - 6 to 7%
+   * - L_g's G end to the G label
+     - 0.019 ohm
+     -
+     -
+
+KLayout's RNetExtractor counts squares along each shape. On the narrow base bus
+of the first cut it gave 1.92 ohm for the outer device where a finite-difference
+estimate gave 0.99 ohm, so the device figures can be up to twice too high where
+current spreads in a narrow strip. Its tessellating mode, which would be
+exact, stops with an internal error on this geometry in KLayout 0.30.12. The
+extraction uses the typical resistances at every corner, and puts all of a
+net's capacitance at its label.
+
+Where the margin went
+---------------------
+
+The first layout, on the sizing without allowances, missed two rows after
+extraction at slow_hot: S21 fell from 15.37 to 13.60 dB at 1.98 GHz and NF rose
+from 2.31 to 2.51 dB (``scripts/extraction_figures.py`` on the working tree
+before the allowances; not committed). Adding each extracted capacitance to the
+schematic in turn showed where it went (ngspice ``sp`` and ``.noise`` at
+slow_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parasitic
+     - S21 at 1.98 GHz
+     - NF
+   * - 130 fF on C2, mostly its TopMetal1 band to L_d and the collector's stack
+     - -1.67 dB
+     - 0
+   * - 60 fF from B1 to E1, where the E1 plate covered the B1 band
+     - -0.22 dB
+     - +0.09 dB
+   * - 50 fF from B1 to GND
+     - -0.08 dB
+     - +0.05 dB
+   * - 128 fF on G, 118 fF on MID, 70 fF on E1, 160 fF on VD
+     - under 0.1 dB each
+     - under 0.05 dB each
+
+The layout was mended first. The E1 plate became a strip over the emitter strap
+and one down to the feed, which took B1 to E1 from 60 to 51 fF. The B1 band
+now drops to the base bus under every device, which took the tied bases'
+wiring from 0.585 to 0.318 ohm. The collector's stack was narrowed to the bus,
+which left C2 at 131 fF, because most of it is the band. These mends brought NF
+back to 2.47 dB but left S21 at 13.60 dB. The capacitance of C2 tunes the
+output, so the sizing takes the extracted wiring as allowances (``[layout]`` in
+``spec/lna.toml``) and sizes the output match, L_d and the input with it.
+``tests/test_layout_allowance.py`` holds the change that each allowance makes
+in the sizing's equations to the change that the same capacitor makes in
+ngspice. The figures after extraction are in Figures after extraction.
+
+Spirals in sign-off
+-------------------
+
+The cells ``lg``, ``le`` and ``ld`` stay in ``signoff/pending`` with a
+``tool:`` row each. On its own, each is a spiral and its ring, so its wiring is
+almost nothing, while Magic counts the spiral's metal as wiring. The model's
+oxide capacitance holds that metal, and ``tests/test_spiral.py`` compares it
+with Magic within 15% (149.9 against 149.7 fF for lg, 79.3 against 77.1 fF for
+le, 100.4 against 100.4 fF for ld). ``cascode`` needs no such row, since its
+wiring is more than half of what Magic finds even with the spirals' metal
+counted, and signoff's pex passes it.
