@@ -464,7 +464,10 @@ the same over the run without the tone.
 The project's ends are both supply ends and both temperature ends of every
 corner. Figures of ``signoff run signoff/lna.toml`` on the schematic of
 ``lna`` (the worst of the four ends at each corner, then the corner's own
-point):
+point). The rows' figures come from the run of commit 0f47c3c, the present
+sizing; the times after EN rises and the one-shots' own figures, which are
+no rows, come from the run of commit f52ee6e, on the sizing before the
+layout allowances, whose bias currents differ by under 0.2%:
 
 .. list-table::
    :header-rows: 1
@@ -474,28 +477,28 @@ point):
      - slow_hot
      - fast_cold
    * - gain error, ends
-     - 0.041 dB
-     - 0.035 dB
-     - 0.040 dB
+     - 0.017 dB
+     - 0.045 dB
+     - 0.033 dB
    * - core current at 1 us, least of the ends
-     - 99.2%
+     - 99.7%
+     - 99.7%
      - 99.4%
-     - 99.1%
    * - within 1 dB after, latest of the ends
      - 181 ns
      - 245 ns
      - 135 ns
    * - V_CE with the tone, ends
-     - 1.844 V
-     - 1.746 V
-     - 1.896 V
+     - 1.810 V
+     - 1.766 V
+     - 1.810 V
    * - V_CE without the tone, ends
-     - 1.450 V
-     - 1.463 V
+     - 1.451 V
+     - 1.460 V
      - 1.449 V
    * - LV terminal voltage, ends, without the tone (the higher)
-     - 0.582 V
-     - 0.609 V
+     - 0.584 V
+     - 0.611 V
      - 0.553 V
    * - PRE, corner's point
      - 316 ns

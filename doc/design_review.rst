@@ -427,8 +427,10 @@ Found in the wake bench
      - The wake bench drives a -30 dBm tone through the whole run, and its
        vce_peak_v counts the tone's swing. The output match presents about
        800 ohm to Q2's collector, so the collector swings by about 0.45 V
-       around V_CE2 of 1.3 to 1.4 V, and V_CE2 peaks at 1.69 V (tt),
-       1.51 V (slow_hot) and 1.90 V (fast_cold, 2.625 V, -40 C). Q1 and
+       around V_CE2 of 1.3 to 1.4 V, and V_CE2 peaks at 1.66 V (tt),
+       1.52 V (slow_hot) and 1.81 V (fast_cold, 2.625 V, -40 C) in the
+       signoff run of commit 0f47c3c (1.69, 1.51 and 1.90 V on the
+       sizing before the layout allowances). Q1 and
        Q2 share about 2.6 V at 2.625 V, and Q1's V_CE while M1 is still off
        is held at 1.41 V, so no split of the two keeps both under 1.5 V
        with the swing. A smaller collector load would give up S21 at

@@ -39,8 +39,8 @@ stability sweep ends one point past 20 GHz.
 Figures
 -------
 
-``signoff run signoff/lna.toml`` on the schematic of ``lna``, with limits
-and the margin at the worst corner:
+``signoff run signoff/lna.toml`` on the schematic of ``lna`` (the run of
+commit 0f47c3c), with limits and the margin at the worst corner:
 
 .. list-table::
    :header-rows: 1
@@ -52,59 +52,58 @@ and the margin at the worst corner:
      - Limit
      - Margin
    * - S21, lowest over the band
-     - 19.55 dB
-     - 16.06 dB
-     - 18.95 dB
+     - 18.27 dB
+     - 17.64 dB
+     - 17.54 dB
      - at least 14 dB
-     - 2.06 dB
+     - 3.54 dB
    * - S11, highest over the band
-     - -19.89 dB
-     - -13.43 dB
-     - -14.35 dB
+     - -19.30 dB
+     - -13.28 dB
+     - -13.53 dB
      - at most -10 dB
-     - 3.43 dB
+     - 3.28 dB
    * - NF, highest over the band
-     - 1.47 dB
-     - 2.24 dB
-     - 0.87 dB
+     - 1.43 dB
+     - 2.16 dB
+     - 0.86 dB
      - at most 2.5 dB
-     - 0.26 dB
+     - 0.34 dB
    * - IIP3, lowest of three pairs
-     - -5.90 dBm
-     - -5.78 dBm
-     - -7.16 dBm
+     - -7.01 dBm
+     - -6.88 dBm
+     - -7.91 dBm
      - at least -10 dBm
-     - 2.84 dB
+     - 2.09 dB
    * - NF (stretch)
-     - 1.47 dB
-     - 2.24 dB
-     - 0.87 dB
+     - 1.43 dB
+     - 2.16 dB
+     - 0.86 dB
      - at most 1.5 dB
-     - missed by 0.74 dB
+     - missed by 0.66 dB
    * - Rollett K, least from 10 MHz to 20.7 GHz (stretch)
-     - 7.88
-     - 7.96
-     - 6.58
+     - 6.89
+     - 8.52
+     - 5.50
      - above 1
      - met
    * - S22, highest over the band (datasheet)
-     - -5.52 dB
-     - -3.30 dB
-     - -2.20 dB
+     - -3.38 dB
+     - -6.69 dB
+     - -1.52 dB
      -
      -
    * - reverse isolation, least (datasheet)
-     - 58.2 dB
-     - 57.7 dB
-     - 58.3 dB
+     - 57.5 dB
+     - 56.9 dB
+     - 58.8 dB
      -
      -
 
 NF is highest at 1.98 GHz at every corner. In every tone pair the upper
 product, 2 f2 - f1, gives the lower intercept, which is the one taken. Over
-30 mismatch samples at tt (row s21_mc) S21 runs from 18.46 to 20.10 dB,
-mean 19.58 dB and sigma 0.36 dB (``signoff sim signoff/lna.toml sp
---schematic --samples 30``).
+30 mismatch samples at tt (row s21_mc) S21 runs from 17.70 to 18.80 dB in
+the same signoff run.
 
 Compression
 -----------
@@ -117,8 +116,8 @@ falls while it settles, so shorter steps read OP1dB high (2.36 dBm with
 20 ns steps against 0.96 dBm with each level held for 150 ns, at 1.98 GHz).
 ``benches/p1db.py`` fits the tone over the last 10 ns of each step, takes
 the gain at -40 dBm as the small-signal gain and interpolates the 1 dB
-point. A corner's run takes 9 to 13 minutes of one core. Figures of
-``signoff sim signoff/lna.toml p1db --schematic`` (1.71 / 1.845 / 1.98 GHz):
+point. A corner's run takes 9 to 13 minutes of one core. Figures of the
+same signoff run of commit 0f47c3c (1.71 / 1.845 / 1.98 GHz):
 
 .. list-table::
    :header-rows: 1
@@ -129,20 +128,20 @@ point. A corner's run takes 9 to 13 minutes of one core. Figures of
      - OP1dB
      - Lowest OP1dB (at least 0 dBm, stretch)
    * - tt
-     - 19.73 / 21.06 / 19.51 dB
-     - -12.64 / -15.46 / -14.41 dBm
-     - 6.10 / 4.60 / 4.10 dBm
-     - 4.10 dBm
+     - 18.30 / 20.50 / 20.67 dB
+     - -13.39 / -14.86 / -15.54 dBm
+     - 3.91 / 4.64 / 4.13 dBm
+     - 3.91 dBm
    * - slow_hot
-     - 19.02 / 18.32 / 16.02 dB
-     - -15.77 / -15.15 / -13.98 dBm
-     - 2.26 / 2.17 / 1.04 dBm
-     - 1.04 dBm
+     - 18.10 / 18.87 / 17.60 dB
+     - -16.60 / -16.05 / -15.34 dBm
+     - 0.50 / 1.81 / 1.26 dBm
+     - 0.50 dBm
    * - fast_cold
-     - 19.00 / 22.12 / 22.81 dB
-     - -10.12 / -13.14 / -16.87 dBm
-     - 7.89 / 7.97 / 4.94 dBm
-     - 4.94 dBm
+     - 17.58 / 20.53 / 22.67 dB
+     - -8.41 / -11.14 / -14.19 dBm
+     - 8.17 / 8.38 / 7.47 dBm
+     - 7.47 dBm
 
 The gain of a transient at -40 dBm is not S21: at fast_cold it first rises
 by up to 1.2 dB before it compresses. The highest V_CE under compression is

@@ -434,10 +434,14 @@ The RF benches of ``doc/rf.rst`` run the same rows on the top cell
 ``lna``, whose bias cell replaces the testbench feeds.
 ``scripts/hold_predictions.py`` reads the rows' values that ``signoff run
 signoff/lna.toml`` leaves in ``build/signoff/lna/spec/values.csv`` and
-compares them with the sizing file at each corner. CI runs it after signoff
-and fails when a figure at tt lies outside the tolerance of
+compares them with the sizing file at each corner. Since those benches run
+on the schematic of ``lna``, which has none of the layout's wiring, it reads
+the sizing file's ``[schematic.*]`` predictions, which ``howtune size``
+works out for the same sizing without the allowances. CI runs it after
+signoff and fails when a figure at tt lies outside the tolerance of
 ``spec/lna.toml``; the other two corners are printed only. Its output after
-the signoff run of the present design:
+the signoff run of the present design (commit 0f47c3c, whose sizing equals
+the present one):
 
 .. list-table::
    :header-rows: 1
@@ -448,28 +452,28 @@ the signoff run of the present design:
      - fast_cold, bench / predicted
      - Tolerance
    * - S21, lowest
-     - 19.55 / 19.52 dB
-     - 16.06 / 16.11 dB
-     - 18.95 / 19.05 dB
+     - 18.27 / 18.31 dB
+     - 17.64 / 17.67 dB
+     - 17.54 / 17.65 dB
      - 1.5 dB
    * - NF, highest
-     - 1.47 / 1.43 dB
-     - 2.24 / 2.18 dB
-     - 0.87 / 0.85 dB
+     - 1.43 / 1.39 dB
+     - 2.16 / 2.10 dB
+     - 0.86 / 0.83 dB
      - 0.5 dB
    * - S11, highest
-     - -19.89 / -19.97 dB
-     - -13.43 / -13.59 dB
-     - -14.35 / -14.20 dB
+     - -19.30 / -19.37 dB
+     - -13.28 / -13.41 dB
+     - -13.53 / -13.36 dB
      - 3 dB
    * - IIP3, lowest of three pairs
-     - -5.90 / -6.85 dBm
-     - -5.78 / -6.53 dBm
-     - -7.16 / -7.89 dBm
+     - -7.01 / -7.70 dBm
+     - -6.88 / -7.47 dBm
+     - -7.91 / -8.63 dBm
      - 3 dB
 
-With the real bias every prediction lies within 0.16 dB of the benches but
-IIP3, which is predicted 0.7 to 1.0 dB low at every corner, on the safe
+With the real bias every prediction lies within 0.18 dB of the benches but
+IIP3, which is predicted 0.6 to 0.7 dB low at every corner, on the safe
 side.
 
 Speed

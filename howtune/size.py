@@ -1,5 +1,6 @@
 # Cascode sizing
 
+import dataclasses
 import math
 import pathlib
 import tomllib
@@ -155,12 +156,13 @@ class Sizer:
         return self.sizing(q1, current, c_ex, r_b, l_g, l_e, l_d, c_shunt, c_out)
 
     # Figures and score
-    def figures(self, sizing):
+    def figures(self, sizing, setting=None):
+        setting = setting or self.setting
         results = {}
         for name, corner in self.corners.items():
-            s11, s21 = cascode.small_signal(sizing, corner, self.table, self.setting, self.frequencies)
-            nf = cascode.noise_figure(sizing, corner, self.table, self.setting, self.frequencies)
-            iip3 = [cascode.intercept(sizing, corner, self.table, self.setting, low, high) for low, high in self.pairs]
+            s11, s21 = cascode.small_signal(sizing, corner, self.table, setting, self.frequencies)
+            nf = cascode.noise_figure(sizing, corner, self.table, setting, self.frequencies)
+            iip3 = [cascode.intercept(sizing, corner, self.table, setting, low, high) for low, high in self.pairs]
             results[name] = {"s21": float(cascode.db(s21).min()), "s11": float(cascode.db(s11).max()),
                              "nf": float(nf.max()), "iip3": float(min(iip3)),
                              "s21_band": cascode.db(s21), "s11_band": cascode.db(s11), "nf_band": nf,
@@ -398,6 +400,15 @@ def sizing_text(sizer, sizing, figures, command, bias):
                   f"nf_db = {toml_value(list(values['nf_band']))}",
                   f"iip3_pairs = {toml_value([list(pair) for pair in sizer.pairs])}",
                   f"iip3_dbm = {toml_value(list(values['iip3_pairs']))}"]
+    # the same sizing without the layout allowances, as the benches of a schematic see it
+    bare = sizer.figures(sizing, dataclasses.replace(sizer.setting, layout=()))
+    lines += ["", "# predictions of the schematic alone, without the layout allowances"]
+    for corner_name, values in bare.items():
+        lines += ["", f"[schematic.{corner_name}]",
+                  f"s21_min_db = {toml_value(values['s21'])}",
+                  f"s11_max_db = {toml_value(values['s11'])}",
+                  f"nf_max_db = {toml_value(values['nf'])}",
+                  f"iip3_min_dbm = {toml_value(values['iip3'])}"]
     return "\n".join(lines) + "\n"
 
 

@@ -45,7 +45,9 @@ def read_values(path):
 def read_predictions(sizing, spec):
     """Predictions of each corner from the sizing file, and the tolerances of the sizing inputs."""
     try:
-        predictions = tomllib.loads(pathlib.Path(sizing).read_text())["prediction"]
+        # signoff's benches run on the schematic of lna, so they are held to the predictions without the
+        # layout allowances
+        predictions = tomllib.loads(pathlib.Path(sizing).read_text())["schematic"]
         tolerances = tomllib.loads(pathlib.Path(spec).read_text())["tolerances"]
         table = {(row, corner): float(predictions[corner][key]) for row, (key, _) in ROWS.items() for corner in CORNERS}
         return table, {row: float(tolerances[key]) for row, (_, key) in ROWS.items()}

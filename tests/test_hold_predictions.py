@@ -14,7 +14,7 @@ specification = importlib.util.spec_from_file_location("hold_predictions", ROOT 
 hold = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(hold)
 
-PREDICTIONS = tomllib.loads(SIZING.read_text())["prediction"]
+PREDICTIONS = tomllib.loads(SIZING.read_text())["schematic"]
 TOLERANCES = tomllib.loads(SPEC.read_text())["tolerances"]
 
 
