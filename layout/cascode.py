@@ -8,8 +8,7 @@ from layout import hbt, mim, tech, vias
 # clearance between a spiral's ring and the next spiral or block
 SPIRAL_CLEARANCE = 30.0
 
-# thick routes: width of the feeds, of the ground spine and of the leads to the ports
-SPINE_LEFT = 1.05
+# thick routes: width of the leads to the ports and of the ground bus
 LEAD = 8.0
 BAND = 12.5
 
@@ -62,19 +61,6 @@ class Placed:
         mapped = self.trans * db.DBox(*box)
         return snapped((mapped.left, mapped.bottom, mapped.right, mapped.top))
 
-    def labels(self):
-        """Text labels of the child as {text: (metal, x, y)} in the parent."""
-        layout = self.child.layout()
-        found = {}
-        for name in tech.LAYERS:
-            if not name.endswith(".text"):
-                continue
-            for shape in self.child.shapes(tech.layer(layout, name)).each():
-                if shape.is_text():
-                    point = self.trans * db.DPoint(shape.text.x * layout.dbu, shape.text.y * layout.dbu)
-                    found[shape.text_string] = (name[:-len(".text")], point.x, point.y)
-        return found
-
 
 def spiral_pins(child, width):
     """LA and LB of a spiral cell as metal and box in the cell, from their labels and the trace width."""
@@ -97,6 +83,7 @@ class Coil(Placed):
         super().__init__(cell, child, trans)
         from layout import cells
         width = coil.marker_width * 1e6
+        # the ring's pSD reaches 0.4 um past its Activ
         reach = cells.SPIRAL_RING_GAP + cells.SPIRAL_RING_WIDTH + 0.4
         self.ring = self.box((-width / 2 - reach, -reach, width / 2 + reach, width + reach))
         self.marker = self.box((-width / 2, 0.0, width / 2, width))
@@ -121,18 +108,14 @@ def cascode_cell(layout, sizing, data):
     """The signal path: L_g, Q1 over L_e, Q2 over Q1, L_d, and the capacitors and resistors between them."""
     from layout import cells
 
-    built = {}
-    for name, builder in cells.BUILDERS.items():
-        if name == "cascode":
-            continue
-        built[name] = builder(layout, sizing) if name in ("q1_array", "q2_array") else builder(layout, sizing, data)
+    built = {name: builder(layout, sizing, data) for name, builder in cells.BUILDERS.items() if name != "cascode"}
     cell = layout.create_cell("cascode")
     draw(cell, layout, sizing, built)
     return cell
 
 
 def draw(cell, layout, sizing, built):
-    chip = lambda name: layout.cell(name)  # noqa: E731
+    chip = layout.cell
     labels = {}
 
     # L_e under Q1, mirrored so that its feeds face up with LA on the left

@@ -1,6 +1,7 @@
 # Signal path cells
 
 import argparse
+import functools
 import pathlib
 import sys
 import tomllib
@@ -111,19 +112,19 @@ def label_array(array, dx=0.0, dy=0.0, cell=None):
     tech.label(cell, "Metal1", "GND", left + hbt.TIE_WIDTH / 2, bottom + 1.5)
 
 
-def q1_array(layout, sizing):
+def q1_array(layout, sizing, data=None):
     array = hbt.npn13g2_array(layout, "q1_array", cascode_model.NX, sizing.q1_devices)
     label_array(array)
     return array
 
 
-def q2_array(layout, sizing):
+def q2_array(layout, sizing, data=None):
     array = hbt.npn13g2_array(layout, "q2_array", cascode_model.NX, sizing.q2_devices)
     label_array(array)
     return array
 
 
-def mim_cell(layout, sizing, name):
+def mim_cell(layout, sizing, data, name):
     element, rows = MIM_ROWS[name]
     capacitor = getattr(sizing, element)
     array = mim.cmim_array(layout, name, microns(capacitor.width), microns(capacitor.length), capacitor.units,
@@ -147,7 +148,7 @@ def czero(layout, sizing, data):
     return array
 
 
-def resistor_cell(layout, sizing, name):
+def resistor_cell(layout, sizing, data, name):
     resistor = getattr(sizing, RESISTORS[name])
     chain = rppd.rppd_chain(layout, microns(resistor.width), microns(resistor.length), resistor.segments, name)
     for pin, (metal, box) in chain.pins.items():
@@ -159,7 +160,7 @@ def spiral_cell(layout, sizing, data, name):
     """A spiral of the sizing file in its substrate ring; a spiral of no turns is its cut, a short from LA to LB."""
     width, space, diameter, turns = spiral_table(sizing, data)[name]
     if turns == 0:
-        return cut_spiral_cell(layout, name, width, space, diameter)
+        return cut_spiral_cell(layout, name, width, space)
     coil = spiral.inductor2(layout, width, space, diameter, turns)
     cell = layout.create_cell(name)
     cell.insert(db.DCellInstArray(coil.cell.cell_index(), db.DTrans()))
@@ -177,7 +178,7 @@ def spiral_cell(layout, sizing, data, name):
     return cell
 
 
-def cut_spiral_cell(layout, name, width, space, diameter):
+def cut_spiral_cell(layout, name, width, space):
     """The feeds of a single turn joined by a TopMetal2 bar where the turn would be."""
     cell = layout.create_cell(name)
     feed = tech.snap(width)
@@ -193,11 +194,11 @@ def cut_spiral_cell(layout, name, width, space, diameter):
 BUILDERS = {
     "q1_array": q1_array,
     "q2_array": q2_array,
-    **{name: (lambda name: lambda layout, sizing, data: mim_cell(layout, sizing, name))(name) for name in MIM_ROWS},
-    "czero": lambda layout, sizing, data: czero(layout, sizing, data),
-    **{name: (lambda name: lambda layout, sizing, data: resistor_cell(layout, sizing, name))(name) for name in RESISTORS},
-    **{name: (lambda name: lambda layout, sizing, data: spiral_cell(layout, sizing, data, name))(name) for name in SPIRAL_ELEMENTS},
-    "cascode": lambda layout, sizing, data: cascode_layout.cascode_cell(layout, sizing, data),
+    **{name: functools.partial(mim_cell, name=name) for name in MIM_ROWS},
+    "czero": czero,
+    **{name: functools.partial(resistor_cell, name=name) for name in RESISTORS},
+    **{name: functools.partial(spiral_cell, name=name) for name in SPIRAL_ELEMENTS},
+    "cascode": cascode_layout.cascode_cell,
 }
 
 
@@ -207,11 +208,7 @@ def build(name, folder, sizing_path=None):
         bias.bias_cell(layout, sizing_path or SIZING)
     else:
         sizing, data = read_sizing(sizing_path)
-        builder = BUILDERS[name]
-        if name in ("q1_array", "q2_array"):
-            builder(layout, sizing)
-        else:
-            builder(layout, sizing, data)
+        BUILDERS[name](layout, sizing, data)
     path = pathlib.Path(folder) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     # no PCell context, so that the GDS reads back without the kit's library

@@ -98,12 +98,8 @@ def patch(name, root=ROOT):
                                 capture_output=True, text=True)
     if result.returncode not in (0, 1) or not result.stdout:
         raise FaultError(f"git diff made no patch for {name}: {result.stderr.strip()}")
-    # name both sides as the project's paths, with a/ and b/ as git apply expects
-    diff = re.sub(r"^(diff --git |--- |\+\+\+ )a/", r"\1a/", result.stdout, flags=re.MULTILINE)
-    diff = re.sub(r"^diff --git a/(\S+) b/\S+$", r"diff --git a/\1 b/\1", diff, flags=re.MULTILINE)
-    diff = re.sub(r"^--- a/(\S+)$", r"--- a/\1", diff, flags=re.MULTILINE)
-    diff = re.sub(r"^\+\+\+ b/(\S+)$", r"+++ b/\1", diff, flags=re.MULTILINE)
-    return header(FAULTS / f"{name}.patch") + diff
+    # With no prefix of its own, git names the two trees' folders a and b, as git apply expects.
+    return header(FAULTS / f"{name}.patch") + result.stdout
 
 
 def main(argv=None):
