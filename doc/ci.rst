@@ -2,56 +2,62 @@ CI and its budget
 =================
 
 ``.ci/run`` installs what it uses, builds every layout and netlist from
-source, runs ``make test``, runs ``signoff run signoff/lna.toml`` whole,
-holds the predictions at tt against the RF benches
-(``scripts/hold_predictions.py``) and prints ``signoff/pending``. It fails
-when the tests fail, when signoff fails outside ``signoff/pending`` or when a
-prediction at tt misses.
+source with the own extraction of the spirals and of ``cascode``, runs
+``make test``, runs ``signoff run signoff/lna.toml`` whole, holds the
+predictions at tt against the RF benches (``scripts/hold_predictions.py``),
+runs the signal path's figures after extraction (``make extraction``) and
+prints ``signoff/pending``. It fails when the tests fail, when signoff fails
+outside ``signoff/pending``, when a prediction at tt misses, or when a row of
+the extracted signal path misses or its run fails.
 
-The table gives two runs of ``.ci/run`` on clean clones of main at 250a8e2,
-started together on one machine: one under ``taskset -c 0,1`` (2 cores) and
-one under ``taskset -c 2-7`` (6 cores). The budget is set from the 2-core
-run, with about a fifth in hand.
+The table gives two runs of ``.ci/run`` on clean clones of main at fc7f1cb,
+one after the other on one machine: one on all 8 cores and one under
+``taskset -c 0,1`` (2 cores). The budget is set from the 2-core run, with
+about a fifth in hand.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - 2 cores
-     - 6 cores
+     - 8 cores
      - Budget on 2 cores
    * - system packages and Python environment
      - 29 s
-     - 33 s
+     - 32 s
      - 2 min
-   * - layouts, netlists and the spirals' own extraction
-     - 7 s
-     - 7 s
+   * - layouts, netlists and the own extraction
+     - 24 s
+     - 26 s
      - 1 min
-   * - ``make test`` (762 tests and 5 known misses)
-     - 306 s
-     - 291 s
+   * - ``make test`` (882 tests and 5 known misses)
+     - 342 s
+     - 326 s
      - 7 min
-   * - signoff: drc, lvs, pex
-     - 396 s
-     - 14 s
-     - 8 min
+   * - signoff: drc, lvs, pex (17 cells)
+     - 428 s
+     - 35 s
+     - 9 min
    * - signoff: the benches at every corner, end and sample
-     - 2257 s
-     - 860 s
-     - 45 min
+     - 2343 s
+     - 853 s
+     - 47 min
    * - signoff: six faults
      - 306 s
-     - 212 s
+     - 225 s
      - 7 min
    * - signoff in all (its checks overlap)
-     - 2564 s
-     - 1073 s
-     - 52 min
+     - 2649 s
+     - 1079 s
+     - 54 min
+   * - ``make extraction`` (30 ngspice runs on 3 workers)
+     - 148 s
+     - 108 s
+     - 3 min
    * - all
-     - 2906 s (48 min)
-     - 1404 s (23 min)
-     - 60 min
+     - 3192 s (53 min)
+     - 1571 s (26 min)
+     - 65 min
 
 The tests run on one core whatever the machine gives, so they take the same
 time on both. On 2 cores signoff's checks run side by side, so drc, lvs and

@@ -44,7 +44,9 @@ Cells
      - all of the above, wired
      - RFIN, RFOUT, VCC, VB1, VB2, GND
 
-Each cell is signed off on its own (drc, lvs and pex), and so is ``cascode``.
+signoff runs drc, lvs and pex on each cell on its own, and on ``cascode``.
+All pass but the pex of the three spiral cells (section Spirals in
+sign-off).
 ``tests/test_cells.py`` draws the cells again from a changed sizing file (four
 Q1 devices, ten C_in units, an L_g of three turns and 200 um) and checks that
 the layout follows, and that a cut L_e is drawn as a short.

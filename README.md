@@ -2,7 +2,7 @@
 
 Howtune sizes SiGe low-noise amplifiers on the IHP SG13G2 kit from equations and proves the result on one laid-out block. The first block is a 1710 to 1980 MHz single-ended cascode LNA built from npn13G2 devices with inductive degeneration on a 2.5 V supply. It has an sg13_lv_nmos bias mirror, an enable pin and a precharge of the bias nodes, so that a time-division receiver can wake it within 1 us.
 
-The signal path `cascode` and the bias cell `bias` are laid out, each with its cells, and every cell is signed off on its own. `howtune size cascode` sizes the whole signal path from the specification and writes the sizing file and the schematics of `cascode` and `bias`, and the layouts and the netlists of the leaf cells are drawn from that file. The top cell `lna` joins the two. `lna` is not laid out yet, so every row of the specification runs on the schematic of `lna`, and the signal path's own figures after extraction are in `doc/extraction.rst`.
+The signal path `cascode` and the bias cell `bias` are laid out, each with its cells, and signoff runs drc, lvs and pex on every cell on its own; all pass but the pex of the three spiral cells, which stays open with a `tool:` reason. `howtune size cascode` sizes the whole signal path from the specification and writes the sizing file and the schematics of `cascode` and `bias`, and the layouts and the netlists of the leaf cells are drawn from that file. The top cell `lna` joins the two. `lna` is not laid out yet, so every row of the specification runs on the schematic of `lna`, and the signal path's own figures after extraction are in `doc/extraction.rst`.
 
 | cell | contents |
 |---|---|
