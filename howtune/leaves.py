@@ -3,7 +3,6 @@
 import argparse
 import pathlib
 import sys
-import tomllib
 
 from howtune import cascode, size
 
@@ -38,21 +37,15 @@ def rppd_lines(rppd):
 
 
 def read(path):
-    """The sizing file's tables; a spiral of no turns (a cut one) is kept as the raw table."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise LeafError(f"no sizing file at {path}")
+    """The sizing file's tables; a spiral of no turns (a cut one) has no netlist."""
     try:
-        data = tomllib.loads(path.read_text())
-        for element in size.ELEMENTS:
-            if not (element in SPIRALS.values() and int(data[element]["nr_r"]) == 0):
-                cascode.element(element, data[element])
-        for key in ("q1", "q2"):
-            if int(data["devices"][key]) < 1:
-                raise ValueError(f"{key} has no devices")
+        sizing, data = size.read_sizing(path, cut=True)
+        if sizing.q1_devices < 1 or sizing.q2_devices < 1:
+            raise ValueError("Q1 and Q2 need a device each at least")
         int(data["c_zero"]["to_supply"])
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise LeafError(f"{path} is not a sizing file: {type(error).__name__} {error}") from None
+    except (KeyError, TypeError, ValueError) as error:
+        message = str(error) if isinstance(error, cascode.CascodeError) else f"{path} is not a sizing file: {error}"
+        raise LeafError(message) from None
     return data
 
 

@@ -412,8 +412,10 @@ def sizing_text(sizer, sizing, figures, command, bias):
     return "\n".join(lines) + "\n"
 
 
-def read_sizing(path):
-    """Sizing and predictions of a sizing file."""
+def read_sizing(path, cut=False):
+    """Sizing and predictions of a sizing file.
+
+    With cut, a spiral of no turns (a cut one) is read as one turn; its table keeps nr_r = 0."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise CascodeError(f"no sizing file at {path}")
@@ -422,7 +424,10 @@ def read_sizing(path):
         devices = data["devices"]
         parts = {}
         for name in ELEMENTS:
-            parts[name] = cascode.element(name, data[name])
+            entry = data[name]
+            if cut and name.startswith("l_") and int(entry["nr_r"]) == 0:
+                entry = dict(entry, nr_r=1)
+            parts[name] = cascode.element(name, entry)
         sizing = cascode.Sizing(q1_devices=int(devices["q1"]), q2_devices=int(devices["q2"]),
                                 current=float(devices["current"]), **parts)
         return sizing, data

@@ -4,7 +4,6 @@ import argparse
 import functools
 import pathlib
 import sys
-import tomllib
 
 import klayout.db as db
 
@@ -40,26 +39,8 @@ SPIRAL_RING_WIDTH = 1.0
 
 
 def read_sizing(path=None):
-    """The sizing file's elements and its raw tables.
-
-    A spiral of no turns is read as one turn here and drawn as its cut (see spiral_cell)."""
-    path = pathlib.Path(path or SIZING)
-    if not path.is_file():
-        raise ValueError(f"no sizing file at {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-        devices = data["devices"]
-        parts = {}
-        for name in size.ELEMENTS:
-            entry = data[name]
-            if name in SPIRAL_ELEMENTS.values() and int(entry["nr_r"]) == 0:
-                entry = dict(entry, nr_r=1)
-            parts[name] = cascode_model.element(name, entry)
-        sizing = cascode_model.Sizing(q1_devices=int(devices["q1"]), q2_devices=int(devices["q2"]),
-                                      current=float(devices["current"]), **parts)
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise ValueError(f"{path} is not a sizing file: {type(error).__name__} {error}") from None
-    return sizing, data
+    """The sizing file's elements and its raw tables; a spiral of no turns is drawn as its cut (see spiral_cell)."""
+    return size.read_sizing(path or SIZING, cut=True)
 
 
 def microns(value):
