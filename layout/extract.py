@@ -18,7 +18,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from howtune import inductor
-from layout import spiral
+from layout import spiral, tech
 
 TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
@@ -38,11 +38,9 @@ HBT_CELL = re.compile(r"npn13g2_nx(\d+)")
 TRANS = (26, 0)
 HBT_PINS = {"C": "Metal1", "B": "Metal1", "E": "Metal2"}
 
-# metals from the bottom up, as GDS layer numbers, and the cut below each one
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
-CUTS = {"Via1": (19, "Metal1", "Metal2"), "Via2": (29, "Metal2", "Metal3"), "Via3": (49, "Metal3", "Metal4"),
-        "Via4": (66, "Metal4", "Metal5"), "TopVia1": (125, "Metal5", "TopMetal1"),
-        "TopVia2": (133, "TopMetal1", "TopMetal2")}
+# metals from the bottom up, as GDS layer numbers, and each cut with the metals it joins
+METALS = {metal: tech.LAYERS[metal][0] for metal in tech.METALS}
+CUTS = {cut: (tech.LAYERS[cut][0], lower, upper) for (lower, upper), (cut, *_) in tech.CUTS.items()}
 PIN, LABEL = 2, 25
 
 # Layers whose texts name nets, as the sign-off reads them. Those of every cell below the top are
