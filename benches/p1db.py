@@ -9,6 +9,10 @@ import sys
 
 import numpy as np
 
+# the tone fit sits beside this script, which tests also load by its path
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import tone  # noqa: E402
+
 COLUMNS = ("time", "v(level)", "v(src)", "v(out)")
 
 # the deck's three sweeps, in its order
@@ -21,10 +25,6 @@ LOAD_OHMS = 50.0
 # each level is measured over the last WINDOW of its step, which must hold the level SETTLE before that
 WINDOW = 10e-9
 SETTLE = 5e-9
-
-# a fit needs this many samples per period, and no gap longer than this part of a period
-SAMPLES_PER_PERIOD = 8
-LONGEST_GAP = 0.25
 
 # harmonics fitted beside the tone, so that the output's distortion stays out of its amplitude
 HARMONICS = 3
@@ -96,42 +96,13 @@ def steps(time, level):
     return found
 
 
-def window(time, start, stop, frequency):
-    """Indices of the samples in a window, checked for density."""
-    inside = np.flatnonzero((time >= start) & (time <= stop))
-    period = 1 / frequency
-    needed = SAMPLES_PER_PERIOD * (stop - start) / period
-    if inside.size < needed:
-        raise P1dbError(f"{inside.size} samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, fewer than "
-                        f"{needed:.0f} ({SAMPLES_PER_PERIOD} a period at {frequency / 1e9:g} GHz)")
-    bounds = np.concatenate(([start], time[inside], [stop]))
-    if np.max(np.diff(bounds)) > LONGEST_GAP * period:
-        raise P1dbError(f"a gap of {np.max(np.diff(bounds)) * 1e12:.0f} ps from {start * 1e9:.1f} to "
-                        f"{stop * 1e9:.1f} ns, more than {LONGEST_GAP:g} of a period at {frequency / 1e9:g} GHz")
-    return inside
-
-
-def weights(time):
-    """Trapezoid weights of unevenly spaced samples."""
-    gaps = np.diff(time)
-    found = np.zeros_like(time)
-    found[:-1] += gaps / 2
-    found[1:] += gaps / 2
-    return found
-
-
-def amplitude(time, value, inside, frequency):
-    """Amplitude of the tone in a window: a weighted least-squares fit of the tone and its harmonics with
-    an offset and a drift."""
-    t, y = time[inside], value[inside]
-    middle = (t[0] + t[-1]) / 2
-    phase = 2 * math.pi * frequency * (t - middle)
-    columns = [np.ones_like(t), (t - middle) / (t[-1] - t[0])]
-    for order in range(1, HARMONICS + 1):
-        columns += [np.cos(order * phase), np.sin(order * phase)]
-    root = np.sqrt(weights(t))
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns) * root[:, None], y * root, rcond=None)
-    return float(math.hypot(solution[2], solution[3]))
+def amplitude(time, value, window, frequency):
+    """Amplitude of the tone in a window: a fit of the tone and its harmonics with an offset and a drift,
+    taken about the window's first and last samples."""
+    try:
+        return tone.amplitude(time, value, window, frequency, harmonics=HARMONICS, edges="samples")
+    except tone.ToneError as error:
+        raise P1dbError(str(error)) from None
 
 
 def dbm(watts):
@@ -143,13 +114,13 @@ def gains(run, frequency):
     time = run["time"]
     found = []
     for level, end in steps(time, run["v(level)"]):
-        inside = window(time, end - WINDOW, end, frequency)
-        source = amplitude(time, run["v(src)"], inside, frequency)
+        window = (end - WINDOW, end)
+        source = amplitude(time, run["v(src)"], window, frequency)
         available = dbm(source ** 2 / (8 * SOURCE_OHMS))
         if abs(available - level) > SOURCE_TOLERANCE:
             raise P1dbError(f"the source's tone at {frequency / 1e9:g} GHz gives {available:.4g} dBm at the "
                             f"{level:.4g} dBm step, so the sweep is not at that frequency")
-        output = dbm(amplitude(time, run["v(out)"], inside, frequency) ** 2 / (2 * LOAD_OHMS))
+        output = dbm(amplitude(time, run["v(out)"], window, frequency) ** 2 / (2 * LOAD_OHMS))
         found.append((level, output - available))
     return found
 

@@ -9,6 +9,10 @@ import sys
 
 import numpy as np
 
+# the tone fit sits beside this script, which tests also load by its path
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import tone  # noqa: E402
+
 COLUMNS = ("time", "v(en)", "v(out)", "core_ma", "v(xdut.vsw)", "v(xdut.xbias.pre)", "v(xdut.xbias.bst)",
            "v(xdut.xbias.g1)")
 FREQUENCY = 1.845e9
@@ -25,10 +29,6 @@ WITHIN_DB = 1.0
 # EN counts as risen or fallen at half its highest value, and must reach this much
 EN_HIGH = 1.0
 
-# a fit needs this many samples per period, and no gap longer than this part of a period
-SAMPLES_PER_PERIOD = 8
-LONGEST_GAP = 0.25
-
 # the disable edge and the run after it
 AFTER_FALL = 150e-9
 
@@ -36,6 +36,13 @@ AFTER_FALL = 150e-9
 # the gate stays within this part of its value at the end of the boost pulse
 SUPPLY_UP = 0.9
 CHARGED = 0.02
+
+
+# the script's own wording of a window the fit finds too thin
+WORDING = {
+    "sparse": "{count} samples in the window {start_ns:.1f} to {stop_ns:.1f} ns, fewer than {needed:.0f}",
+    "gap": "a gap of {gap_ps:.0f} ps in the window, more than {longest:g} of a period",
+}
 
 
 class WakeError(ValueError):
@@ -148,49 +155,21 @@ def pulse_after(time, value, high, after, until):
     return start is not None and start < until
 
 
-def window(time, start, stop):
-    """Indices of the samples in a window, checked for density."""
-    if start < time[0] or stop > time[-1]:
-        raise WakeError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns is not inside the run "
-                        f"({time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns)")
-    inside = np.flatnonzero((time >= start) & (time <= stop))
-    period = 1 / FREQUENCY
-    needed = SAMPLES_PER_PERIOD * (stop - start) / period
-    if inside.size < needed:
-        raise WakeError(f"{inside.size} samples in the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns, "
-                        f"fewer than {needed:.0f}")
-    bounds = np.concatenate(([start], time[inside], [stop]))
-    if np.max(np.diff(bounds)) > LONGEST_GAP * period:
-        raise WakeError(f"a gap of {np.max(np.diff(bounds)) * 1e12:.0f} ps in the window, more than "
-                        f"{LONGEST_GAP:g} of a period")
-    return inside
-
-
-def weights(time):
-    """Trapezoid weights of unevenly spaced samples."""
-    steps = np.diff(time)
-    found = np.zeros_like(time)
-    found[:-1] += steps / 2
-    found[1:] += steps / 2
-    return found
-
-
 def amplitude(time, value, start, stop):
-    """Amplitude of the tone in a window: a weighted least-squares fit of the tone with an offset and a drift."""
-    inside = window(time, start, stop)
-    t, y = time[inside], value[inside]
-    middle = (start + stop) / 2
-    phase = 2 * math.pi * FREQUENCY * (t - middle)
-    basis = np.column_stack([np.ones_like(t), (t - middle) / (stop - start), np.cos(phase), np.sin(phase)])
-    root = np.sqrt(weights(t))
-    solution, *_ = np.linalg.lstsq(basis * root[:, None], y * root, rcond=None)
-    return float(math.hypot(solution[2], solution[3]))
+    """Amplitude of the tone in a window, fitted with an offset and a drift."""
+    try:
+        return tone.amplitude(time, value, (start, stop), FREQUENCY)
+    except tone.ToneError as error:
+        raise WakeError(error.worded(WORDING)) from None
 
 
 def mean(time, value, start, stop):
-    inside = window(time, start, stop)
+    try:
+        inside = tone.samples(time, (start, stop), FREQUENCY)
+    except tone.ToneError as error:
+        raise WakeError(error.worded(WORDING)) from None
     t = time[inside]
-    return float(np.sum(weights(t) * value[inside]) / (t[-1] - t[0]))
+    return float(np.sum(tone.weights(t) * value[inside]) / (t[-1] - t[0]))
 
 
 def measure(wake, reference):

@@ -232,6 +232,24 @@ def test_a_gap_in_a_window_fails():
     print("a 200 ps gap in the last window fails")
 
 
+def test_thin_windows_keep_the_script_wording():
+    sparse = sweep(knee(-19), 1.71e9, shortest=70e-12, longest=90e-12)
+    with pytest.raises(p1db.P1dbError) as refused:
+        p1db.gains(sparse, 1.71e9)
+    print(f"p1db's words: {refused.value}")
+    assert re.fullmatch(r"\d+ samples from 9\.9 to 19\.9 ns, fewer than 137 \(8 a period at 1\.71 GHz\)",
+                        str(refused.value))
+
+    run = sweep(knee(-19), 1.71e9)
+    middle = sum(LENGTHS) - 5e-9
+    keep = (run["time"] < middle) | (run["time"] > middle + 200e-12)
+    with pytest.raises(p1db.P1dbError) as refused:
+        p1db.gains({name: values[keep] for name, values in run.items()}, 1.71e9)
+    print(f"p1db's words: {refused.value}")
+    assert re.fullmatch(r"a gap of \d+ ps from 990\.0 to 1000\.0 ns, more than 0\.25 of a period at 1\.71 GHz",
+                        str(refused.value))
+
+
 def test_short_steps_fail():
     with pytest.raises(p1db.P1dbError, match="lasts"):
         p1db.gains(sweep(knee(-19), 1.71e9, lengths=[12e-9] * len(LEVELS)), 1.71e9)

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -231,6 +232,26 @@ def test_a_missing_pulse_fails():
         wake.measure(quiet, reference())
 
 
+def test_thin_windows_keep_the_script_wording():
+    # every third sample of the 10 to 40 ps grid leaves about 270 in the 20 ns window, where 295 are needed
+    thin = run()
+    keep = np.zeros(thin["time"].size, dtype=bool)
+    keep[::3] = True
+    keep[-1] = True
+    with pytest.raises(wake.WakeError) as refused:
+        wake.measure({name: values[keep] for name, values in thin.items()}, reference())
+    print(f"wake's words: {refused.value}")
+    assert re.fullmatch(r"\d+ samples in the window 1020\.0 to 1040\.0 ns, fewer than 295", str(refused.value))
+
+    # a hole of 150 ps in the window leaves a gap of 150 to 230 ps, more than 135.5 ps
+    gap = run()
+    keep = (gap["time"] < 1.03e-6) | (gap["time"] > 1.03e-6 + 150e-12)
+    with pytest.raises(wake.WakeError) as refused:
+        wake.measure({name: values[keep] for name, values in gap.items()}, reference())
+    print(f"wake's words: {refused.value}")
+    assert re.fullmatch(r"a gap of \d+ ps in the window, more than 0\.25 of a period", str(refused.value))
+
+
 # Files and command line
 
 def test_file_round_trip(tmp_path):
@@ -278,3 +299,194 @@ def test_command_line_without_the_reference_fails(tmp_path):
     assert result.returncode == 2
     assert "no waveform" in result.stderr
     assert "gain_error_db" not in result.stdout
+
+
+# The shared tone fit
+
+# the fit module that the script imported
+tone = wake.tone
+GIGAHERTZ = 1e9
+
+
+def uneven(stop=50e-9, seed=3):
+    steps = np.random.default_rng(seed).uniform(10e-12, 40e-12, int(stop / 10e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def dense(holes=(), stop=20e-9):
+    """Samples every 25 ps, with no sample inside each hole (start, end) but one at each of its ends."""
+    time = np.linspace(0, stop, round(stop / 25e-12) + 1)
+    for start, end in holes:
+        time = np.concatenate((time[(time < start) | (time > end)], [start, end]))
+    return np.sort(time)
+
+
+def sine(time, amplitude=0.05, frequency=GIGAHERTZ):
+    return amplitude * np.sin(2 * math.pi * frequency * time + 0.4)
+
+
+def test_tone_with_offset_and_drift_by_hand():
+    # 50 mV at 1 GHz on 0.25 V rising 3 mV a ns, over 20.25 periods of uneven samples: the model holds
+    # the signal exactly, so the fit gives 50 mV up to rounding, about either middle
+    time = uneven()
+    value = 0.25 + 3e6 * time + sine(time)
+    window = (3.3e-9, 23.55e-9)
+    about_window = tone.amplitude(time, value, window, GIGAHERTZ)
+    about_samples = tone.amplitude(time, value, window, GIGAHERTZ, edges="samples")
+    print(f"tone fit: {about_window * 1e3:.12f} mV about the window, {about_samples * 1e3:.12f} mV about its "
+          f"samples; by hand 50")
+    assert about_window == pytest.approx(0.05, rel=1e-12)
+    assert about_samples == pytest.approx(0.05, rel=1e-12)
+
+
+def test_harmonics_stay_out_of_the_tone():
+    # a third harmonic of 20 mV leaks some 35 uV into a fit of the tone alone over 20.25 periods
+    time = uneven()
+    phase = 2 * math.pi * GIGAHERTZ * time
+    value = 0.25 + 3e6 * time + sine(time) + 0.02 * np.sin(3 * phase + 0.2)
+    window = (3.3e-9, 23.55e-9)
+    alone = tone.amplitude(time, value, window, GIGAHERTZ)
+    with_harmonics = tone.amplitude(time, value, window, GIGAHERTZ, harmonics=3)
+    print(f"tone with a third harmonic: {alone * 1e3:.6f} mV fitted alone, {with_harmonics * 1e3:.9f} mV with "
+          f"its harmonics; by hand 50")
+    assert with_harmonics == pytest.approx(0.05, rel=1e-12)
+    assert abs(alone - 0.05) > 1e-5
+
+
+def test_trapezoid_weights_by_hand():
+    # steps of 1 and 2 s: half a step at each end, the mean of both in the middle
+    found = tone.weights(np.array([0.0, 1.0, 3.0]))
+    print(f"weights of 0, 1, 3 s: {found}")
+    assert list(found) == [0.5, 1.5, 1.0]
+
+
+@pytest.mark.parametrize("count, refused", [(80, True), (81, False)])
+def test_samples_just_either_side_of_8_a_period(count, refused):
+    # 10.05 periods need 80.4 samples; the window's own samples sit at its edges, its neighbours 1 ns off
+    start, stop = 5e-9, 15.05e-9
+    time = np.concatenate(([0.0, 4e-9], np.linspace(start, stop, count), [16e-9, 20e-9]))
+    if refused:
+        with pytest.raises(tone.ToneError, match=f"{count} samples from 5.0 to 15.0 ns, fewer than 80 ") as error:
+            tone.samples(time, (start, stop), GIGAHERTZ)
+        assert error.value.kind == "sparse"
+    else:
+        assert tone.samples(time, (start, stop), GIGAHERTZ).size == count
+    print(f"{count} samples over 10.05 periods {'refused' if refused else 'accepted'}")
+
+
+@pytest.mark.parametrize("place", ["start", "middle", "end"])
+@pytest.mark.parametrize("gap, refused", [(0.26e-9, True), (0.24e-9, False)])
+def test_gap_just_either_side_of_a_quarter_period(place, gap, refused):
+    # a hole at an edge runs from 100 ps outside the window, so the gap is between the edge and a sample
+    start, stop = 5e-9, 15e-9
+    hole = {"start": (start - 0.1e-9, start + gap), "middle": (10e-9, 10e-9 + gap),
+            "end": (stop - gap, stop + 0.1e-9)}[place]
+    time = dense([hole])
+    value = sine(time)
+    if refused:
+        with pytest.raises(tone.ToneError, match=r"a gap of 260 ps from 5.0 to 15.0 ns, more than 0.25 of a period "
+                                                 r"at 1 GHz") as error:
+            tone.amplitude(time, value, (start, stop), GIGAHERTZ)
+        assert error.value.kind == "gap"
+    else:
+        assert tone.amplitude(time, value, (start, stop), GIGAHERTZ) == pytest.approx(0.05, rel=1e-9)
+    print(f"a gap of {gap * 1e12:.0f} ps at the window's {place} {'refused' if refused else 'accepted'}")
+
+
+
+@pytest.mark.parametrize("first, second", [(0.26e-9, 0.2e-9), (0.2e-9, 0.26e-9)])
+def test_the_longest_gap_is_the_one_refused(first, second):
+    time = dense([(7e-9, 7e-9 + first), (12e-9, 12e-9 + second)])
+    with pytest.raises(tone.ToneError, match="a gap of 260 ps from") as error:
+        tone.samples(time, (5e-9, 15e-9), GIGAHERTZ)
+    print(f"gaps of {first * 1e12:.0f} then {second * 1e12:.0f} ps: {error.value}")
+
+@pytest.mark.parametrize("window, refused", [
+    ((-1e-12, 10e-9), True), ((0.0, 10e-9), False), ((10e-9, 20e-9 + 1e-12), True), ((10e-9, 20e-9), False)])
+def test_window_just_either_side_of_the_run(window, refused):
+    time = dense()
+    if refused:
+        with pytest.raises(tone.ToneError, match=r"is not inside the run \(0.0 to 20.0 ns\)"):
+            tone.amplitude(time, sine(time), window, GIGAHERTZ)
+    else:
+        assert tone.amplitude(time, sine(time), window, GIGAHERTZ) == pytest.approx(0.05, rel=1e-9)
+    print(f"window {window[0] * 1e9:g} to {window[1] * 1e9:g} ns in a run of 0 to 20 ns "
+          f"{'refused' if refused else 'accepted'}")
+
+
+@pytest.mark.parametrize("periods, refused", [(0.99, True), (1.01, False), (-1.0, True)])
+def test_window_just_either_side_of_a_period(periods, refused):
+    time = dense()
+    window = (5e-9, 5e-9 + periods * 1e-9)
+    if refused:
+        with pytest.raises(tone.ToneError, match="shorter than a period at 1 GHz"):
+            tone.amplitude(time, sine(time), window, GIGAHERTZ)
+    else:
+        assert tone.amplitude(time, sine(time), window, GIGAHERTZ) == pytest.approx(0.05, rel=1e-6)
+    print(f"a window of {periods:g} periods {'refused' if refused else 'accepted'}")
+
+
+def garbled(case):
+    """Time, value, window and frequency of a fit with one garbled input."""
+    time = dense()
+    value = sine(time)
+    window = (5e-9, 15e-9)
+    frequency = GIGAHERTZ
+    if case == "no time":
+        time = None
+    if case == "no samples":
+        time, value = np.array([]), np.array([])
+    if case == "text":
+        value = ["0.1"] * 400 + ["volts"] + ["0.1"] * (time.size - 401)
+    if case == "value not finite":
+        value = value.copy()
+        value[400] = math.nan
+    if case == "time not finite":
+        time = time.copy()
+        time[400] = math.inf
+    if case == "time going back":
+        time = time.copy()
+        time[400], time[401] = time[401], time[400]
+    if case == "short value":
+        value = value[:-1]
+    if case == "window not finite":
+        window = (5e-9, math.nan)
+    if case == "no frequency":
+        frequency = 0.0
+    return time, value, window, frequency
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no time", "time is not a column"),
+    ("no samples", "time is not a column"),
+    ("text", "value is not an array of numbers"),
+    ("value not finite", "a value sample is not finite"),
+    ("time not finite", "a time sample is not finite"),
+    ("time going back", "time does not increase"),
+    ("short value", "800 values for 801 times"),
+    ("window not finite", "window 5e-09 to nan s is not finite"),
+    ("no frequency", "the tone is at 0.0 Hz, not above 0 Hz"),
+])
+def test_missing_or_garbled_input_fails(case, message):
+    with pytest.raises(tone.ToneError, match=message) as error:
+        tone.amplitude(*garbled(case))
+    assert error.value.kind == "input"
+    print(f"{case}: {error.value}")
+
+
+@pytest.mark.parametrize("options", [{"harmonics": 0}, {"edges": "middle"}])
+def test_unknown_fit_options_fail(options):
+    time = dense()
+    with pytest.raises(ValueError, match="harmonics is 1 or more"):
+        tone.amplitude(time, sine(time), (5e-9, 15e-9), GIGAHERTZ, **options)
+    print(f"{options} refused")
+
+
+def test_refusals_in_a_callers_words():
+    time = dense([(10e-9, 10.3e-9)])
+    with pytest.raises(tone.ToneError) as error:
+        tone.samples(time, (5e-9, 15e-9), GIGAHERTZ)
+    print(f"the fit's words: {error.value}; wake's: {error.value.worded(wake.WORDING)}")
+    assert error.value.worded(wake.WORDING) == "a gap of 300 ps in the window, more than 0.25 of a period"
+    assert error.value.worded({"sparse": "thin"}) == str(error.value)
