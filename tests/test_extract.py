@@ -5,14 +5,14 @@ import re
 import klayout.db as db
 import pytest
 
+import lna_core_first_cut
 from conftest import ROOT
 from howtune import ngspice
 from layout import extract, hbt, series, tech
 
 CASES = ROOT / "tests" / "cases"
 
-# the first cut of lna_core: three and two npn13G2 of Nx = 10 and a MIM array, as layout/cells.py drew it
-CORE_GDS = CASES / "lna_core_first_cut.gds.gz"
+# the first cut of lna_core: three and two npn13G2 of Nx = 10 and a MIM array, drawn by tests/lna_core_first_cut.py
 CORE_SCHEMATIC = CASES / "lna_core_first_cut.spice"
 
 METAL3 = extract.SHEET["Metal3"]
@@ -252,7 +252,7 @@ def test_unlabelled_hbt_net_fails(tmp_path):
 
 
 def test_command_refuses_a_missing_schematic(tmp_path, capsys):
-    (tmp_path / "lna_core.gds").write_bytes(CORE_GDS.read_bytes())
+    lna_core_first_cut.write(tmp_path)
     status = extract.main(["lna_core", "--gds", str(tmp_path), "--schematic", str(tmp_path), "--out", str(tmp_path), "--resistance"])
     assert status == 1
     assert "no schematic netlist of lna_core" in capsys.readouterr().err
@@ -263,7 +263,9 @@ def test_command_refuses_a_missing_schematic(tmp_path, capsys):
 @pytest.fixture(scope="module")
 def core(tmp_path_factory):
     folder = tmp_path_factory.mktemp("core")
-    text = extract.extract("lna_core", CORE_GDS, CORE_SCHEMATIC, folder / "work", resistance=True)
+    gds = lna_core_first_cut.write(folder)
+    print(f"drew {gds}")
+    text = extract.extract("lna_core", gds, CORE_SCHEMATIC, folder / "work", resistance=True)
     path = folder / "lna_core.spice"
     path.write_text(text)
     return path

@@ -5,6 +5,7 @@ import tomllib
 
 import pytest
 
+import lna_core_first_cut
 from conftest import ROOT
 from howtune import ngspice
 from layout import extract, series
@@ -141,8 +142,9 @@ def test_command_prints_and_writes_the_table(tmp_path, capsys):
 @pytest.fixture(scope="module")
 def core(tmp_path_factory):
     folder = tmp_path_factory.mktemp("core")
-    text = extract.extract("lna_core", CASES / "lna_core_first_cut.gds.gz", CASES / "lna_core_first_cut.spice",
-                           folder / "work", resistance=True)
+    gds = lna_core_first_cut.write(folder)
+    print(f"drew {gds}")
+    text = extract.extract("lna_core", gds, CASES / "lna_core_first_cut.spice", folder / "work", resistance=True)
     path = folder / "lna_core.spice"
     path.write_text(text)
     return path
