@@ -73,7 +73,7 @@ given. A side of the pair is ``--devices`` npn13G2 of ``--nx`` emitters in
 parallel (1 of Nx = 10 unless given). ``--ic`` is a side's current, and
 the table is read at I_C over devices and emitters. ``--corner`` is typ,
 fast or slow, ``--temp`` a temperature of that corner's sweeps, and
-``--vce`` a voltage inside the characterised 0.8 to 1.2 V. ``--table`` and
+``--vce`` a voltage inside the characterised 0.6 to 1.2 V. ``--table`` and
 ``--kit`` name another table and the kit it was made from.
 
 Eq. (3-15) holds the sum C_je + C_bc only, so it cannot tell the two apart.

@@ -19,13 +19,13 @@ DEVICES = {"npn13G2": {"nx": (1, 10), "vce": (0.4, 2.0), "ic_per_emitter": 3e-3}
 
 # howtune corner: the kit's HBT library and the temperatures it is swept at
 CORNERS = {
-    "typ": ("hbt_typ", (27,)),
-    "fast": ("hbt_bcs", (27, -40)),
-    "slow": ("hbt_wcs", (27, 85)),
+    "typ": ("hbt_typ", (27, -40, 85)),
+    "fast": ("hbt_bcs", (27, -40, 85)),
+    "slow": ("hbt_wcs", (27, -40, 85)),
 }
 
 NX = (1, 4, 8, 10)
-VCE = (0.8, 1.2)
+VCE = (0.6, 0.8, 1.2)
 IC_FIRST = 10e-6
 IC_LAST = 3e-3
 POINTS = 16
@@ -210,6 +210,10 @@ def base_voltages(sweep, table):
     if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
         raise CharError(f"{sweep.name}: the Gummel sweep has no two columns of data")
     vbe, ic = table[:, 0], table[:, 1]
+    # only the part up to the grid's top must rise; at low V_CE the current can sag beyond it
+    above = np.nonzero(ic[1:] >= max(sweep.currents))[0]
+    if len(above):
+        vbe, ic = vbe[:above[0] + 2], ic[:above[0] + 2]
     if not np.all(np.isfinite(table)) or not np.all(np.diff(ic) > 0) or ic[0] <= 0:
         raise CharError(f"{sweep.name}: the Gummel sweep is not a rising positive current")
     if ic[0] > min(sweep.currents) or ic[-1] < max(sweep.currents):

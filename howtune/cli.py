@@ -145,7 +145,7 @@ def main(argv=None):
     char_parser.add_argument("device", help="device name, npn13G2")
     char_parser.add_argument("--corners", default="typ,fast,slow", help="comma-separated list of typ, fast and slow")
     char_parser.add_argument("--nx", default="1,4,8,10", help="emitter counts (default 1,4,8,10)")
-    char_parser.add_argument("--vce", default="0.8,1.2", help="collector-emitter voltages in V (default 0.8,1.2)")
+    char_parser.add_argument("--vce", default="0.6,0.8,1.2", help="collector-emitter voltages in V (default 0.6,0.8,1.2)")
     char_parser.add_argument("--points", type=int, default=characterisation.POINTS, help="currents per sweep, 10 uA to 3 mA per emitter")
     char_parser.add_argument("--out", help="table to write (default tests/cases/DEVICE_char.csv)")
     char_parser.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")

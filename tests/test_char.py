@@ -319,6 +319,17 @@ def test_short_gummel_sweep_fails():
         char.base_voltages(sweep, np.array([[0.7, 1e-6], [0.9, 1e-3]]))
     with pytest.raises(char.CharError, match="rising"):
         char.base_voltages(sweep, np.array([[0.7, 1e-2], [0.9, 1e-6]]))
+    with pytest.raises(char.CharError, match="rising"):
+        char.base_voltages(sweep, np.array([[0.6, 1e-6], [0.7, 2e-3], [0.8, 1e-3], [0.9, 4e-3]]))
+
+
+def test_gummel_sweep_may_sag_beyond_the_grid():
+    # at low V_CE the current falls again once the base-collector junction conducts
+    sweep = char.Sweep("npn13G2", "typ", 85.0, 1, 0.6, (1e-5, 3e-3))
+    table = np.array([[0.6, 1e-6], [0.8, 1e-4], [1.0, 5e-3], [1.1, 4e-3]])
+    voltages = char.base_voltages(sweep, table)
+    assert voltages[0] == pytest.approx(0.6 + 0.2 * np.log(10) / np.log(100), abs=1e-6)
+    assert 0.8 < voltages[1] < 1.0
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
@@ -326,7 +337,7 @@ def test_missing_or_garbled_table_fails(tmp_path):
         char.read_table(tmp_path / "none.csv")
     lines = TABLE.read_text().splitlines()
     header = [line for line in lines if line.startswith("corner,")][0]
-    row = [line for line in lines if line.startswith("typ,")][0]
+    row = [line for line in lines if line.startswith("typ,") and ",0.8," in line][0]
     cases = {"columns": "corner,nx\n" + row, "short": header + "\n" + row.rsplit(",", 1)[0],
              "number": header + "\n" + row.replace(",0.8,", ",zero,", 1), "empty": header,
              "nan": header + "\n" + row.replace(",0.8,", ",nan,", 1)}
@@ -349,7 +360,8 @@ def test_corner_lists():
 
 
 def test_limits_of_the_plan():
-    assert len(char.plan("npn13G2", ["typ"], nx=(1, 10), vce=(0.4, 2.0), points=2)) == 4
+    temperatures = len(char.CORNERS["typ"][1])
+    assert len(char.plan("npn13G2", ["typ"], nx=(1, 10), vce=(0.4, 2.0), points=2)) == 4 * temperatures
     for nx in (0, 11, 2.5, True):
         with pytest.raises(char.CharError, match="Nx"):
             char.plan("npn13G2", ["typ"], nx=(nx,))
@@ -399,7 +411,11 @@ def test_short_form_reproduces_the_table(tmp_path, capsys):
     assert cli.main(["char", "npn13G2", "--corners", "typ", "--nx", "10", "--vce", "1.2", "--out", str(out)]) == 0
     print(capsys.readouterr().out.strip())
     assert "with: howtune char npn13G2 --corners typ --nx 10 --vce 1.2" in out.read_text()
-    same_rows(char.read_table(out), sweep_rows(char.read_table(TABLE)))
+    short = char.read_table(out)
+    table = char.read_table(TABLE)
+    for temperature in char.CORNERS["typ"][1]:
+        same_rows([row for row in short if row["temperature"] == temperature],
+                  sweep_rows(table, temperature=temperature))
 
 
 def test_whole_table_is_current(tmp_path):

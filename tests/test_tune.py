@@ -165,19 +165,20 @@ def test_base_refuses_currents_outside_the_table(current, message):
         tune.base(tune.read_table(), current, 1.2)
 
 
-@pytest.mark.parametrize("vce, taken", [(0.79, False), (0.8, True), (1.2, True), (1.21, False)])
+@pytest.mark.parametrize("vce, taken", [(0.59, False), (0.6, True), (1.2, True), (1.21, False)])
 def test_base_takes_v_ce_only_inside_the_table(vce, taken):
     if taken:
         assert tune.base(tune.read_table(), 1e-3, vce)["rcm_ohm"] > 0
     else:
-        with pytest.raises(TuneError, match="outside the characterised 0.8 to 1.2 V"):
+        with pytest.raises(TuneError, match="outside the characterised 0.6 to 1.2 V"):
             tune.base(tune.read_table(), 1e-3, vce)
 
 
 def test_base_takes_the_ends_of_the_table():
     table = tune.read_table()
-    low, high = table.currents("typ", 27.0, 10)
-    for current in (low, high):
+    # each V_CE's sweep reaches its own ends, a little apart from the other sweeps'
+    rows = table.sweep("typ", 27.0, 10, 1.2)
+    for current in (rows[0]["ic"], rows[-1]["ic"]):
         assert tune.base(table, current, 1.2)["rcm_ohm"] > 0
 
 
