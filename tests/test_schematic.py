@@ -227,6 +227,20 @@ def test_bad_xschem_run_fails(tmp_path, demo, monkeypatch, script, match):
     assert not (tmp_path / "netlist" / "demo.spice").exists()
 
 
+@pytest.mark.parametrize("tail, refused", [("/x", True), ("", True), ("_out/x", False), ("2/x", False)])
+def test_project_path_only_as_a_whole_folder(tmp_path, demo, monkeypatch, tail, refused):
+    # a folder beside the project whose name starts with the project's name is not the project
+    fake_xschem(tmp_path, monkeypatch, WRITE + 'printf ".subckt demo IN OUT GND\\nR1 IN OUT 1k\\n* %s\\n.ends\\n" "'
+                + str(ROOT) + tail + '" > "$out/$name"\n')
+    if refused:
+        with pytest.raises(SchematicError, match="holds the project path"):
+            schematic.netlist(demo, tmp_path / "netlist", "howtune size --test")
+    else:
+        path = schematic.netlist(demo, tmp_path / "netlist", "howtune size --test")
+        print(path.read_text())
+        assert str(ROOT) + tail in path.read_text()
+
+
 @pytest.mark.parametrize("cell", ["cascode", "lna"])
 def test_netlist_matches_the_makefile(tmp_path, cell):
     # Run both on a schematic of the project, the second one with a symbol from xschem/
