@@ -35,7 +35,7 @@ pex: gds netlists
 
 # signal-path figures before and after extraction
 extraction: netlists pex | $(STAMP)
-	$(VENV_PYTHON) scripts/extraction_figures.py --schematic build/netlist/cascode.spice \
+	PYTHONPATH=$(CURDIR) $(VENV_PYTHON) scripts/extraction_figures.py --schematic build/netlist/cascode.spice \
 	  --extracted build/pex/cascode.spice --sizing spec/cascode_sizing.toml --spec spec/lna.toml --jobs 3 \
 	  --out build/extraction
 

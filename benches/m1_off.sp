@@ -16,7 +16,7 @@ CPOUT out 0 150f
 op
 
 * device probes: written by python -m howtune.probes from build/netlist/lna.spice; do not edit
-let vce = unitvec(19)
+let vce = unitvec(23)
 let lv = unitvec(78)
 * hbt xcascode.xq1_1
 let vce[0] = v(xdut.xcascode.mid) - v(xdut.xcascode.e1)
@@ -36,26 +36,34 @@ let vce[6] = v(xdut.xcascode.c2) - v(xdut.xcascode.mid)
 let vce[7] = v(xdut.xcascode.c2) - v(xdut.xcascode.mid)
 * hbt xcascode.xq2_4
 let vce[8] = v(xdut.xcascode.c2) - v(xdut.xcascode.mid)
+* hbt xcascode.xqd_1
+let vce[9] = v(xdut.vsw) - v(xdut.xcascode.vq)
+* hbt xcascode.xqd_2
+let vce[10] = v(xdut.vsw) - v(xdut.xcascode.vq)
+* hbt xcascode.xqd_3
+let vce[11] = v(xdut.vsw) - v(xdut.xcascode.vq)
+* hbt xcascode.xqd_4
+let vce[12] = v(xdut.vsw) - v(xdut.xcascode.vq)
 * hbt xbias.xqa
-let vce[9] = v(xdut.xbias.b)
+let vce[13] = v(xdut.xbias.b)
 * hbt xbias.xq8_1
-let vce[10] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_2
-let vce[11] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_3
-let vce[12] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_4
-let vce[13] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_5
 let vce[14] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_6
+* hbt xbias.xq8_2
 let vce[15] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_7
+* hbt xbias.xq8_3
 let vce[16] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_8
+* hbt xbias.xq8_4
 let vce[17] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_5
+let vce[18] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_6
+let vce[19] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_7
+let vce[20] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_8
+let vce[21] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
 * hbt xbias.xqr
-let vce[18] = v(xdut.vb1)
+let vce[22] = v(xdut.vb1)
 * lv xbias.xm0
 let lv[0] = abs(0)
 let lv[1] = abs(v(xdut.xbias.g0))

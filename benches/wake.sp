@@ -44,7 +44,7 @@ set wr_vecnames
 foreach run tran1 tran2 tran3
 setplot $run
 * device probes: written by python -m howtune.probes from build/netlist/lna.spice; do not edit
-let vce = unitvec(19)
+let vce = unitvec(23)
 let lv = unitvec(78)
 * hbt xcascode.xq1_1
 let vce[0] = vecmax(v(xdut.xcascode.mid) - v(xdut.xcascode.e1))
@@ -64,26 +64,34 @@ let vce[6] = vecmax(v(xdut.xcascode.c2) - v(xdut.xcascode.mid))
 let vce[7] = vecmax(v(xdut.xcascode.c2) - v(xdut.xcascode.mid))
 * hbt xcascode.xq2_4
 let vce[8] = vecmax(v(xdut.xcascode.c2) - v(xdut.xcascode.mid))
+* hbt xcascode.xqd_1
+let vce[9] = vecmax(v(xdut.vsw) - v(xdut.xcascode.vq))
+* hbt xcascode.xqd_2
+let vce[10] = vecmax(v(xdut.vsw) - v(xdut.xcascode.vq))
+* hbt xcascode.xqd_3
+let vce[11] = vecmax(v(xdut.vsw) - v(xdut.xcascode.vq))
+* hbt xcascode.xqd_4
+let vce[12] = vecmax(v(xdut.vsw) - v(xdut.xcascode.vq))
 * hbt xbias.xqa
-let vce[9] = vecmax(v(xdut.xbias.b))
+let vce[13] = vecmax(v(xdut.xbias.b))
 * hbt xbias.xq8_1
-let vce[10] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_2
-let vce[11] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_3
-let vce[12] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_4
-let vce[13] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_5
 let vce[14] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_6
+* hbt xbias.xq8_2
 let vce[15] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_7
+* hbt xbias.xq8_3
 let vce[16] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_8
+* hbt xbias.xq8_4
 let vce[17] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_5
+let vce[18] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_6
+let vce[19] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_7
+let vce[20] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_8
+let vce[21] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
 * hbt xbias.xqr
-let vce[18] = vecmax(v(xdut.vb1))
+let vce[22] = vecmax(v(xdut.vb1))
 * lv xbias.xm0
 let lv[0] = vecmax(abs(0))
 let lv[1] = vecmax(abs(v(xdut.xbias.g0)))

@@ -55,9 +55,13 @@ turns MKICK off, which otherwise pulls the PMOS gates down. MSR resets SA
 while EN is low. MSD, a long sg13_hv_nmos whose gate sits on the tap of the
 V_B2 divider, pulls SA down whenever the cell stops. Without MSD the cell has
 a second stable state with SA high, and the dc bench found it in one of 30
-mismatch samples. Once the cell runs, MSD draws 0.05 to 0.21 uA (operating
-points of ``lna`` at tt and at ss, wcs and ff, bcs with both supply ends,
-read as MSD's drain current).
+mismatch samples. The divider's tap sits at 0.30 of VSW since its ratio was
+lowered for Q2's V_CE (below), where it sat at 0.375 before, so MSD draws
+4 to 44 nA once the cell runs (45 to 187 nA before; an operating point of
+``lna`` at slow_hot and fast_cold, 2.375 V, -40 C, read as MSD's drain
+current). With the reference held at zero it still pulls SA to 0 V, since the
+leakage against it is 8 pA or less, and every run of the dc bench with 30
+mismatch samples started.
 
 MPM copies I_0 into M0, the sg13_lv_nmos diode of the mirror. M0's gate G0
 reaches M1's gate G1 through the filter R_f C_f (1 Mohm of rppd and 2 pF of
@@ -93,16 +97,29 @@ N + 1 emitters, so
 
    I_C1 = N p k I_0 / (1 + (N + 1) / beta).
 
-The V_B2 divider RT over RD runs from VSW with a Thevenin resistance of
-5 kohm and about 94 uA. Its ratio is set from the loaded value, V_B2 =
-V_CE1 + V_BE2 under Q2's base current. The divider is compensated by C_zero
-in the signal path. 13 of C_zero's 17 units return to VCC and 4 to GND, in
-the ratio of RD to RT, so V_B2 follows VSW at every instant of its ramp while
-the RF bypass stays 10 pF.
+The V_B2 divider RT over RD (8.44 and 12.27 kohm) runs from VSW with a
+Thevenin resistance of 5 kohm and about 120 uA. Its ratio, 0.593, is set
+from the loaded value, V_B2 = V_CE1 + V_BE2 under Q2's base current, for
+Q1's V_CE of 0.66 V at tt. The divider is compensated by C_zero in the
+signal path. 10 of C_zero's 17 units return to VCC and 7 to GND, in the ratio
+of RD to RT, so V_B2 follows VSW at every instant of its ramp while the RF
+bypass stays 10 pF.
+
+Q2's collector is fed from VSW through QD, four npn13G2 of Nx = 10 in the
+signal path, each diode-connected, and then R_cc (30 ohm) to L_d's supply end,
+which C_dec bypasses. QD has Q2's device count and carries Q2's current, so its
+drop follows Q2's V_BE over current and temperature, and
+
+   V_CE2 = V_SW - V_QD - I (R_cc + R_Ld) - V_B2 + V_BE2 = (1 - a) V_SW - I (R_cc + R_Ld) + I_B2 R_th,
+
+with a the divider's ratio. V_CE2 is therefore set by the divider and the
+supply alone, 0.82 to 0.99 V over every corner and end, whatever the PTAT core
+current (2.7 to 5.2 mA) does. Why it is built so is in Q2's V_CE with the tone,
+below.
 
 The bleed of the plan is a 100 kohm rppd from the node between Q1 and Q2 to
 ground, placed in ``cascode`` beside that node. It holds Q1's V_CE at or
-under 1.41 V while M1 is still off (row vce_m1_off). The sizing's equations
+under 1.07 V while M1 is still off (row vce_m1_off). The sizing's equations
 carry its noise, which raises NF by at most 0.0003 dB at any corner.
 
 No beta helper is drawn. A follower that supplies the base currents sits
@@ -117,7 +134,8 @@ Sizes and hand values
 The sizes below are those of ``spec/cascode_sizing.toml``, as
 ``howtune size cascode --band 1.71e9,1.98e9 --spec spec/lna.toml`` writes
 them. ``tests/test_bias.py`` runs the dc bench at tt on the schematic of
-``lna`` and compares it with these hand values.
+``lna`` and compares it with these hand values (the figures of its run of
+2026-12-22 on the present sizing).
 
 .. list-table::
    :header-rows: 1
@@ -125,18 +143,18 @@ them. ``tests/test_bias.py`` runs the dc bench at tt on the schematic of
    * - Quantity
      - Hand value
      - dc bench, tt
-   * - I_0 = 1.018 V_T ln(8) / R_ptat, R_ptat 3952 ohm (rppd 1 x 15.11 um)
-     - 13.85 uA
-     - 13.94 uA (QA's collector)
-   * - I_C1 = N p k I_0 / (1 + 51 / 811), with the bench's I_0
-     - 3.935 mA
-     - 3.911 mA
+   * - I_0 = 1.018 V_T ln(8) / R_ptat, R_ptat 3985 ohm (rppd 1 x 15.24 um)
+     - 13.74 uA
+     - 13.82 uA (QA's collector)
+   * - I_C1 = N p k I_0 / (1 + 51 / 798), with the bench's I_0
+     - 3.898 mA
+     - 3.830 mA
    * - I_C1 without the beta term
-     - 4.182 mA
-     - 3.911 mA
+     - 4.147 mA
+     - 3.830 mA
    * - V_B2 = V_SW R_D / (R_T + R_D) - I_B2 R_th, with the bench's V_SW and I_C1
-     - 1.839 V
-     - 1.840 V
+     - 1.449 V
+     - 1.449 V
 
 The tolerances of the test are 3% on the currents and 10 mV on V_B2. A
 factor of 2 in any term, or a missing beta term (6.9%), fails them.
@@ -273,50 +291,57 @@ CORNER --at vdd=V --at temp=T`` gives one point.
      - I_CC (mA)
      - Switch drop (mV)
    * - tt, 2.5 V, 27 C
-     - 2.356
-     - 1.840
-     - 0.783
-     - 1.050
-     - 1.305
-     - 3.911
-     - 4.182
-     - 13.9
+     - 1.572
+     - 1.449
+     - 0.782
+     - 0.659
+     - 0.911
+     - 3.830
+     - 4.122
+     - 13.7
    * - slow_hot, 2.375 V, 85 C
-     - 2.216
-     - 1.699
+     - 1.479
+     - 1.329
      - 0.733
-     - 0.957
-     - 1.257
-     - 3.889
-     - 4.157
-     - 19.3
+     - 0.587
+     - 0.890
+     - 3.835
+     - 4.119
+     - 19.1
    * - fast_cold, 2.625 V, -40 C
-     - 2.509
-     - 1.956
+     - 1.669
+     - 1.545
      - 0.840
-     - 1.111
-     - 1.397
-     - 3.529
-     - 3.797
-     - 8.9
+     - 0.700
+     - 0.968
+     - 3.418
+     - 3.711
+     - 8.7
    * - ss, wcs, 2.625 V, 85 C
-     - 2.465
-     - 1.888
+     - 1.729
+     - 1.477
      - 0.733
-     - 1.146
-     - 1.318
-     - 3.929
-     - 4.207
-     - 18.3
+     - 0.735
+     - 0.992
+     - 3.852
+     - 4.148
+     - 18.0
 
-The switch drops 19.3 mV at 4.16 mA at slow_hot, which is 32 mV at 7 mA.
+The switch drops 19.1 mV at 4.12 mA at slow_hot, which is 32 mV at 7 mA.
+These points are runs of ``signoff sim`` of 2026-12-22 on the present sizing.
+Q1's V_CE is lowest at -40 C and 2.375 V, 0.53 V at slow_hot, where its V_BE
+is 0.85 V, so its base-collector junction is forward by 0.32 V there. It
+stays out of saturation even so, and the sp, noise and ip3 benches meet
+their rows at the three corners.
 
 Supply current
 --------------
 
-``signoff sim signoff/lna.toml dc --schematic`` runs the rows icc, vce and
-lv_stress at both supply ends and both temperature ends of every corner, and
-icc_mc with 30 mismatch samples at tt.
+``signoff run signoff/lna.toml`` runs the rows icc, vce and lv_stress at
+both supply ends and both temperature ends of every corner, icc_mc with 30
+mismatch samples at tt, and icc_mc_ends with 30 samples at fast_cold, 2.625 V
+and 85 C. The figures are those of its run of 2026-12-22 on the present
+sizing.
 
 .. list-table::
    :header-rows: 1
@@ -327,24 +352,25 @@ icc_mc with 30 mismatch samples at tt.
      - 2.375 V, 85 C
      - 2.625 V, 85 C
    * - tt
-     - 3.333 mA
-     - 3.382 mA
-     - 4.827 mA
-     - 4.922 mA
+     - 3.287 mA
+     - 3.324 mA
+     - 4.765 mA
+     - 4.802 mA
    * - slow_hot (ss, wcs)
+     - 2.943 mA
      - 2.973 mA
-     - 3.010 mA
-     - 4.157 mA
-     - 4.207 mA
+     - 4.119 mA
+     - 4.148 mA
    * - fast_cold (ff, bcs)
-     - 3.732 mA
-     - 3.797 mA
-     - 5.519 mA
-     - 5.686 mA
+     - 3.666 mA
+     - 3.711 mA
+     - 5.419 mA
+     - 5.467 mA
 
-The highest is 5.686 mA, at ff, bcs, 2.625 V and 85 C, of which the bias
-takes 0.344 mA. Over the 30 samples at tt the supply current runs from 3.42
-to 4.83 mA (sigma 0.32 mA) and I_C1 from 3.17 to 4.55 mA. The kit's HBT
+The highest is 5.467 mA, at ff, bcs, 2.625 V and 85 C. Over the 30 samples
+at tt the supply current runs from 3.62 to 4.77 mA. At fast_cold, 2.625 V and
+85 C the 30 samples run from 4.81 to 6.31 mA, and 5 of them exceed 6 mA, so
+row icc_mc_ends misses and stays in ``signoff/pending``. The kit's HBT
 mismatch library scales each npn13G2's area by 10% (one sigma) whatever its
 Nx, so QR against Q1's bank and QA against the eight Q8 set most of that
 spread.
@@ -366,10 +392,14 @@ hold the highest spread 2% high, which errs towards a lower core current.
 The switch drop at tt (14 mV) sets the divider.
 
 ``howtune size`` keeps the core current at tt under (6 - 0.337 - 0.2) mA /
-1.394 = 3.919 mA, with 0.2 mA of room for mismatch, and chose 3.909 mA.
+1.394 = 3.919 mA, with 0.2 mA of room for mismatch, and chose 3.875 mA.
 It prints g_m against tt at each corner from the spread and the temperature
 (slow_hot 0.831, fast_cold 1.166) and sizes S21 and NF at slow_hot, where
-g_m is lowest. Its predictions before extraction:
+g_m is lowest. At the supply and temperature ends it takes the core current
+from each corner's spread by the PTAT law: V_T over R_ptat's body, and the
+replica's beta term (``tests/test_operating_point.py`` holds it within 5% of
+the dc bench at all 13 points; it reads 2 to 4% high at -40 C). Its predictions before extraction, from its
+printout of 2026-12-22:
 
 .. list-table::
    :header-rows: 1
@@ -379,21 +409,31 @@ g_m is lowest. Its predictions before extraction:
      - slow_hot
      - fast_cold
    * - S21 (at least 14 dB)
-     - 19.52 dB
-     - 16.11 dB
-     - 19.05 dB
+     - 19.22 dB
+     - 16.02 dB
+     - 19.20 dB
    * - NF (at most 2.5 dB)
-     - 1.43 dB
-     - 2.18 dB
-     - 0.85 dB
+     - 1.49 dB
+     - 2.23 dB
+     - 0.91 dB
    * - S11 (at most -10 dB)
-     - -19.97 dB
-     - -13.59 dB
-     - -14.20 dB
+     - -19.12 dB
+     - -13.12 dB
+     - -13.75 dB
    * - IIP3 (at least -10 dBm)
-     - -6.85 dBm
-     - -6.53 dBm
-     - -7.89 dBm
+     - -6.99 dBm
+     - -6.71 dBm
+     - -8.18 dBm
+   * - V_CE with the -30 dBm tone, highest of the corner and its ends
+       (at most 1.5 V, held at 1.4 V)
+     - 1.28 V
+     - 1.22 V
+     - 1.31 V
+   * - Q2's V_CE at the crest of two -30 dBm tones, least of the corner and
+       its ends (at least 0.15 V)
+     - 0.26 V
+     - 0.37 V
+     - 0.17 V
 
 Held states
 -----------
@@ -404,7 +444,7 @@ holds the PMOS gates of the PTAT cell at VSW, so that the reference carries
 no current. The project's rows lv_stress_m1_off, vce_m1_off,
 lv_stress_ref_off and vce_ref_off judge them at both supply ends and both
 temperature ends of every corner. M1's drain stays at or under 0.78 V, and
-the highest HBT V_CE is 1.42 V, Q1's, because the bleed then carries Q2's
+the highest HBT V_CE is 1.07 V, Q1's, because the bleed then carries Q2's
 whole current.
 
 Wake-up
@@ -463,11 +503,8 @@ the same over the run without the tone.
 
 The project's ends are both supply ends and both temperature ends of every
 corner. Figures of ``signoff run signoff/lna.toml`` on the schematic of
-``lna`` (the worst of the four ends at each corner, then the corner's own
-point). The rows' figures come from the run of commit 0f47c3c, the present
-sizing; the times after EN rises and the one-shots' own figures, which are
-no rows, come from the run of commit f52ee6e, on the sizing before the
-layout allowances, whose bias currents differ by under 0.2%:
+``lna``, run of 2026-12-22 on the present sizing (the worst of the four ends
+at each corner, then the corner's own point):
 
 .. list-table::
    :header-rows: 1
@@ -477,41 +514,45 @@ layout allowances, whose bias currents differ by under 0.2%:
      - slow_hot
      - fast_cold
    * - gain error, ends
-     - 0.017 dB
-     - 0.045 dB
-     - 0.033 dB
+     - 0.041 dB
+     - 0.038 dB
+     - 0.040 dB
    * - core current at 1 us, least of the ends
-     - 99.7%
-     - 99.7%
+     - 99.2%
      - 99.4%
+     - 99.2%
    * - within 1 dB after, latest of the ends
-     - 181 ns
-     - 245 ns
-     - 135 ns
+     - 171 ns
+     - 221 ns
+     - 131 ns
    * - V_CE with the tone, ends
-     - 1.810 V
-     - 1.766 V
-     - 1.810 V
+     - 1.293 V
+     - 1.251 V
+     - 1.305 V
+   * - V_CE with the tone, corner's point
+     - 1.192 V
+     - 1.089 V
+     - 1.305 V
    * - V_CE without the tone, ends
-     - 1.451 V
-     - 1.460 V
-     - 1.449 V
+     - 1.114 V
+     - 1.115 V
+     - 1.114 V
    * - LV terminal voltage, ends, without the tone (the higher)
-     - 0.584 V
-     - 0.611 V
-     - 0.553 V
+     - 0.575 V
+     - 0.598 V
+     - 0.545 V
    * - PRE, corner's point
      - 316 ns
      - 403 ns
-     - 240 ns
+     - 239 ns
    * - BST, corner's point
      - 137 ns
      - 177 ns
      - 103 ns
    * - pulse ratio, least of the ends
-     - 5.7
-     - 5.0
-     - 4.7
+     - 5.6
+     - 6.1
+     - 4.6
    * - PRE after VSW is up, least of the ends
      - 1.9 ns
      - 2.1 ns
@@ -519,43 +560,168 @@ layout allowances, whose bias currents differ by under 0.2%:
 
 The core current 1 us after EN rises is within 1% of its final value at
 every corner and end, and the gain within 0.05 dB. The wake-up itself takes
-120 to 250 ns. VSW is up about 4 ns after EN, the PTAT cell runs some 30 ns
+120 to 220 ns. VSW is up about 4 ns after EN, the PTAT cell runs some 30 ns
 later, M1's gate is charged by 60 to 80 ns, and the rest is Q1's base
 network settling from the replica. The one-shots track their rppd and MIM,
-so PRE runs from 240 ns (fast_cold) to 403 ns (slow_hot).
+so PRE runs from 239 ns (fast_cold) to 403 ns (slow_hot).
 
-The worst points come at -40 C and 2.625 V. Without the tone Q2's V_CE
-peaks at 1.463 V at slow_hot, and the highest LV terminal voltage is 0.609 V
-there. ``signoff sim signoff/lna.toml wake --schematic`` at those points, on
-a copy of the bench that also writes each device's nodes, placed the peaks
-before the MIM across N R_b was added, within 3 mV of these: Q2's V_CE 10 ns
-after EN falls at slow_hot, and 130 ns after EN rises at fast_cold while the
-core current comes up, and M1's drain some 15 ns after EN falls.
-
-Row vce_wake misses, and so does vce_wake_ends. With the tone the highest
-V_CE is Q2's, 1.896 V at fast_cold just after EN falls, and its V_CE
-exceeds 1.5 V on every crest of the tone while the block is enabled. The
-tone swings Q2's collector by about 0.45 V, because
-the output match presents about 800 ohm there, and V_CE2 in DC is already
-1.3 to 1.4 V. Q1 and Q2 share about 2.6 V at 2.625 V, and Q1's V_CE while M1
-is still off is held at 1.41 V (row vce_m1_off), so a split that keeps
-V_CE2 plus the swing under 1.5 V puts V_CE1 over it. A smaller collector
-load would give up the gain that S21 needs at slow_hot. The rows stay in
-``signoff/pending`` with their figures.
+While Q1's base network charges through R_b, the replica's collector VB1
+rises well above its final value, and the charge that the MIM across N R_b
+takes then decays only with N R_b times that MIM. The core current therefore
+overshoots during the wake-up and settles from above: on the wake bench it
+peaks at 8.3 mA (2.3 times its final value) about 165 ns after EN rises at
+fast_cold, 2.625 V, -40 C, at 5.8 mA (1.8 times) at tt, 2.625 V, -40 C and
+at 4.2 mA (1.5 times) at slow_hot, -40 C (runs of the wake bench at every end
+on the present sizing, the mean over 2 ns of Q1's collector current). No row
+judges that peak. It is why R_b is held at 5 kohm or less: at 10.3 kohm, which
+the search chose when its range went to 20 kohm, the core current peaked at
+19 mA at fast_cold and was still 11% over its final value 1 us after EN rose at
+slow_hot, 2.375 V, -40 C, where row core_wake_ends allows 10%.
 
 ``tests/test_wake_bench.py`` runs the bench at tt and finds both amplitudes
-again by an FFT of 37 whole periods, resampled by a cubic spline: 111.880
+again by an FFT of 37 whole periods (its run on the sizing before QD), resampled by a cubic spline: 111.880
 and 112.251 mV against 111.870 and 112.248 mV from the post script, a gain
 error of 0.0288 dB against 0.0293 dB. It holds them within 0.2% and
 0.005 dB.
 
 The fault ``precharge_removed`` (``tests/faults/precharge_removed.patch``)
 removes MPC and the boost from the device list, and so from the schematic
-and the layout. signoff runs the row wake on the faulted copy: the gain
-error is 53.0 dB at tt, 55.4 dB at slow_hot and 50.0 dB at fast_cold. With
+and the layout. signoff runs the row wake on the faulted copy, and on the
+sizing before QD the gain error was 53.0 dB at tt, 55.4 dB at slow_hot and 50.0 dB at fast_cold. With
 1 Mohm and 2 pF, M1's gate is at 39% of M0's V_GS after 1 us, below the
 LV device's threshold, so the core carries no current at all rather than
 the 40% that a linear mirror would give.
+
+Q2's V_CE with the tone
+-----------------------
+
+Rows vce_wake and vce_wake_ends hold every HBT under 1.5 V from power-down
+through both edges of EN with the wake bench's -30 dBm tone at 1.845 GHz. They
+are met at every corner and end: 1.305 V at most, at fast_cold, 2.625 V,
+-40 C, and Q2 is the device that peaks. Three designs were simulated on the
+way, each sized again by ``howtune size`` and run by ``signoff sim`` on the
+schematic of ``lna``. The figures are those of the three corner points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - V_CE with the tone (tt / slow_hot / fast_cold)
+     - S21 least
+     - NF greatest
+     - IIP3 least
+     - OP1dB least
+   * - Before: R_cc 30 ohm, V_CE1 of 1.05 V at tt (run of commit 0f47c3c)
+     - 1.66 / 1.52 / 1.81 V
+     - 18.3 / 17.6 / 17.5 dB
+     - 1.43 / 2.16 / 0.86 dB
+     - -7.0 / -6.9 / -7.9 dBm
+     - 3.9 / 0.5 / 7.5 dBm
+   * - 1: R_cc 150 ohm
+     - 1.48 / 1.32 / 1.65 V
+     - 18.2 / 17.3 / 17.3 dB
+     - 1.43 / 2.16 / 0.86 dB
+     - -7.0 / -7.6 / -8.1 dBm
+     - 1.1 / -0.7 dBm / no figure
+   * - 2: as 1, with Q1's base clamped at power-down, N R_b shorted during BST
+       and a slower supply switch
+     - 1.35 / 1.25 / 1.51 V
+     - 18.2 / 17.3 / 17.2 dB
+     - 1.43 / 2.16 / 0.86 dB
+     - -7.0 / -7.6 / -8.1 dBm
+     - 1.1 / -0.7 / 3.6 dBm
+   * - 3: QD and the divider for V_CE1 of 0.66 V, R_b at most 5 kohm (built)
+     - 1.19 / 1.09 / 1.30 V
+     - 18.6 / 17.3 / 18.0 dB
+     - 1.44 / 2.16 / 0.87 dB
+     - -6.8 / -6.4 / -7.9 dBm
+     - 3.5 / 1.0 / 5.6 dBm
+
+Design 1 is the first design the issue proposed. R_cc of 150 ohm drops about
+0.5 V at the core current, so V_CE2 in DC falls to 1.0 V at fast_cold,
+2.625 V, -40 C and the tone's crests reach 1.37 V in the steady state. The
+edges undo it. When EN falls, C_dec feeds the core while VSW collapses, so
+R_cc's drop vanishes while Q1 still amplifies, and V_CE2 reached 1.65 V
+8 ns after the fall. When EN rises, C_dec charges through R_cc while V_B2
+follows VSW, Q2's base-collector junction conducts and discharges V_B2, and
+V_CE2 stays near 1.53 V for 30 ns after V_B2 recovers through the divider.
+During the wake-up the core current, which overshoots, drops 1.3 V in R_cc
+and saturates Q2. The drop is a share of the PTAT core current, so V_CE2 also
+moves from 1.0 V at -40 C to 0.6 V at 85 C, where the tone's troughs reach
+0.3 V. OP1dB fell to -0.7 dBm at slow_hot, under the stretch row's 0 dBm, and
+the p1db bench stopped on a time step at fast_cold.
+
+Design 2 mended the edges of design 1 one by one. An sg13_hv_nmos on ENB from
+the node between C_in and L_g to GND stops Q1 at once when EN falls (the peak
+after the fall dropped to 1.40 V). An sg13_hv_nmos across N R_b during BST
+takes the overshoot out of the core current, which then rises from below.
+A weaker pull-down of ENB slows VSW to some 30 ns, so C_dec follows it through
+R_cc. What remained is the wake-up itself: V_CE2 is highest while the core
+current is still small, where the tone's gain has come up but R_cc's drop has
+not, and it peaked at 1.506 V at fast_cold, 2.625 V, -40 C and 1.497 V at tt
+there. Its operating point failed to converge at slow_hot, 2.625 V, 85 C and
+at four of 30 mismatch samples of the sp bench, and the same low V_CE2 at the
+hot ends was left.
+
+Design 3 takes the drop from a diode instead of a resistor. QD carries Q2's
+current at Q2's density, so its drop equals Q2's V_BE at every current and
+temperature, and V_CE2 = (1 - a) V_SW, flat over the wake-up and the PTAT
+spread. The divider ratio a then splits the supply between Q1 and Q2. With
+Q1 at 0.78 V at tt, V_CE2 fell to 0.84 V at fast_cold, Q2 saturated on the
+crests of the ip3 bench's two tones, and IIP3 fell to -11.0 dBm there (-14.4
+dBm with 0.72 V, -7.9 dBm with 0.66 and 0.60 V). ``howtune size`` now holds
+both ends of that window: the highest V_CE with the tone at 1.4 V and Q2's
+V_CE at the crest of two tones at 0.15 V or more, and it lowered the output
+match's collector load to do so, which took 0.3 dB of S21 at slow_hot. At
+power-down, VD and Q2's collector keep about 0.6 V on C_dec, since QD then
+blocks, and decay over microseconds (Design review, finding V5).
+
+Q1's V_CE fell from 1.05 to 0.66 V at tt and to 0.53 V at slow_hot, 2.375 V,
+-40 C. The sp, noise and ip3 benches meet their rows at the three corners,
+and OP1dB rose to 1.0 dBm at slow_hot, since the collector load is lower.
+
+Safe input level
+----------------
+
+``benches/safe.sp`` starts the block enabled and raises a tone at 1.71,
+1.845 and 1.98 GHz from -36 to -12 dBm in 2 dB steps, each level reached over
+5 ns and held 20 ns. ``benches/safe.py`` takes the highest V_CE of any HBT at
+each level, and gives the level at which it reaches 1.5 V, linear between the
+two levels around it. The lowest of the three frequencies is the figure
+safe_dbm, which row safe_input holds at -30 dBm or more. Run of 2026-12-22 on
+the present sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.71 GHz
+     - 1.845 GHz
+     - 1.98 GHz
+     - V_CE at -30 dBm, 1.845 GHz
+   * - tt
+     - -21.9 dBm
+     - -22.9 dBm
+     - -21.8 dBm
+     - 1.170 V
+   * - slow_hot
+     - -20.0 dBm
+     - -19.5 dBm
+     - -17.3 dBm
+     - 1.079 V
+   * - fast_cold
+     - -23.5 dBm
+     - -25.3 dBm
+     - -26.1 dBm
+     - 1.274 V
+
+Above these levels Q2's collector swing carries its V_CE over 1.5 V on every
+crest while the block is enabled: at -12 dBm the peak is 3.0 to 3.7 V, and
+under compression on the p1db bench 3.0 V at tt. The two tones of the ip3
+bench, -30 dBm each, have a crest 6 dB above either tone, so they exceed the
+safe level at fast_cold (Design review, finding V3). ``tests/test_safe_bench.py``
+runs the bench at tt and holds each level within 1.5 dB of a hand figure from
+the swing at -30 dBm, -30 dBm + 20 log((1.5 V - V_CE2) / swing).
 
 Device probes
 -------------

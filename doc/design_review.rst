@@ -66,10 +66,11 @@ Findings of the design review
        power-down. VCC_SW ramps more slowly than V_B2 settles. Q2 therefore
        acts as a follower, and V_CE2 stays near 0.22 VCC_SW + V_BE.
      - The switch and VSW are built, and rows vce_off and vce_off_ends of
-       the pd bench are met on the schematic of ``lna`` (at most 0.6 mV).
-       Through both edges without the tone Q2's V_CE peaks at 1.46 V (row
-       vce_edges_ends of the wake bench). Rows vce_wake and vce_wake_ends,
-       with the -30 dBm tone, miss (finding W1).
+       the pd bench are met on the schematic of ``lna`` (at most 0.4 mV).
+       Through both edges without the tone Q2's V_CE peaks at 1.11 V (row
+       vce_edges_ends of the wake bench), and with the -30 dBm tone at
+       1.31 V (rows vce_wake and vce_wake_ends, finding W1), in the signoff
+       run of 2026-12-22 on the present sizing.
    * - 3
      - The first one-shot was a capacitive differentiator. When EN falls it
        drives the precharge gate to -2.5 V while C_zero still holds V_B2 at
@@ -436,10 +437,16 @@ Found in the wake bench
        with the swing. A smaller collector load would give up S21 at
        slow_hot.
      - high
-     - None yet. The bias alone stays under the limit through both edges.
-     - Rows vce_wake and vce_wake_ends stay in signoff/pending with their
-       figures. Row vce_edges_ends runs the same edges without the tone:
-       at most 1.46 V.
+     - QD, four diode-connected npn13G2 between VSW and R_cc, whose drop
+       follows Q2's V_BE, so that V_CE2 = (1 - a) V_SW; the V_B2 divider set
+       for Q1's V_CE of 0.66 V at tt; ``howtune size`` holds the highest V_CE
+       with the tone at 1.4 V and Q2's V_CE at the crest of two tones at
+       0.15 V or more, over every corner and end (Bias cell, Q2's V_CE with
+       the tone, with the two designs that missed).
+     - Rows vce_wake and vce_wake_ends, met: at most 1.305 V, at fast_cold,
+       2.625 V, -40 C (signoff run of 2026-12-22). Row safe_input holds the
+       input level at which every HBT stays under 1.5 V at -30 dBm or more
+       (-26.1 dBm at fast_cold). Row vce_edges_ends: at most 1.115 V.
 
 Case P1 is high because it breaks a binding row. The limit of 1.5 V comes
 from BVCEO (SG13G2 Process Specification, section 3.1), and the three
@@ -447,3 +454,92 @@ corner points where vce_wake runs do not reach the failing condition. Case P2 co
 row, but the error can be a factor of ten, so it is medium. Case P3 also
 concerns a stretch row, and its error is a fraction of a decibel, so it is
 low.
+
+Review of the change for Q2's V_CE
+----------------------------------
+
+One reviewer who had no part in the change read the specification and the
+changed plan (QD, the divider for Q1's V_CE of 0.66 V, the two new sizing
+constraints) and checked three hazards with hand calculations and short
+ngspice runs of its own on the schematic of ``lna``: the headroom at
+slow_hot, 2.375 V, 85 C with the tone, the stability of the supply filter
+that QD, R_cc and C_dec form with L_d, and V_CE through both edges of EN. It
+reviewed the sizing of that moment, whose R_b of 10.3 kohm came from a search
+range that reached 20 kohm. The fix of finding V1 followed, and the
+signoff run of 2026-12-22 on the present sizing gives the coverage figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Coverage
+   * - V1
+     - With R_b at 10.3 kohm and N R_b at 515 kohm, VB1 overshoots to
+       1.08 V on the wake-up and the core current 1 us after EN rises is
+       110.8% (2.625 V) and 111.4% (2.375 V) of its final value at slow_hot,
+       -40 C, over row core_wake_ends. The plan holds R_b at 5 kohm or less.
+     - high
+     - The search's R_b range ends at 5 kohm (4.74 kohm chosen).
+     - Row core_wake_ends, met: at least 99.2%. Row wake_ends: at most
+       0.041 dB.
+   * - V2
+     - The core current overshoots during the wake-up (19.5 mA at
+       fast_cold, 2.625 V, -40 C with R_b at 10.3 kohm, 12 mA before the
+       change), above 6 mA for some 400 ns, and Q2 saturates on the tone's
+       troughs in that window. Row icc is a DC row.
+     - medium
+     - R_b at 5 kohm or less: the peak is 8.3 mA (2.3 times the final
+       current) at fast_cold, 2.625 V, -40 C. Not removed: a switch across
+       N R_b during BST took it out but left the operating point without
+       convergence at some ends (Bias cell, design 2).
+     - None. No row or figure judges the peak; it stands in the bias guide
+       with its figures.
+   * - V3
+     - The ip3 bench's two -30 dBm tones take Q2's V_CE to 1.555 V at
+       fast_cold, 2.625 V, -40 C, over 1.5 V. No row judges V_CE under two
+       tones.
+     - medium
+     - None in the design; the datasheet gives the safe input level.
+     - Row safe_input (one tone): -26.1 dBm at fast_cold, 1.98 GHz. Two
+       tones of -30 dBm have a crest 6 dB higher, so they exceed it there.
+   * - V4
+     - The divider's middle tap, the gate of the start-up pull-down MSD,
+       moved from 0.375 to 0.296 of VSW. MSD draws 3.8 nA at slow_hot,
+       2.375 V, -40 C (45 nA before). It still pulls SA to 0 V against 8 pA
+       of leakage, but a restart after a brown-out would be about 12 times
+       slower, and no bench covers a restart.
+     - low
+     - Proposed, not built: the tap at 0.63 of RD from ground (RD_1 of
+       17.34 um, RD_2 of 29.90 um), which the reviewer ran at 43.7 nA with
+       V_B2 unchanged.
+     - Row vce_ref_off and lv_stress_ref_off hold the reference at zero;
+       every one of the 60 mismatch samples of the dc bench started.
+   * - V5
+     - After EN falls QD blocks, and VD and Q2's collector keep 0.62 to
+       0.65 V on C_dec for more than 3 us, so QD's base-emitter junction is
+       reverse-biased by 0.6 to 0.7 V in power-down, against the plan's
+       every node at 0 V. The pd bench is DC and reads 0.07 mV.
+     - low
+     - None. A small sg13_hv_nmos from VD to GND on ENB would clear it.
+     - None: the wake bench ends 200 ns after EN falls.
+   * - V6
+     - For 1 to 2 ns after EN rises Q2's base-collector junction is forward
+       by up to 0.73 V while VD lags VSW, and after EN falls Q1's is forward
+       by 0.85 V. VSW, V_B2 and PG dip to -0.07, -0.04 and -0.28 V.
+     - low
+     - None needed.
+     - None.
+
+Found sound by the review: at slow_hot, 2.375 V, 85 C neither device
+saturates with one or two tones (V_CE2 down to 0.51 V, V_CE1 to 0.55 V; S21
+17.18 dB, IIP3 -6.74 dBm on the sizing it reviewed); the supply filter adds no
+resonance from 10 MHz to 20 GHz (K at least 5.88, 4.51 with a 1 nH bond wire
+on VCC), and a 50 mV step on VCC in 1 ns reaches RFOUT as 1.4 mV that is gone
+within 10 ns without ringing; V_CE stays under 1.3 V through both edges with
+the tone, and VD and V_B2 lag only downwards at the enable edge. Not checked
+by the review: the extracted netlist, mismatch beyond one dc run, a brown-out
+restart, and QD's reverse base-emitter voltage against the kit's BVEBO.

@@ -7,7 +7,7 @@ least margin in NF at slow_hot (0.14 dB). ``scripts/extraction_figures.py``
 runs the signal path's own testbenches on the schematic netlist of
 ``cascode`` and on its extracted netlist (Layout of the signal path, section
 Own extraction), at the three corners, and sets the two side by side with
-the limit of each row. ``make extraction`` runs it. CI does not run it.
+the limit of each row. ``make extraction`` runs it, and CI runs it after signoff.
 
 The testbenches are those that the sizing is held against (Sizing the
 cascode, section Held against ngspice). They feed VB1 and VB2 from the
@@ -126,9 +126,10 @@ Figures
 The sizing holds the layout's wiring as allowances (``[layout]`` in
 ``spec/lna.toml``), so the schematic alone is tuned for capacitance that it
 does not have. Its output resonance lies above the band's centre, and the
-wiring of the drawn cell brings it back: S21 at slow_hot falls from 17.04 to
-15.59 dB at 1.98 GHz, and rises at the bottom of the band at tt and
-fast_cold. NF rises by 0.09 to 0.17 dB with the wiring resistance at the
-input. The table below is the run that the documents quote.
+wiring of the drawn cell brings it back: S21 at slow_hot falls from 16.75 to
+15.49 dB at 1.98 GHz, and rises at the bottom of the band at tt and
+fast_cold. NF rises by 0.08 to 0.17 dB with the wiring resistance at the
+input. The run is that of the sizing with QD (Bias cell, Q2's V_CE with the
+tone), whose drawn cascode also holds QD and R_cc beside L_d. The table below is the run that the documents quote.
 
 .. include:: extraction_figures.rst

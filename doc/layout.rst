@@ -3,11 +3,36 @@ Layout of the signal path
 
 The signal path ``cascode`` is drawn from the sizing file. ``layout/cells.py``
 reads ``spec/cascode_sizing.toml`` (or the file that ``--sizing`` names) and
-draws each of its cells with the device counts and geometries found there, and
-``layout/cascode.py`` places them and draws the wiring. ``howtune/leaves.py``
-writes the netlist of each cell from the same file, so that every cell has a
-schematic of its own for LVS. ``make gds`` and ``make netlists`` run both.
-When you run ``howtune size`` again, the layout follows without any edit.
+draws each of its cells with the device counts and geometries found there. For
+``cascode`` it draws every leaf cell first and hands them to
+``layout/cascode.py``, which places them and draws the wiring.
+``howtune/leaves.py`` writes the netlist of each cell from the same file, so
+that every cell has a schematic of its own for LVS. ``make gds`` and ``make
+netlists`` run both. When you run ``howtune size`` again, the layout follows
+without any edit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - What it holds
+     - Imports
+   * - ``layout/cells.py``
+     - the leaf cells, the ``cascode`` builder and the command line
+     - ``layout/cascode.py``, ``layout/ring.py``, the device modules and
+       ``howtune``
+   * - ``layout/cascode.py``
+     - the floorplan and wiring of ``cascode``, from the leaf cells it is
+       handed
+     - ``layout/ring.py``, ``hbt``, ``mim``, ``tech``, ``vias`` and
+       ``howtune/cascode.py``
+   * - ``layout/ring.py``
+     - the gap and width of a spiral's substrate ring, which the spiral
+       cells and the floorplan share
+     - nothing
+
+The imports run one way: ``layout/cascode.py`` does not import
+``layout/cells.py``.
 
 Cells
 -----
@@ -21,6 +46,10 @@ Cells
    * - ``q1_array``, ``q2_array``
      - Q1 and Q2, ``[devices] q1`` and ``q2`` npn13G2 of Nx = 10 side by
        side with shared ties
+     - C, B, E, GND
+   * - ``qd_array``
+     - QD, ``[devices] qd`` npn13G2 of Nx = 10 drawn like Q2; in
+       ``cascode`` each is diode-connected and feeds Q2's collector from VCC
      - C, B, E, GND
    * - ``cin``, ``cex``, ``csh``, ``cout``
      - C_in, C_ex, the shunt C and C_out, cap_cmim units in one row
@@ -44,12 +73,16 @@ Cells
      - all of the above, wired
      - RFIN, RFOUT, VCC, VB1, VB2, GND
 
-signoff runs drc, lvs and pex on each cell on its own, and on ``cascode``.
-All pass but the pex of the three spiral cells (section Spirals in
-sign-off).
+signoff runs drc, lvs and pex on each cell on its own (``qd_array``
+included), and on ``cascode``. All pass but the pex of the three spiral cells
+(section Spirals in sign-off).
 ``tests/test_cells.py`` draws the cells again from a changed sizing file (four
-Q1 devices, ten C_in units, an L_g of three turns and 200 um) and checks that
-the layout follows, and that a cut L_e is drawn as a short.
+Q1 devices, ten C_in units, an L_g of three turns and 200 um; three and five QD
+devices) and checks that the layout and the netlists follow, and that a cut
+L_e is drawn as a short. A sizing file without ``qd``, or with a ``qd`` that is
+not a whole number of 1 or more, is refused. The test finds in the drawn
+layout the most QD devices that fit their place in ``cascode``, and checks
+that this many are drawn and one more is refused.
 
 Floorplan
 ---------
@@ -59,15 +92,21 @@ under the right end of Q1's emitter strap and LB (GND) beside it. Q2 sits over
 Q1. L_g is to the left of L_e, turned so that its feeds face the core, and
 RFIN leaves at the left edge through C_in, which lies under L_g. L_d is to the
 right of L_e with its feeds facing the core, and C_sh and C_out lie between Q2
-and L_d. C_zero, R_stab and C_dec fill the space over Q2 between the two upper
-spirals. VB1, VB2, VCC, RFOUT and GND leave at the top edge. Every port is
-labelled on TopMetal2, and every inner net of the signal path (G, B1, E1, MID,
-C2, VD and Z) carries one label at the point where its capacitors and
+and L_d. QD lies just above them, right of the RFOUT lead, with its emitter
+strap ending 1 um short of L_d's ring, and R_cc sits over QD beside L_d's LA
+feed (VD). C_zero, R_stab and C_dec fill the space over Q2 between the two
+upper spirals. VB1, VB2, VCC, RFOUT and GND leave at the top edge. Every port
+is labelled on TopMetal2, and every inner net of the signal path (G, B1, E1,
+MID, C2, VQ, VD and Z) carries one label at the point where its capacitors and
 resistors join it.
 
-The cell measures 1128.3 x 595.8 um, 0.672 mm2 (``signoff run``, figure
-cascode.area_um2 = 672290). Each spiral keeps 30 um between its substrate ring
-and the next spiral.
+The cell measures 1203.6 x 637.6 um, 0.767 mm2 (``signoff run`` of
+2026-12-22, figure cascode.area_um2 = 767427). QD and R_cc fit in space that
+was free, so they add no area; the cell grew from 0.672 mm2 with the present
+sizing's L_d of three turns on a 253 um inner diameter.
+Each spiral keeps 30 um between its substrate ring and the next spiral. QD
+grows to the left, under the RFOUT lead, as ``qd`` grows. When it would come
+within 2 um of the VCC lead, ``layout/cells.py`` stops with an error.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +132,21 @@ and the next spiral.
    * - VB2
      - From Q2's base bus up a TopMetal2 riser to R_stab and the top edge,
        crossing the ground bus on TopMetal1.
+   * - VB1
+     - From R_b's upper end up a stack to TopMetal2 and the top edge. If R_b
+       is so long that the stack would reach the B1 band, VB1 runs on Metal2
+       under the band to a stack above it.
+   * - VCC
+     - A TopMetal2 lead from the top edge to C_zero's supply row, then Metal3
+       down to a band over QD's collector bus. The band is on Metal2 to Metal4
+       as far as the VQ riser, and QD's base bus joins it on Metal4 over the
+       left end of the emitter strap. It crosses under the RFOUT lead.
+   * - VQ
+     - QD's emitter strap on Metal2 and Metal3, and a Metal3 riser from it,
+       over the VCC band, to R_cc's lower end.
+   * - VD
+     - R_cc's upper end on Metal2 to C_dec's top-plate pad, which runs down
+       on Metal3 and Metal4 to L_d's LA feed.
 
 Two things forced the sizing to change while the layout was drawn. The kit's
 DRC deck wants slits in TopMetal2 wider than 30 um (Slt.c.TM2), and the corners
@@ -122,10 +176,49 @@ finds one emitter and exchanges le and we, so ``layout/extract.py`` extracts
    1e15 ohm, so that ngspice finds an operating point.
 
 ``signoff`` takes the result as the cell's ``extracted`` netlist. It matched
-the schematic and holds 1018 fF of wiring against the 1284 fF that Magic
-finds in the whole layout, where Magic counts the spirals' own metal (the
-model's oxide capacitance, 330 fF) as wiring (``layout/extract.py cascode
---resistance --capacitance``; ``signoff run``, pex of cascode).
+the schematic and holds 1091 fF of wiring and 132 resistors, more than half
+of what Magic finds in the whole layout, where Magic counts the spirals' own
+metal (the model's oxide capacitance) as wiring (``signoff run`` of
+2026-12-22, pex of cascode, figure cascode.wiring_fF = 1091.1). The figures
+below come from the drawing on the sizing before R_b was held at 5 kohm,
+whose cascode held 1087 fF.
+
+The four QD devices come back as npn13G2 of Nx = 10 (``Xqd_array_1`` to
+``Xqd_array_4``), so VCC and VQ now reach device pins and have wire
+resistance: 1.30 ohm from the VCC label to QD's collectors and bases, and
+0.15 ohm from the VQ label to its emitters, all pins tied. R_cc is one of
+Magic's devices, so it sits on the VQ and VD label nodes without the wire
+between. Against the same layout without QD on the same sizing (extracted
+while QD was drawn; not committed), QD adds 80 fF of wiring, 43 fF of it
+between VCC and VQ inside the array. The signal path's nets keep their
+wiring: B1, E1, G, MID, Z, RFIN, VB1 and VB2 are unchanged, C2 has 0.06 fF
+less and RFOUT 0.16 fF more, and the wire resistances of every net but VCC and
+VQ are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Without QD
+     - With QD
+   * - C2
+     - 127.37 fF
+     - 127.31 fF
+   * - RFOUT
+     - 37.81 fF
+     - 37.97 fF
+   * - VD
+     - 160.95 fF
+     - 157.99 fF
+   * - VCC
+     - 117.04 fF
+     - 197.88 fF
+   * - VQ
+     - (not there)
+     - 46.55 fF
+   * - all wiring
+     - 1007.4 fF
+     - 1087.2 fF
 
 The resistance in series with Q1 comes from that netlist by nodal analysis
 (``layout/series.py``, written by ``make pex`` to
@@ -141,7 +234,7 @@ characterisation at typ, Nx = 10 and 0.78 mA per device.
      - Share
    * - Q1's emitters, tied, to L_e's E1 end
      - 0.126 ohm
-     - r_e 0.569 ohm (five in parallel)
+     - r_e 0.570 ohm (five in parallel)
      - 22%
    * - Q1's bases, tied, to L_g's B1 end
      - 0.313 ohm
@@ -216,7 +309,7 @@ The cells ``lg``, ``le`` and ``ld`` stay in ``signoff/pending`` with a
 ``tool:`` row each. On its own, each is a spiral and its ring, so its wiring is
 almost nothing, while Magic counts the spiral's metal as wiring. The model's
 oxide capacitance holds that metal, and ``tests/test_spiral.py`` compares it
-with Magic within 15% (149.9 against 149.7 fF for lg, 79.3 against 77.1 fF for
-le, 100.4 against 100.4 fF for ld). ``cascode`` needs no such row, since its
+with Magic within 15% (149.7 against 149.4 fF for lg, 79.7 against 77.4 fF for
+le, 103.1 against 103.2 fF for ld). ``cascode`` needs no such row, since its
 wiring is more than half of what Magic finds even with the spirals' metal
 counted, and signoff's pex passes it.

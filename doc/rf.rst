@@ -40,7 +40,8 @@ Figures
 -------
 
 ``signoff run signoff/lna.toml`` on the schematic of ``lna`` (the run of
-commit 0f47c3c), with limits and the margin at the worst corner:
+2026-12-22 on the sizing with QD, Bias cell, Q2's V_CE with the tone), with
+limits and the margin at the worst corner:
 
 .. list-table::
    :header-rows: 1
@@ -52,57 +53,57 @@ commit 0f47c3c), with limits and the margin at the worst corner:
      - Limit
      - Margin
    * - S21, lowest over the band
-     - 18.27 dB
-     - 17.64 dB
-     - 17.54 dB
+     - 18.56 dB
+     - 17.29 dB
+     - 17.98 dB
      - at least 14 dB
-     - 3.54 dB
+     - 3.29 dB
    * - S11, highest over the band
-     - -19.30 dB
-     - -13.28 dB
-     - -13.53 dB
+     - -19.05 dB
+     - -13.10 dB
+     - -13.61 dB
      - at most -10 dB
-     - 3.28 dB
+     - 3.10 dB
    * - NF, highest over the band
-     - 1.43 dB
+     - 1.44 dB
      - 2.16 dB
-     - 0.86 dB
+     - 0.87 dB
      - at most 2.5 dB
      - 0.34 dB
    * - IIP3, lowest of three pairs
-     - -7.01 dBm
-     - -6.88 dBm
-     - -7.91 dBm
+     - -6.76 dBm
+     - -6.45 dBm
+     - -7.87 dBm
      - at least -10 dBm
-     - 2.09 dB
+     - 2.13 dB
    * - NF (stretch)
-     - 1.43 dB
+     - 1.44 dB
      - 2.16 dB
-     - 0.86 dB
+     - 0.87 dB
      - at most 1.5 dB
      - missed by 0.66 dB
    * - Rollett K, least from 10 MHz to 20.7 GHz (stretch)
-     - 6.89
-     - 8.52
-     - 5.50
+     - 8.00
+     - 10.12
+     - 6.46
      - above 1
      - met
    * - S22, highest over the band (datasheet)
-     - -3.38 dB
-     - -6.69 dB
-     - -1.52 dB
+     - -3.96 dB
+     - -6.00 dB
+     - -1.82 dB
      -
      -
    * - reverse isolation, least (datasheet)
-     - 57.5 dB
      - 56.9 dB
-     - 58.8 dB
+     - 56.2 dB
+     - 57.9 dB
      -
      -
 
 NF is highest at 1.98 GHz at every corner. In every tone pair the upper
 product, 2 f2 - f1, gives the lower intercept, which is the one taken. Over
-30 mismatch samples at tt (row s21_mc) S21 runs from 17.70 to 18.80 dB in
+30 mismatch samples at tt (row s21_mc) S21 runs from 17.96 to 19.20 dB in
 the same signoff run.
 
 Compression
@@ -117,7 +118,7 @@ falls while it settles, so shorter steps read OP1dB high (2.36 dBm with
 ``benches/p1db.py`` fits the tone over the last 10 ns of each step, takes
 the gain at -40 dBm as the small-signal gain and interpolates the 1 dB
 point. A corner's run takes 9 to 13 minutes of one core. Figures of the
-same signoff run of commit 0f47c3c (1.71 / 1.845 / 1.98 GHz):
+same signoff run of 2026-12-22 (1.71 / 1.845 / 1.98 GHz):
 
 .. list-table::
    :header-rows: 1
@@ -128,27 +129,28 @@ same signoff run of commit 0f47c3c (1.71 / 1.845 / 1.98 GHz):
      - OP1dB
      - Lowest OP1dB (at least 0 dBm, stretch)
    * - tt
-     - 18.30 / 20.50 / 20.67 dB
-     - -13.39 / -14.86 / -15.54 dBm
-     - 3.91 / 4.64 / 4.13 dBm
-     - 3.91 dBm
+     - 18.59 / 20.41 / 20.25 dB
+     - -13.39 / -15.05 / -15.77 dBm
+     - 4.20 / 4.36 / 3.48 dBm
+     - 3.48 dBm
    * - slow_hot
-     - 18.10 / 18.87 / 17.60 dB
-     - -16.60 / -16.05 / -15.34 dBm
-     - 0.50 / 1.81 / 1.26 dBm
-     - 0.50 dBm
+     - 18.14 / 18.58 / 17.25 dB
+     - -16.11 / -16.07 / -15.12 dBm
+     - 1.03 / 1.51 / 1.13 dBm
+     - 1.03 dBm
    * - fast_cold
-     - 17.58 / 20.53 / 22.67 dB
-     - -8.41 / -11.14 / -14.19 dBm
-     - 8.17 / 8.38 / 7.47 dBm
-     - 7.47 dBm
+     - 18.02 / 20.77 / 22.40 dB
+     - -11.43 / -13.87 / -15.76 dBm
+     - 5.59 / 5.89 / 5.64 dBm
+     - 5.59 dBm
 
 The gain of a transient at -40 dBm is not S21: at fast_cold it first rises
 by up to 1.2 dB before it compresses. The highest V_CE under compression is
-always Q2's, at the top of the sweep: 4.59 V (tt), 3.87 V (slow_hot) and
-5.46 V (fast_cold), each at 1.71 GHz, and at the 1 dB point 2.1 to 5.3 V.
+always Q2's, at the top of the sweep: 2.99 V (tt), 2.53 V (slow_hot) and
+3.54 V (fast_cold) in the same run (4.59, 3.87 and 5.46 V before QD).
 The collector swings far past BVCEO there; no row holds V_CE under
-compression, and the datasheet gives these figures.
+compression, and the datasheet gives these figures with the safe input level
+of the safe bench (Bias cell, Safe input level).
 
 Stability
 ---------

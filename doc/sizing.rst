@@ -14,8 +14,9 @@ the signal path, sizes the bias cell from the result, and writes these files:
      - Contents
    * - ``spec/cascode_sizing.toml``
      - every element with its drawn sizes and value, the ideal feeds of the
-       testbenches, the sizes of the bias cell, and the predicted figures at
-       each corner over the band
+       testbenches, the sizes of the bias cell, the V_CE of both HBTs at
+       every supply and temperature end of each corner (``[vce.*]``), and
+       the predicted figures at each corner over the band
    * - ``xschem/cascode.sch``
      - the schematic of the signal path, drawn from a jinja2 template with
        the kit's symbols
@@ -32,12 +33,15 @@ Run it from a clone with the Python environment installed::
 
 ``--band`` replaces the band of the sizing inputs, and ``--out DIR`` writes
 all the files into one folder instead. The command prints its progress, the
-table of predicted figures at tt and at both extreme corners over the band,
-the elements it chose, g_m against tt at each corner with the corner where
-it is lowest, and the sizes of the bias cell. The call took 20.9 s in the
-benchmark run below, on one thread. The sizing file, the schematics and the
-symbols are committed, each with the command that made it in its header, and
-a test makes them again and compares (``tests/test_size.py``).
+table of predicted rows at tt and at both extreme corners over the band, each
+figure at every frequency, the V_CE table (Operating point and V_CE), the
+device counts, g_m against tt at each corner with the corner where it is
+lowest, the elements it chose, and the sizes of the bias cell. The call took
+50.1 s on one thread in its run for this guide, on a machine shared with
+other work (the earlier sizing, whose evaluations had no V_CE, took 22.9 s in
+the benchmark run of Speed). The sizing file, the schematics and the symbols
+are committed, each with the command that made it in its header, and a test
+makes them again and compares (``tests/test_size.py``).
 
 The signal path
 ---------------
@@ -45,16 +49,25 @@ The signal path
 The cell ``cascode`` holds the signal path of the plan: C_in from RFIN, R_b
 from the bias feed VB1, L_g, Q1 with C_ex from its base to its emitter, L_e,
 the bleed R_bleed from the node between Q1 and Q2 to GND, Q2 with R_stab from
-its base VB2 to a node Z, L_d fed through R_cc with C_dec, and the output
-match of a shunt C at Q2's collector and a series C_out to RFOUT. C_zero's
-units return from Z to VCC and to GND. ``to_supply`` of them (13 of 17) go
-to VCC, in the ratio of the V_B2 divider, so that the divider is compensated,
-and the rest go to GND. The nodal equations take the supply as AC ground, so
-there R_stab runs from B2 to Z and C_zero from Z to ground, which is the
-same network. Every element is a kit device: npn13G2 of Nx = 10, cap_cmim,
-rppd and the kit's inductor device (the inductor2 PCell, with the model of
-``doc/spirals.rst``). Each HBT, MIM unit and rppd segment is an instance of
-its own, with no ``m=``.
+its base VB2 to a node Z, L_d, and the output match of a shunt C at Q2's
+collector and a series C_out to RFOUT.
+
+Q2's collector is fed from VCC through QD, R_cc and L_d. QD is as many
+diode-connected npn13G2 of Nx = 10 as Q2 has devices (collector and base on
+VCC, emitter on a node VQ), R_cc runs from VQ to VD, the supply end of L_d,
+and C_dec decouples VD to GND. QD carries the core current at Q2's current
+density, so its drop tracks Q2's V_BE, and Q2's V_CE is set by the V_B2
+divider and the supply (Operating point and V_CE).
+
+C_zero's units return from Z to VCC and to GND. ``to_supply`` of them (10 of
+17) go to VCC, in the ratio of the V_B2 divider (0.5925), so that the divider
+is compensated and V_B2 follows the supply as it ramps, and the rest go to
+GND. The nodal equations take the supply as AC ground, so there R_stab runs
+from B2 to Z, C_zero from Z to ground and QD is a diode from VQ to ground,
+which is the same network. Every element is a kit device: npn13G2 of Nx = 10,
+cap_cmim, rppd and the kit's inductor device (the inductor2 PCell, with the
+model of ``doc/spirals.rst``). Each HBT, MIM unit and rppd segment is an
+instance of its own, with no ``m=``.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +83,7 @@ its own, with no ``m=``.
      - RF output, DC blocked by C_out
    * - VCC
      - inout
-     - supply of the core, VSW of the bias cell
+     - supply of the core through QD, VSW of the bias cell
    * - VB1
      - in
      - base feed of Q1 through R_b, from the replica's collector in the bias
@@ -86,11 +99,12 @@ The bias cell ``bias`` is drawn as a schematic of its own, and the top cell
 ``lna`` joins it to ``cascode`` (``doc/bias.rst``). The signal path's own
 testbenches do not use it. They feed VB1 from an ideal reference current
 into one npn13G2 of Nx = 10 whose base has N times R_b, with N the number
-of Q1 devices, and VB2 from an ideal source through 5 kohm, the Thevenin
-resistance of the divider. These feeds are the ``[testbench]`` table of the
-sizing file (0.782 mA and 1.839 V for the present sizing). They are in the
-testbenches only and are never drawn. The drawn bias cell is in the
-``[bias]`` and ``[bias.*]`` tables.
+of Q1 devices, and VB2 from an ideal source of the divider's open-circuit
+V_B2 at tt through 5 kohm, the Thevenin resistance of the divider. These
+feeds are the ``[testbench]`` table of the sizing file (0.775 mA, and 1.473 V,
+which is 0.5925 of 2.5 V less the switch's 14 mV, for the present sizing).
+They are in the testbenches only and are never drawn. The drawn bias cell is
+in the ``[bias]`` and ``[bias.*]`` tables.
 
 Sizing inputs
 -------------
@@ -109,8 +123,13 @@ relative to the project's root, the folder above the one that holds it.
    * - ``[ports]``
      - source and load resistance, and the pad load of 150 fF at each RF pin
    * - ``[operating_point]``
-     - V_CE of Q1 (1.05 V) and Q2 (1.25 V), and the divider's Thevenin
-       resistance at VB2 (5 kohm)
+     - V_CE of Q1 at tt (0.66 V), which sets the V_B2 divider, and the
+       divider's Thevenin resistance at VB2 (5 kohm). Q2's V_CE is not an
+       input: it follows from the divider.
+   * - ``[tone]``
+     - the wake bench's tone (1.845 GHz, -30 dBm), at which the sizing takes
+       the collector swing for the row vce_wake, and the least V_CE of Q2 at
+       the crest of two such tones (0.15 V, the row vce_least)
    * - ``[current]``
      - supply current of the bias cell where the total is highest (0.337 mA,
        from the dc bench) and room for mismatch (0.2 mA)
@@ -122,10 +141,11 @@ relative to the project's root, the folder above the one that holds it.
        How the sizing takes the bias).
    * - ``[margins]``
      - how far inside each row the prediction should stay, for extraction
-       and for the error of the prediction
+       and for the error of the prediction (0.1 V for vce_wake)
    * - ``[tolerances]``
      - the agreement with ngspice that the tests hold: S21 1.5 dB, NF
-       0.5 dB, S11 3 dB, IIP3 3 dB
+       0.5 dB, S11 3 dB, IIP3 3 dB; and 0.05 V for vce_wake, the unit in
+       which the search counts the slack of both V_CE rows
    * - ``[fixed]``
      - C_in, C_zero, R_stab, R_cc, C_dec and R_bleed (100 kohm), which the
        search does not trade
@@ -143,15 +163,21 @@ The corners are those of the specification. Each takes its supply and
 temperature from the limits file, the characterisation's corner of its HBT
 library (typ, slow for wcs, fast for bcs), and the factors of the kit's
 corner libraries on the MIM area capacitance (0.9 at bcs, 1.1 at wcs) and
-on the rppd sheet resistance (234, 260 and 286 ohm/sq).
+on the rppd sheet resistance (234, 260 and 286 ohm/sq). The V_CE figures
+also take each corner at the supply and temperature ends of the limits
+file's row vce (Operating point and V_CE).
 
 The highest core current at tt is the supply row less the bias cell's
 current and the room for mismatch, divided by the largest of the corner
-spreads and ``highest``: (6 - 0.337 - 0.2) mA / 1.394 = 3.919 mA. The
-least Q of L_g is 9 at 85 C, not the plan's 12, which no inductor2 of 5 to
-6 nH reaches under GFil.i (``doc/spirals.rst``). The trace widths end at
-25 um, because the corners of a 30 um trace break the kit's slit rule for
-TopMetal2 (Slt.c.TM2).
+spreads and ``highest``: (6 - 0.337 - 0.2) mA / 1.394 = 3.919 mA. The bias
+current and the spreads come from the dc bench on an earlier sizing. On the
+present sizing the dc bench gives 1.332 at fast_cold, 2.625 V and 85 C
+(5.100 mA against 3.830 mA at tt), in the run of
+``tests/test_operating_point.py`` made for this guide, so ``highest`` errs
+towards a lower core current. The least Q of L_g is 9 at 85 C, not the
+plan's 12, which no inductor2 of 5 to 6 nH reaches under GFil.i
+(``doc/spirals.rst``). The trace widths end at 25 um, because the corners of
+a 30 um trace break the kit's slit rule for TopMetal2 (Slt.c.TM2).
 
 The layout allowances of ``[layout]`` are the wiring of the drawn
 ``cascode`` as its own extraction gives it: capacitance from RFIN, G, B1,
@@ -167,11 +193,15 @@ Equations
 **Devices.** Each HBT is a hybrid-pi from the characterisation table:
 g_m, C_pi, C_bc, r_b, r_e, beta and the junction temperature, interpolated
 in log I_C between the table's currents and linearly in V_CE between its
-two voltages (held at the nearer one outside them). C_bc sits on the inner
-base, and the collector-substrate junction of the model card (cjcp with ps
-and ms, in series with the card's R_sub and C_sub) loads each collector.
-The replica is one more device of Q1's bank, at its own V_BE, with the
-bank's R_b in its base. Its reference source is open at AC.
+voltages (0.6, 0.8 and 1.2 V; held at the nearest one outside them). The
+table holds -40, 27 and 85 C at every corner. Each device is taken at the
+core current and V_CE of the operating point of its corner (Operating point
+and V_CE). C_bc sits on the inner base, and the collector-substrate junction
+of the model card (cjcp with ps and ms, in series with the card's R_sub and
+C_sub) loads each collector at the collector's DC voltage. The replica is
+one more device of Q1's bank, at its own V_BE, with the bank's R_b in its
+base. Its reference source is open at AC. QD is a bank of Q2's size at its
+own V_BE, a diode from VQ to AC ground.
 
 **Passives.** The spirals are the two-port of ``howtune/inductor.py`` at
 the corner's temperature. A cap_cmim unit has 1.5 fF/um2 times the
@@ -198,31 +228,40 @@ closed form with C_bc gives 43 ohm.
 
 **Noise.** Every resistor, including r_b and r_e at the junction
 temperature, has its thermal noise, the junctions have the shot noise of
-I_B and I_C, and each spiral has the correlated noise 4kT Re(Y) of its
-two-port. The source is at 290 K and the load is noiseless. NF is the ratio
-of all output noise to that of the source. The bleed's noise is carried too.
-It adds at most 0.0003 dB to NF at the three corners (the equations with and
-without it), and 0.0004 dB at 1.845 GHz in the ngspice noise breakdown of
-the next section.
+I_B and I_C (QD's too), and each spiral has the correlated noise 4kT Re(Y)
+of its two-port. The source is at 290 K and the load is noiseless. NF is the
+ratio of all output noise to that of the source. The bleed's noise is
+carried too. It adds at most 0.0002 dB to NF of the present sizing at the
+three corners (the equations with and without it), and added 0.0004 dB at
+1.845 GHz in the ngspice noise breakdown of an earlier tt testbench (Held
+against ngspice).
 
 **IIP3.** The intercept follows from the Volterra series to third order,
 solved by nonlinear currents on the same nodal equations. The collector
 current, the base current and the base-emitter charge (diffusion charge and
-the junction's voltage dependence) of both devices are expanded in their
-junction voltage. The second-order responses at the tone spacing and at 2f
-are solved with the whole network, so R_b, C_in, C_ex, L_e and the replica
-terminate them as in simulation (design review, finding 8). This is the
-analysis behind the closed form of "An Ultra-Linear LNA for Base Stations",
-section 3-4-2 (Eq. (3-6) to (3-12)), without its simplifications. A
-test checks it against the power series of a degenerated exponential, b3 =
-(a3 (1 + a1 R) - 2 a2^2 R) / (1 + a1 R)^5, within 0.01 dB.
+the junction's voltage dependence) of Q1 and Q2 are expanded in their
+junction voltage; QD enters linearly. The second-order responses at the tone
+spacing and at 2f are solved with the whole network, so R_b, C_in, C_ex, L_e
+and the replica terminate them as in simulation (design review, finding 8).
+This is the analysis behind the closed form of "An Ultra-Linear LNA for Base
+Stations", section 3-4-2 (Eq. (3-6) to (3-12)), without its
+simplifications. A test checks it against the power series of a degenerated
+exponential, b3 = (a3 (1 + a1 R) - 2 a2^2 R) / (1 + a1 R)^5, within 0.01 dB.
+
+**Collector swing.** With the 50 ohm source and load and the pads, the same
+nodal equations give the amplitude of Q1's and Q2's V_CE for a tone of the
+``[tone]`` table's power (Operating point and V_CE).
 
 Search
 ------
 
 The search variables are the core current (60% to 100% of the highest),
-C_ex (0.6 to 2.5 pF), R_b (0.5 to 20 kohm), L_d (1.5 to 6 nH) and the
-coupling of the output match (0.4 to 1.2). For each set:
+C_ex (0.6 to 2.5 pF), R_b (0.5 to 5 kohm), L_d (1.5 to 6 nH) and the
+coupling of the output match (0.4 to 1.2). R_b stays at the plan's limit of
+5 kohm or less because Q1's base network charges through it on wake-up: at
+10 kohm the core current at slow_hot, 2.375 V, -40 C was still 11% over its
+final value 1 us after EN rose (the comment of ``[search]`` in
+``spec/lna.toml``). For each set:
 
 - L_g and L_e are solved by least squares so that the input impedance is
   50 ohm at the band centre at tt.
@@ -234,21 +273,56 @@ coupling of the output match (0.4 to 1.2). For each set:
 - MIMs are the fewest square units of at most 20 um that come within 0.5%
   of the value, on the 10 nm grid. R_b is rppd of 1 um width, in segments
   of at most 50 um.
+- The V_B2 divider is set at tt for Q1's V_CE of 0.66 V, and the operating
+  point and collector swing are worked out at every end of each corner.
 
-The score of a sizing is its least slack over the four rows at the three
+The score of a sizing is its least slack over six rows at the three
 corners, each slack measured from the row's limit moved in by its margin and
-divided by the row's tolerance. Nelder-Mead (scipy) maximises it from the
-plan's first cut (1.2 pF, 5 kohm, 4.4 nH, full current) for each Q1 device
-count of 2 to 5, with a quarter of the 400 evaluations for each. Q2 takes
-two thirds of Q1's devices, rounded up.
+divided by the row's tolerance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure at a corner
+     - Bound with margin
+     - Tolerance
+   * - s21, nf, s11, iip3
+     - the specification's rows over the band (IIP3 at three tone pairs)
+     - limit moved in by the row's margin
+     - that of ``[tolerances]``
+   * - vce_wake
+     - the highest V_CE of Q1 or Q2 with the tone, at half and at full core
+       current as on the wake-up, over the corner's ends
+     - 1.5 V less 0.1 V, 1.4 V or less
+     - 0.05 V
+   * - vce_least
+     - Q2's V_CE at the crest of two -30 dBm tones, the least over the
+       corner's ends
+     - 0.15 V or more, no margin
+     - 0.05 V
+
+vce_least keeps Q2 off saturation under the ip3 bench's two tones. In three
+sizings, the ip3 bench's IIP3 at fast_cold was -7.9 dBm with Q1's V_CE at
+0.66 V, but fell to -11.0 dBm in one and -14.4 dBm in the other of the two
+with 0.78 and 0.72 V, where Q2 sat at 0.05 V or less on the crests.
+
+Nelder-Mead (scipy) maximises the score from the plan's first cut (1.2 pF,
+5 kohm, 4.4 nH, full current) for each Q1 device count of 2 to 5, with a
+quarter of the 400 evaluations for each. Q2 takes two thirds of Q1's
+devices, rounded up, and QD as many as Q2.
 
 The chosen sizing
 -----------------
 
-These figures come from the printout of the command above, run again for
-this guide with ``--out`` into a scratch folder. The sizing file, schematics
-and symbols it wrote equal the committed ones, and its netlists differ from
-those in ``build/netlist`` only in the path on their first line.
+These figures come from the printout of the command above, made in the
+project's working tree on 2026-12-22, and run again for this guide with
+``--out`` into a scratch folder, which printed the same but for its last
+line, which names the folder. The sizing file, schematics and symbols it
+wrote equal the committed ones, and its netlists differ from those in
+``build/netlist`` only in the path on their first line.
+The search's best least slack was -0.558 tolerances with 2 Q1 devices,
+-0.391 with 3, -0.181 with 4 and -0.059 with 5.
 
 .. list-table::
    :header-rows: 1
@@ -257,38 +331,41 @@ those in ``build/netlist`` only in the path on their first line.
      - Value
      - Drawn as
    * - Q1
-     - 3.903 mA at tt
+     - 3.875 mA at tt
      - 5 npn13G2 of Nx = 10
    * - Q2
      -
      - 4 npn13G2 of Nx = 10
+   * - QD
+     -
+     - 4 npn13G2 of Nx = 10, diode-connected
    * - C_in
-     - 8.00 pF
+     - 7.996 pF
      - 14 cap_cmim of 19.46 um
    * - R_b
-     - 6.627 kohm
-     - rppd of 1 x 25.52 um
+     - 4.736 kohm
+     - rppd of 1 x 18.16 um
    * - L_g
-     - 6.63 nH, Q 10.9 at 85 C
-     - inductor2 of 4 turns, w 12.5 um, d 203.90 um
+     - 6.756 nH, Q 10.96 at 85 C
+     - inductor2 of 4 turns, w 12.5 um, d 207.42 um
    * - C_ex
-     - 1.132 pF
-     - 2 cap_cmim of 19.37 um
+     - 1.089 pF
+     - 2 cap_cmim of 19.00 um
    * - L_e
-     - 0.564 nH, Q 7.3 at 85 C
-     - inductor2 of 1 turn, w 25 um, d 238.50 um
+     - 0.560 nH, Q 7.29 at 85 C
+     - inductor2 of 1 turn, w 25 um, d 236.77 um
    * - L_d
-     - 5.54 nH, Q 8.7 at 85 C
-     - inductor2 of 4 turns, w 10 um, d 170.13 um
+     - 4.968 nH, Q 9.65 at 85 C
+     - inductor2 of 3 turns, w 12.5 um, d 252.84 um
    * - shunt C
-     - 0.631 pF
-     - 2 cap_cmim of 14.45 um
+     - 0.727 pF
+     - 2 cap_cmim of 15.51 um
    * - C_out
-     - 0.616 pF
-     - 2 cap_cmim of 14.28 um
+     - 0.741 pF
+     - 2 cap_cmim of 15.66 um
    * - C_zero, R_stab
      - 10.0 pF, 10.0 ohm
-     - 17 cap_cmim of 19.75 um (13 to VCC, 4 to GND), rppd of 20 x 0.5 um
+     - 17 cap_cmim of 19.75 um (10 to VCC, 7 to GND), rppd of 20 x 0.5 um
    * - R_cc, C_dec
      - 30.1 ohm, 20.0 pF
      - rppd of 10 x 0.89 um, 34 cap_cmim of 19.75 um
@@ -296,7 +373,9 @@ those in ``build/netlist`` only in the path on their first line.
      - 100.0 kohm
      - 4 rppd segments of 0.5 x 48.96 um
 
-Predicted figures over the band, with the layout allowances of ``[layout]``:
+The V_B2 divider of the bias cell is 8438 over 12272 ohm, a ratio of 0.5925
+(``doc/bias.rst``). Predicted figures over the band, with the layout
+allowances of ``[layout]`` (the printout calls them before extraction):
 
 .. list-table::
    :header-rows: 1
@@ -308,38 +387,209 @@ Predicted figures over the band, with the layout allowances of ``[layout]``:
      - fast_cold
    * - S21, lowest
      - 14 dB or more
-     - 19.34 dB
-     - 16.07 dB
-     - 18.93 dB
+     - 19.22 dB
+     - 16.02 dB
+     - 19.20 dB
    * - NF, highest
      - 2.5 dB or less
-     - 1.48 dB
+     - 1.49 dB
      - 2.23 dB
-     - 0.89 dB
+     - 0.91 dB
    * - S11, highest
      - -10 dB or less
-     - -19.16 dB
-     - -13.24 dB
-     - -13.82 dB
+     - -19.12 dB
+     - -13.12 dB
+     - -13.75 dB
    * - IIP3, lowest
      - -10 dBm or more
-     - -7.12 dBm
-     - -6.88 dBm
-     - -8.16 dBm
+     - -6.99 dBm
+     - -6.71 dBm
+     - -8.18 dBm
+   * - vce_wake, highest V_CE with the tone
+     - 1.5 V or less
+     - 1.28 V
+     - 1.22 V
+     - 1.31 V
+   * - vce_least, Q2 under two tones
+     - 0.15 V or more
+     - 0.26 V
+     - 0.37 V
+     - 0.17 V
 
 Every row is met at every corner, but not every row with its margin. The
-least slack is -0.053 tolerances, at NF at slow_hot (2.23 dB against the
+least slack is -0.059 tolerances, at NF at slow_hot (2.23 dB against the
 2.2 dB that its 0.3 dB margin asks for), and IIP3 at fast_cold is at
--8.16 dBm against the -8 dBm of its margin. The allowances cost both: the
-wiring resistance at Q1's base and emitter adds noise, and the capacitance
-on C2 asks for a smaller L_d of lower Q. The search reports the best that it
-found and writes it. After extraction NF at slow_hot is 2.36 dB, 0.14 dB
-inside its limit (Figures after extraction). With the PTAT reference the
-core current stays near its tt value at both extreme corners (0.992 and
-0.906 of it). g_m goes with the current over the absolute temperature, and
-the printout gives it as 0.831 of tt at slow_hot, where it is lowest, and
-1.166 at fast_cold. At slow_hot the MIMs are 10% larger, so the gain tilts
-from 18.66 dB at 1.755 GHz to 16.07 dB at 1.98 GHz.
+-8.18 dBm against the -8 dBm of its margin, -0.059 tolerances as well. Both
+V_CE rows are met with room: the highest V_CE with the tone is 1.31 V at
+fast_cold, 0.09 V under the 1.4 V of its margin, and Q2's least V_CE under
+two tones is 0.17 V at fast_cold, 2.375 V and -40 C. The allowances cost NF:
+the same sizing without them predicts 2.10 dB at slow_hot (the sizing file's
+``[schematic.slow_hot]``). The search reports the best that it found and
+writes it. After extraction NF at slow_hot was 2.36 dB, 0.14 dB inside its
+limit, on an earlier sizing (Figures after extraction), which has not been
+extracted again on this one. With the PTAT reference the core current stays
+near its tt value at both extreme corners (0.992 and 0.906 of it). g_m goes
+with the current over the absolute temperature, and the printout gives it
+as 0.831 of tt at slow_hot, where it is lowest, and 1.166 at fast_cold. At
+slow_hot the MIMs are 10% larger, so the gain tilts from 18.54 dB at
+1.755 GHz to 16.02 dB at 1.98 GHz.
+
+Operating point and V_CE
+------------------------
+
+Q2's V_CE is not an input. The V_B2 divider's ratio a is set at tt so that
+Q1's V_CE is ``vce_q1`` (0.66 V) under Q2's base current through the
+divider's Thevenin resistance R_th. At each corner and end, with I the core
+current, V_SW the supply less the switch's drop, R_Ld the DC resistance of
+L_d and V_D the drop of QD,
+
+    V_B2 = a V_SW - I_B2 R_th, V_CE1 = V_B2 - V_BE2
+
+    V_CE2 = V_SW - V_D - I (R_cc + R_Ld) - V_B2 + V_BE2
+
+QD runs at Q2's current density, so V_BE2 - V_D stays within a millivolt and
+V_CE2 is nearly (1 - a) V_SW. At tt that is 1.0130 V, less 0.1274 V across
+R_cc and L_d (32.9 ohm), plus 0.0241 V from Q2's base current through R_th
+and -0.0002 V of V_BE2 - V_D: 0.9095 V. Q1's V_CE takes what V_BE2 leaves
+of V_B2, so it falls at -40 C, where V_BE2 rises, and at the low supply.
+
+**Ends.** Each corner is taken at itself and at every combination of the
+supply and temperature ends of the limits file's row vce (2.375 and
+2.625 V, -40 and 85 C) that is not the corner itself, 13 points in all. The
+corner's HBT library and its MIM and rppd factors stay. The core current at
+an end follows the corner's own by the PTAT law: T over the body of R_ptat
+with rppd's temperature coefficient, and I_C1's division by
+1 + (N + 1) / beta, with the bias cell's replica ratio N = 50
+(``bias.temperature_spread``). It runs from 2.80 mA (slow_hot, -40 C) to
+5.13 mA (fast_cold, 85 C), and the supply does not move it in the model.
+
+**Swing.** The collector swing is the amplitude of V_CE for one -30 dBm
+tone (Collector swing in Equations). At each end:
+
+- V_CE1 and V_CE2 are the DC values at the full core current.
+- swing is Q2's at 1.845 GHz.
+- 2-tone is Q2's V_CE less twice its largest swing at 1.845 GHz and at the
+  band's ends and centre, the crest of two -30 dBm tones as the ip3 bench
+  drives them. Its least over the ends is the corner's vce_least.
+- peak is the higher of Q1's and Q2's V_CE, each with its swing at
+  1.845 GHz, at half and at full core current, since the wake-up passes
+  through every current up to the final one. Its highest over the ends is
+  the corner's vce_wake.
+
+The table of the present sizing, in V, from the printout of The chosen
+sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - End
+     - V_CE1
+     - V_CE2
+     - swing
+     - 2-tone
+     - peak
+   * - tt
+     - 0.660
+     - 0.909
+     - 0.267
+     - 0.374
+     - 1.176
+   * - tt, 2.375 V, -40 C
+     - 0.542
+     - 0.872
+     - 0.303
+     - 0.264
+     - 1.175
+   * - tt, 2.375 V, 85 C
+     - 0.623
+     - 0.851
+     - 0.242
+     - 0.366
+     - 1.093
+   * - tt, 2.625 V, -40 C
+     - 0.691
+     - 0.974
+     - 0.303
+     - 0.366
+     - 1.277
+   * - tt, 2.625 V, 85 C
+     - 0.772
+     - 0.953
+     - 0.242
+     - 0.467
+     - 1.195
+   * - slow_hot
+     - 0.598
+     - 0.885
+     - 0.182
+     - 0.479
+     - 1.067
+   * - slow_hot, 2.375 V, -40 C
+     - 0.533
+     - 0.883
+     - 0.236
+     - 0.372
+     - 1.119
+   * - slow_hot, 2.625 V, -40 C
+     - 0.681
+     - 0.985
+     - 0.236
+     - 0.474
+     - 1.221
+   * - slow_hot, 2.625 V, 85 C
+     - 0.747
+     - 0.987
+     - 0.182
+     - 0.580
+     - 1.169
+   * - fast_cold
+     - 0.697
+     - 0.965
+     - 0.345
+     - 0.275
+     - 1.310
+   * - fast_cold, 2.375 V, -40 C
+     - 0.549
+     - 0.863
+     - 0.345
+     - 0.172
+     - 1.209
+   * - fast_cold, 2.375 V, 85 C
+     - 0.640
+     - 0.825
+     - 0.290
+     - 0.245
+     - 1.115
+   * - fast_cold, 2.625 V, 85 C
+     - 0.789
+     - 0.927
+     - 0.290
+     - 0.347
+     - 1.217
+
+The sizing file holds these columns as the ``[vce.CORNER]`` tables (ends,
+vce1, vce2, swing, least and peak), and the corner's figures as
+``vce_peak_v`` and ``vce_least_v`` in ``[prediction.CORNER]``.
+
+``tests/test_operating_point.py`` holds the DC model. It checks that the
+divider puts Q1 at 0.66 V at tt with the sizing file's ratio, V_CE2 against
+the hand calculation above within 2 mV at the three corners, and the PTAT
+spread against a hand value. It then runs the dc testbench (``benches/dc.sp``
+on the top cell ``lna``, with its bias cell) at all 13 points and holds V_CE
+within 40 mV and the core current within 5%. In its run for this guide
+V_CE differed by 12 mV at most (Q1 at slow_hot, 2.625 V, 85 C: 0.747 V
+against 0.735 V) and the core current by 3.6% at most (fast_cold, 2.375 V,
+-40 C: 3.510 mA against 3.389 mA). The model's current is 2.3 to 3.6% high
+at every -40 C point.
+
+``tests/test_safe_bench.py`` runs the safe bench (``benches/safe.sp``) on
+``lna`` at tt and holds its safe input level, within 1.5 dB, against the
+level by hand at which the swing at -30 dBm, growing as the square root of
+the power, would take Q2 from its DC V_CE to 1.5 V. In its run for this
+guide the bench's swing at 1.845 GHz was 0.259 V on a V_CE2 of 0.911 V,
+against 0.267 V on 0.909 V predicted, and its safe level there was
+-22.89 dBm against -22.88 dBm by hand. No test holds the sizing's swing or
+its vce_wake figure against a bench.
 
 Held against ngspice
 --------------------
@@ -364,41 +614,42 @@ tests/test_hold.py -s`` on the present sizing, made for this guide.
      - Largest difference
      - Tolerance
    * - S21, 1.71 to 1.98 GHz
-     - 19.34 to 20.69 dB
-     - 19.12 to 20.46 dB
-     - 0.23 dB
+     - 19.22 to 20.52 dB
+     - 18.95 to 20.24 dB
+     - 0.28 dB
      - 1.5 dB
    * - S11, highest
-     - -19.16 dB
-     - -18.35 dB
-     - 0.81 dB
+     - -19.12 dB
+     - -18.10 dB
+     - 1.02 dB
      - 3 dB
    * - NF, 1.71 to 1.98 GHz
-     - 1.29 to 1.48 dB
-     - 1.32 to 1.54 dB
+     - 1.30 to 1.49 dB
+     - 1.34 to 1.55 dB
      - 0.06 dB
      - 0.5 dB
    * - IIP3 at 1.84/1.85 GHz
-     - -6.44 dBm
-     - -5.58 dBm
-     - 0.86 dB
+     - -6.33 dBm
+     - -5.11 dBm
+     - 1.21 dB
      - 3 dB
 
 The IIP3 prediction is not calibrated and lies on the safe side. S21 is
-predicted 0.2 dB high. In an ngspice operating point of the tt testbench of
-an earlier sizing, each Q1 device carried 0.760 mA, against 0.782 mA in the
-equations, because the DC drop across L_e lowers Q1's V_BE, which the
-equations leave out. NF is predicted 0.04 to 0.06 dB low. The equations have
-no noise of the VBIC model's parasitic base resistance rbp, which gave 1.0%
-of the output noise (0.04 dB of NF) in an ngspice noise breakdown of that
-earlier tt testbench at 1.845 GHz.
+predicted 0.27 to 0.28 dB high. In an ngspice operating point of the tt
+testbench of an earlier sizing, each Q1 device carried 0.760 mA, against
+0.782 mA in the equations, because the DC drop across L_e lowers Q1's V_BE,
+which the equations leave out; that has not been run again on the present
+sizing. NF is predicted 0.04 to 0.06 dB low. The equations have no noise of
+the VBIC model's parasitic base resistance rbp, which gave 1.0% of the
+output noise (0.04 dB of NF) in an ngspice noise breakdown of that earlier
+tt testbench at 1.845 GHz.
 
 At the extreme corners the same testbenches were run by the benchmark below
 (``scripts/benchmark_size.py``, not in CI), on the sizing of commit f52ee6e,
-before the layout allowances and the 25 um limit of the spiral widths. It has
-not been run again on the present sizing, whose figures after extraction at
-all three corners are in Figures after extraction. IIP3 was simulated at tt
-only.
+before the layout allowances, the 25 um limit of the spiral widths and QD.
+It has not been run again on the present sizing. The figures after
+extraction at all three corners in Figures after extraction are of an
+earlier sizing too. IIP3 was simulated at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -440,8 +691,8 @@ the sizing file's ``[schematic.*]`` predictions, which ``howtune size``
 works out for the same sizing without the allowances. CI runs it after
 signoff and fails when a figure at tt lies outside the tolerance of
 ``spec/lna.toml``; the other two corners are printed only. Its output after
-the signoff run of the present design (commit 0f47c3c, whose sizing equals
-the present one):
+the signoff run of commit 0f47c3c, whose sizing is the earlier one, before
+QD; it has not been run again on the present sizing:
 
 .. list-table::
    :header-rows: 1
@@ -472,9 +723,9 @@ the present one):
      - -7.91 / -8.63 dBm
      - 3 dB
 
-With the real bias every prediction lies within 0.18 dB of the benches but
-IIP3, which is predicted 0.6 to 0.7 dB low at every corner, on the safe
-side.
+On that sizing, with the real bias, every prediction lay within 0.18 dB of
+the benches but IIP3, which was predicted 0.6 to 0.7 dB low at every corner,
+on the safe side.
 
 Speed
 -----
@@ -489,8 +740,9 @@ Everything runs on one thread. You run it by hand::
 
     build/venv/bin/python scripts/benchmark_size.py
 
-In its run for this guide, on 8 cores with nothing else running, the two
-took:
+Its run for this guide was made on an earlier sizing, before QD, the V_CE
+rows and the range of R_b of 0.5 to 5 kohm, on 8 cores with nothing else
+running, and has not been run again. The two took:
 
 .. list-table::
    :header-rows: 1
@@ -514,18 +766,23 @@ as long as one evaluation of the equations. The best grid point (3.53 mA,
 (IIP3 at tt, -8.99 dBm) against -0.187 for the call's sizing in ngspice (NF
 at slow_hot, 2.29 dB) over the rows that both simulated. Note that an
 evaluation covers three tone pairs at three corners, where a grid point
-simulates one pair at tt.
+simulates one pair at tt. The present call, whose evaluations add the V_CE
+at 13 ends, took 50.1 s with its 400 evaluations, about 125 ms each, on a
+shared machine.
 
 Refusals
 --------
 
 The command prints ``howtune size:`` with the reason on stderr, returns 2
-and writes nothing for a spec file that is not valid TOML or lacks a key,
-an unknown key, a limits file without one of the rows, a missing
-characterisation table, a garbled ``--band``, and a band outside the
+and writes nothing for a spec file that is not valid TOML or lacks a key
+(``[tone]`` among them), an unknown key, a limits file without one of the
+rows (vce_wake and vce among them) or whose row vce gives no supply and
+temperature ends, a missing characterisation table or one without a sweep
+at a corner's ends, a garbled ``--band``, and a band outside the
 characterisation. The characterisation reads its hybrid-pi from 10 MHz up,
 and the equations use it up to f_T / 5 at the least current per device of
 the search, which must take in twice the band's top frequency for the
 intercept. It also writes nothing when L_g stays under its least Q, or when
-V_B2 cannot be divided from the supply less the switch's drop. When xschem
-fails on a schematic, the files already written are put back as they were.
+no V_B2 divider from the supply less the switch's drop puts Q1 at its V_CE
+at tt. When xschem fails on a schematic, the files already written are put
+back as they were.

@@ -94,8 +94,6 @@ def design(sizing, table, setting, corner, inputs):
     count = sizing.q1_devices * cascode.NX // REPLICA_NX
     q1 = table.device(corner.device, corner.temperature, cascode.NX, setting.vce_q1,
                       sizing.current / sizing.q1_devices)
-    q2 = table.device(corner.device, corner.temperature, cascode.NX, setting.vce_q2,
-                      sizing.current / sizing.q2_devices)
     beta = q1["beta"]
     mirror, turnaround = inputs["mirror"], inputs["turnaround"]
 
@@ -105,12 +103,7 @@ def design(sizing, table, setting, corner, inputs):
     r_ptat = Rppd.realise(thermal * math.log(PTAT_RATIO) / reference, R_PTAT_WIDTH)
 
     # V_B2 divider from the loaded value, with the Thevenin resistance of the sizing
-    supply = corner.vcc - inputs["switch_drop"]
-    v_b2 = setting.vce_q1 + q2["vbe"]
-    base_current = sizing.current / q2["beta"]
-    ratio = (v_b2 + base_current * setting.b2_feed) / supply
-    if not 0 < ratio < 1:
-        raise CascodeError(f"V_B2 of {v_b2:.3f} V cannot be divided from a supply of {supply:.3f} V")
+    ratio = cascode.divider_ratio(sizing, table, setting)
     r_top = Rppd.realise(setting.b2_feed / ratio, R_DIVIDER_WIDTH)
     r_bottom = even(Rppd.realise(setting.b2_feed / (1 - ratio), R_DIVIDER_WIDTH))
 
@@ -130,6 +123,20 @@ def design(sizing, table, setting, corner, inputs):
                 c_filter=Mim.realise(inputs["filter_capacitance"]), zero_to_supply=zero_to_supply,
                 boost=inputs["boost"], r_pulse=r_pulse, r_boost=r_boost, c_delay=c_delay,
                 c_replica=Mim.realise(inputs["replica_bypass"]))
+
+
+def temperature_spread(table, corner, temperature, q1_devices, device_current):
+    """Core current at another temperature against a corner's own, by the PTAT reference and beta.
+
+    I_0 = nf V_T ln(8) / R_ptat follows T over R_ptat's body, and I_C1 carries the replica's
+    (N + 1) / beta term, with beta taken at the corner's current per Q1 device."""
+    count = q1_devices * cascode.NX // REPLICA_NX + 1
+    resistor = ((1 + cascode.RPPD_TC_SHEET * (corner.temperature - 27.0))
+                / (1 + cascode.RPPD_TC_SHEET * (temperature - 27.0)))
+    beta = {value: table.device(corner.device, value, cascode.NX, 0.8, device_current)["beta"]
+            for value in (corner.temperature, temperature)}
+    return ((temperature + KELVIN) / (corner.temperature + KELVIN) * resistor
+            * (1 + count / beta[corner.temperature]) / (1 + count / beta[temperature]))
 
 
 def even(rppd):

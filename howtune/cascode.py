@@ -1,6 +1,7 @@
 # Cascode LNA equations
 
 import dataclasses
+import functools
 import math
 
 import numpy as np
@@ -173,6 +174,7 @@ class DeviceTable:
     """Characterisation rows of one device, interpolated in log(I_C) and in V_CE."""
 
     def __init__(self, rows):
+        self.cache = {}
         self.sweeps = {}
         for row in rows:
             key = (row["corner"], float(row["temperature"]), int(row["nx"]), float(row["vce"]))
@@ -217,6 +219,12 @@ class DeviceTable:
 
     def device(self, corner, temperature, nx, vce, current):
         """Values of one device at the current given, with V_CE held to the characterised range."""
+        key = (corner, float(temperature), nx, float(vce), float(current))
+        if key not in self.cache:
+            self.cache[key] = self.interpolate(*key)
+        return dict(self.cache[key])
+
+    def interpolate(self, corner, temperature, nx, vce, current):
         voltages = self.voltages(corner, temperature, nx)
         vce = min(max(vce, voltages[0]), voltages[-1])
         below = max([value for value in voltages if value <= vce])
@@ -291,30 +299,102 @@ class Sizing:
 
 @dataclasses.dataclass(frozen=True)
 class Setting:
-    """What the sizing holds fixed: ports, pads, feeds and the operating point of both devices."""
+    """What the sizing holds fixed: ports, pads, feeds, Q1's V_CE at tt, and the switched supply.
+
+    tt is the corner at which the V_B2 divider is set, and switch_drop the supply switch's drop there."""
 
     source: float
     load: float
     pad: float
     b2_feed: float
     vce_q1: float
-    vce_q2: float
     layout: tuple = ()
+    switch_drop: float = 0.0
+    tt: Corner = None
 
     def allowance(self, key):
         """A layout allowance of spec/lna.toml [layout], 0 when none is given."""
         return dict(self.layout).get(key, 0.0)
 
 
-def devices(sizing, corner, table, setting):
-    """Q1, Q2 and the replica, which is one device of Q1's bank at its own V_BE."""
-    current = sizing.current * corner.current
-    q1 = table.device(corner.device, corner.temperature, NX, setting.vce_q1, current / sizing.q1_devices)
-    q2 = table.device(corner.device, corner.temperature, NX, setting.vce_q2, current / sizing.q2_devices)
+# Operating point. Q2's collector is fed from VCC through QD, one diode-connected npn13G2 for each Q2
+# device, and R_cc. QD's drop follows Q2's V_BE over current and temperature, so that V_CE2 is set by
+# the V_B2 divider's ratio and the supply alone.
+
+def drop_devices(sizing):
+    return sizing.q2_devices
+
+
+@dataclasses.dataclass(frozen=True)
+class Core:
+    """The parts of a sizing that set its DC operating point."""
+
+    current: float
+    q1_devices: int
+    q2_devices: int
+    r_cc: Rppd
+    l_d: inductor.Spiral
+
+
+def core(sizing):
+    return Core(sizing.current, sizing.q1_devices, sizing.q2_devices, sizing.r_cc, sizing.l_d)
+
+
+def operating_point(sizing, corner, table, setting, ratio, fraction=1.0):
+    """DC voltages of the core at a corner, with the core current at a fraction of its final value."""
+    return dict(core_point(core(sizing), corner, table, setting, ratio, fraction))
+
+
+@functools.lru_cache(maxsize=4096)
+def core_point(sizing, corner, table, setting, ratio, fraction):
+    current = sizing.current * corner.current * fraction
+    supply = corner.vcc - setting.switch_drop * corner.current * fraction
+    each = current / sizing.q2_devices
+    diode = table.device(corner.device, corner.temperature, NX, 0.8, current / drop_devices(sizing))
+    diode = table.device(corner.device, corner.temperature, NX, diode["vbe"], current / drop_devices(sizing))
+    series = (sizing.r_cc.resistance(corner.resistance, corner.temperature)
+              + sizing.l_d.skin_resistance(0.0, corner.temperature))
+    collector = supply - diode["vbe"] - current * series
+    vce2 = 1.0
+    for _ in range(4):
+        q2 = table.device(corner.device, corner.temperature, NX, vce2, each)
+        v_b2 = ratio * supply - current / q2["beta"] * setting.b2_feed
+        middle = v_b2 - q2["vbe"]
+        vce2 = collector - middle
+    return {"current": current, "vsw": supply, "v_b2": v_b2, "vce1": middle, "vce2": vce2,
+            "collector": collector, "vbe2": q2["vbe"], "drop": diode["vbe"]}
+
+
+def divider_ratio(sizing, table, setting):
+    """V_B2 over VSW at tt, unloaded, that puts Q1's V_CE at the setting's under Q2's base current."""
+    return core_ratio(core(sizing), table, setting)
+
+
+@functools.lru_cache(maxsize=1024)
+def core_ratio(sizing, table, setting):
+    tt = setting.tt
+    if tt is None:
+        raise CascodeError("the setting names no tt corner for the V_B2 divider")
+    supply = tt.vcc - setting.switch_drop
+    ratio = 0.7
+    for _ in range(6):
+        point = operating_point(sizing, tt, table, setting, ratio)
+        ratio += (setting.vce_q1 - point["vce1"]) / supply
+    if not 0 < ratio < 1:
+        raise CascodeError(f"Q1's V_CE of {setting.vce_q1:.3f} V cannot be divided from a supply of {supply:.3f} V")
+    return ratio
+
+
+def devices(sizing, corner, table, setting, fraction=1.0):
+    """Q1, Q2, the replica, which is one device of Q1's bank at its own V_BE, and QD, at the operating point."""
+    point = operating_point(sizing, corner, table, setting, divider_ratio(sizing, table, setting), fraction)
+    current = point["current"]
+    q1 = table.device(corner.device, corner.temperature, NX, point["vce1"], current / sizing.q1_devices)
+    q2 = table.device(corner.device, corner.temperature, NX, point["vce2"], current / sizing.q2_devices)
     replica = table.device(corner.device, corner.temperature, NX, q1["vbe"], current / sizing.q1_devices)
-    collector = corner.vcc - current * sizing.r_cc.resistance(corner.resistance, corner.temperature)
-    return (Hbt(sizing.q1_devices, q1, setting.vce_q1), Hbt(sizing.q2_devices, q2, collector),
-            Hbt(1, replica, q1["vbe"]))
+    diode = table.device(corner.device, corner.temperature, NX, point["drop"], current / drop_devices(sizing))
+    return (Hbt(sizing.q1_devices, q1, point["vce1"]), Hbt(sizing.q2_devices, q2, point["collector"]),
+            Hbt(1, replica, q1["vbe"]), Hbt(drop_devices(sizing), diode, point["drop"]))
 
 
 # Network of the signal path
@@ -355,17 +435,17 @@ def add_rppd(network, rppd, a, b, corner, noisy):
                      corner.temperature if noisy else None)
 
 
-def signal_path(sizing, corner, table, setting, frequencies, noisy=False, output_match=True):
+def signal_path(sizing, corner, table, setting, frequencies, noisy=False, output_match=True, fraction=1.0):
     """The block between its pads, with its bias feeds and the supply as AC ground.
 
     Nodes: IN and OUT at the pads, G between C_in and L_g, B1 and E1 at Q1, MID between the
-    devices, B2 at Q2's base and Z between R_stab and C_zero, C2 at Q2's collector and VD at the supply
-    end of L_d. C_zero returns partly to the supply, which is AC ground here like GND. R_b is
+    devices, B2 at Q2's base and Z between R_stab and C_zero, C2 at Q2's collector, VD at the supply
+    end of L_d and VQ between R_cc and the drop devices QD. C_zero returns partly to the supply, which is AC ground here like GND. R_b is
     fed from VB1, the collector of a diode-connected replica of one Q1 device with the bank's R_b
     in its base, whose reference current source is open at AC.
     """
     network = Network(frequencies)
-    q1, q2, replica = devices(sizing, corner, table, setting)
+    q1, q2, replica, diode = devices(sizing, corner, table, setting, fraction)
     temperature = corner.temperature
 
     # pads
@@ -399,7 +479,8 @@ def signal_path(sizing, corner, table, setting, frequencies, noisy=False, output
 
     # load, supply filter and output match
     add_spiral(network, sizing.l_d, "VD", "C2", temperature, noisy)
-    add_rppd(network, sizing.r_cc, "VD", GROUND, corner, noisy)
+    add_rppd(network, sizing.r_cc, "VD", "VQ", corner, noisy)
+    add_hbt(network, diode, GROUND, GROUND, "VQ", "d", noisy)
     add_mim(network, sizing.c_dec, "VD", GROUND, corner)
     if output_match:
         add_mim(network, sizing.c_shunt, "C2", GROUND, corner)
@@ -413,6 +494,18 @@ def signal_path(sizing, corner, table, setting, frequencies, noisy=False, output
     if setting.allowance("b1_e1") > 0:
         network.capacitor("B1", "E1", setting.allowance("b1_e1"))
     return network, (q1, inner_q1), (q2, inner_q2)
+
+
+def collector_swing(sizing, corner, table, setting, frequencies, power, fraction=1.0):
+    """Amplitudes of V_CE of Q1 and Q2 at each frequency for a tone of the available power in dBm."""
+    network, _, _ = signal_path(sizing, corner, table, setting, frequencies, fraction=fraction)
+    network.resistor("IN", GROUND, setting.source)
+    network.resistor("OUT", GROUND, setting.load)
+    emf = math.sqrt(8 * setting.source * 1e-3 * 10 ** (power / 10))
+    voltage = network.solve({"IN": np.full(len(network.frequencies), emf / setting.source)})
+    nodes = network.nodes
+    return {"q1": np.abs(voltage[:, nodes["MID"]] - voltage[:, nodes["E1"]]),
+            "q2": np.abs(voltage[:, nodes["C2"]] - voltage[:, nodes["MID"]])}
 
 
 # Closed forms of the input stage

@@ -13,7 +13,7 @@ SIZING = ROOT / "spec" / "cascode_sizing.toml"
 CAPACITORS = {"cin": "c_in", "cex": "c_ex", "csh": "c_shunt", "cout": "c_out", "cdec": "c_dec"}
 RESISTORS = {"rb": "r_b", "rstab": "r_stab", "rcc": "r_cc", "rbleed": "r_bleed"}
 SPIRALS = {"lg": "l_g", "le": "l_e", "ld": "l_d"}
-ARRAYS = {"q1_array": "q1", "q2_array": "q2"}
+ARRAYS = {"q1_array": "q1", "q2_array": "q2", "qd_array": "qd"}
 CELLS = [*ARRAYS, *CAPACITORS, "czero", *RESISTORS, *SPIRALS]
 
 

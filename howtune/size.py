@@ -18,6 +18,12 @@ from howtune.schematic import Instance
 # tone spacing of the two-tone figures, and the pairs at the band's ends and centre
 SPACING = 10e6
 
+# the row of HBT V_CE with the wake bench's tone, and the shares of the final core current at which the
+# wake-up is taken, since it passes through every current up to the final one
+VCE = specs.VCE_ROW
+LEAST = "vce_least"
+WAKE_FRACTIONS = (0.5, 1.0)
+
 # widths of the drawn resistors: R_b, R_stab, R_cc and the bleed
 R_B_WIDTH = 1e-6
 R_STAB_WIDTH = 20e-6
@@ -51,11 +57,12 @@ class Sizer:
         self.spec = spec
         self.table = cascode.DeviceTable(rows)
         self.report = report
-        self.setting = cascode.Setting(spec.source, spec.load, spec.pad, spec.b2_feed, spec.vce_q1, spec.vce_q2,
-                                       tuple(sorted(spec.layout.items())))
         self.corners = {name: cascode.Corner(name, corner.device, corner.temperature, corner.current,
                                              corner.capacitance, corner.resistance, corner.vcc)
                         for name, corner in spec.corners.items()}
+        self.setting = cascode.Setting(spec.source, spec.load, spec.pad, spec.b2_feed, spec.vce_q1,
+                                       tuple(sorted(spec.layout.items())), spec.bias["switch_drop"],
+                                       self.corners["tt"])
         self.centre = math.sqrt(spec.band[0] * spec.band[1])
         self.frequencies = np.linspace(spec.band[0], spec.band[1], spec.points)
         self.pairs = tone_pairs(spec.band)
@@ -163,17 +170,65 @@ class Sizer:
             s11, s21 = cascode.small_signal(sizing, corner, self.table, setting, self.frequencies)
             nf = cascode.noise_figure(sizing, corner, self.table, setting, self.frequencies)
             iip3 = [cascode.intercept(sizing, corner, self.table, setting, low, high) for low, high in self.pairs]
+            ends = self.collector_voltages(sizing, name, setting)
             results[name] = {"s21": float(cascode.db(s21).min()), "s11": float(cascode.db(s11).max()),
                              "nf": float(nf.max()), "iip3": float(min(iip3)),
                              "s21_band": cascode.db(s21), "s11_band": cascode.db(s11), "nf_band": nf,
-                             "iip3_pairs": iip3}
+                             "iip3_pairs": iip3, VCE: max(end["peak"] for end in ends),
+                             LEAST: min(end["least"] for end in ends), "ends": ends}
         return results
+
+    def ends(self, sizing, name):
+        """The corner and every supply and temperature end of it, with the core current of each.
+
+        The current at an end follows the corner's own by the PTAT reference, V_T over R_ptat, and by
+        the replica's beta term."""
+        corner = self.corners[name]
+        points = [corner]
+        for vdd, temperature in self.spec.ends:
+            if (vdd, temperature) == (corner.vcc, corner.temperature):
+                continue
+            spread = corner.current * biases.temperature_spread(
+                self.table, corner, temperature, sizing.q1_devices, sizing.current * corner.current / sizing.q1_devices)
+            points.append(dataclasses.replace(corner, name=f"{name} {vdd:g} V {temperature:g} C",
+                                              temperature=temperature, current=spread, vcc=vdd))
+        return points
+
+    def collector_voltages(self, sizing, name, setting=None):
+        """V_CE of Q1 and Q2 at each end of a corner, in DC and with the tone's swing added.
+
+        The peak is taken over the wake-up too, with the core current at fractions of its final value.
+        least is Q2's V_CE at the crest of two such tones at the band's ends and centre, as the ip3
+        bench drives it."""
+        setting = setting or self.setting
+        ratio = cascode.divider_ratio(sizing, self.table, setting)
+        tone = self.spec.tone
+        frequencies = [tone["frequency"], self.spec.band[0], self.centre, self.spec.band[1]]
+        found = []
+        for end in self.ends(sizing, name):
+            low, _ = self.table.currents(end.device, end.temperature, cascode.NX)
+            peaks = []
+            for fraction in WAKE_FRACTIONS:
+                if sizing.current * end.current * fraction / sizing.q1_devices < low:
+                    continue
+                point = cascode.operating_point(sizing, end, self.table, setting, ratio, fraction)
+                swing = cascode.collector_swing(sizing, end, self.table, setting, frequencies, tone["power"],
+                                                fraction)
+                peaks.append(max(point["vce2"] + swing["q2"][0], point["vce1"] + swing["q1"][0]))
+            found.append({"end": end.name, "vce1": point["vce1"], "vce2": point["vce2"], "swing": float(swing["q2"][0]),
+                          "least": point["vce2"] - 2 * float(swing["q2"].max()), "peak": max(peaks)})
+        return found
+
+    def rows(self):
+        """The specification's rows, and Q2's least V_CE under two tones, which holds IIP3 off saturation."""
+        least = specs.Row(LEAST, self.spec.tone["least_vce"], "min", 0.0, self.spec.vce.tolerance)
+        return {**self.spec.rows, VCE: self.spec.vce, LEAST: least}
 
     def score(self, figures):
         """Least slack of any row at any corner, in units of the row's tolerance, and where it is."""
         worst = None
         for corner, values in figures.items():
-            for name, row in self.spec.rows.items():
+            for name, row in self.rows().items():
                 slack = row.slack(values[name]) / row.tolerance
                 if worst is None or slack < worst[0]:
                     worst = (slack, name, corner)
@@ -303,7 +358,8 @@ def instances(sizing, zero_to_supply):
     mims("CZERO", supply, "Z", "VCC")
     mims("CZERO", ground, "Z", "GND", first=zero_to_supply + 1)
     spiral("LD", sizing.l_d, "VD", "C2")
-    resistors("RCC", sizing.r_cc, "VCC", "VD")
+    hbts("QD", cascode.drop_devices(sizing), "VCC", "VCC", "VQ")
+    resistors("RCC", sizing.r_cc, "VQ", "VD")
     mims("CDEC", sizing.c_dec, "VD", "GND")
     mims("CSH", sizing.c_shunt, "C2", "GND")
     mims("COUT", sizing.c_out, "C2", "RFOUT")
@@ -343,7 +399,7 @@ def sizing_text(sizer, sizing, figures, command, bias):
     spec = sizer.spec
     score, row, corner = sizer.score(figures)
     tt = sizer.corners["tt"]
-    q2 = sizer.table.device(tt.device, tt.temperature, cascode.NX, spec.vce_q2, sizing.current / sizing.q2_devices)
+    ratio = cascode.divider_ratio(sizing, sizer.table, sizer.setting)
     lines = ["# Sizing of the cascode signal path",
              f"# Generated by howtune size (howtune/size.py) with: {command}",
              "# Do not edit; run the command again.",
@@ -356,6 +412,7 @@ def sizing_text(sizer, sizing, figures, command, bias):
              "[devices]",
              f"q1 = {sizing.q1_devices}",
              f"q2 = {sizing.q2_devices}",
+             f"qd = {cascode.drop_devices(sizing)}",
              f"nx = {cascode.NX}",
              f"current = {toml_value(sizing.current)}",
              "",
@@ -370,10 +427,10 @@ def sizing_text(sizer, sizing, figures, command, bias):
              *(f"{key} = {toml_value(value)}" for key, value in spec.layout.items()),
              "",
              "# ideal feeds of the signal path's own testbenches only, never drawn: a reference into one",
-             "# npn13G2 of Nx = 10, and V_B2 through the divider's Thevenin resistance",
+             "# npn13G2 of Nx = 10, and the divider's open-circuit V_B2 at tt through its Thevenin resistance",
              "[testbench]",
              f"reference = {toml_value(sizing.current / sizing.q1_devices)}",
-             f"v_b2 = {toml_value(spec.vce_q1 + q2['vbe'])}",
+             f"v_b2 = {toml_value(ratio * (tt.vcc - spec.bias['switch_drop']))}",
              f"b2_feed = {toml_value(spec.b2_feed)}"]
     quality = (sizer.centre, spec.spirals["q_temperature"])
     for name in ELEMENTS:
@@ -388,12 +445,23 @@ def sizing_text(sizer, sizing, figures, command, bias):
     for name, element in elements.items():
         lines += ["", f"[bias.{name}]"]
         lines += [f"{key} = {toml_value(value)}" for key, value in element_table(element, quality).items()]
+    lines += ["", "# HBT V_CE at each end of each corner: Q1's and Q2's in DC, Q2's swing at the wake bench's tone,",
+              "# Q2's least V_CE at the crest of two tones of that power, and the highest V_CE of either device",
+              "# through the wake-up with one"]
+    for corner_name, values in figures.items():
+        ends = values["ends"]
+        lines += ["", f"[vce.{corner_name}]",
+                  f"ends = {toml_value([end['end'] for end in ends])}",
+                  *(f"{key} = {toml_value([end[key] for end in ends])}" for key in ("vce1", "vce2", "swing", "least",
+                                                                                      "peak"))]
     for corner_name, values in figures.items():
         lines += ["", f"[prediction.{corner_name}]",
                   f"s21_min_db = {toml_value(values['s21'])}",
                   f"s11_max_db = {toml_value(values['s11'])}",
                   f"nf_max_db = {toml_value(values['nf'])}",
                   f"iip3_min_dbm = {toml_value(values['iip3'])}",
+                  f"vce_peak_v = {toml_value(values[VCE])}",
+                  f"vce_least_v = {toml_value(values[LEAST])}",
                   f"frequencies = {toml_value(list(sizer.frequencies))}",
                   f"s21_db = {toml_value(list(values['s21_band']))}",
                   f"s11_db = {toml_value(list(values['s11_band']))}",
@@ -441,11 +509,11 @@ def report_lines(sizer, sizing, figures):
     spec = sizer.spec
     corners = list(figures)
     lines = ["predicted figures over the band, before extraction:",
-             f"{'row':<6}{'limit':>9}" + "".join(f"{name:>12}" for name in corners)]
-    units = {"s21": "dB", "s11": "dB", "nf": "dB", "iip3": "dBm"}
-    for name, row in spec.rows.items():
+             f"{'row':<9}{'limit':>9}" + "".join(f"{name:>12}" for name in corners)]
+    units = {"s21": "dB", "s11": "dB", "nf": "dB", "iip3": "dBm", VCE: "V", LEAST: "V"}
+    for name, row in sizer.rows().items():
         bound = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"
-        lines.append(f"{name:<6}{bound:>9}" + "".join(f"{figures[corner][name]:>8.2f} {units[name]:<3}"
+        lines.append(f"{name:<9}{bound:>9}" + "".join(f"{figures[corner][name]:>8.2f} {units[name]:<3}"
                                                      for corner in corners))
     score, row, corner = sizer.score(figures)
     lines.append(f"least slack {score:+.3f} tolerances, at {row} at {corner}, after {sizer.evaluations} evaluations")
@@ -456,8 +524,16 @@ def report_lines(sizer, sizing, figures):
         pairs = ", ".join(f"{low / 1e9:g}/{high / 1e9:g} GHz {value:.2f}"
                           for (low, high), value in zip(sizer.pairs, figures[corner]["iip3_pairs"]))
         lines.append(f"{corner + ' IIP3 dBm':<20} {pairs}")
+    tone = spec.tone
+    lines.append(f"HBT V_CE in V at each end, with a {tone['power']:g} dBm tone at {tone['frequency'] / 1e9:g} GHz:")
+    lines.append(f"{'end':<28}{'V_CE1':>8}{'V_CE2':>8}{'swing':>8}{'2-tone':>8}{'peak':>8}")
+    for corner in corners:
+        for end in figures[corner]["ends"]:
+            lines.append(f"{end['end']:<28}" + "".join(f"{end[key]:>8.3f}" for key in ("vce1", "vce2", "swing", "least",
+                                                                                          "peak")))
     quality = (sizer.centre, spec.spirals["q_temperature"])
     lines.append(f"Q1 {sizing.q1_devices} x npn13G2 Nx=10, Q2 {sizing.q2_devices} x npn13G2 Nx=10, "
+                 f"QD {cascode.drop_devices(sizing)} x npn13G2 Nx=10, "
                  f"core current {sizing.current * 1e3:.3f} mA at tt")
     tt = sizer.corners["tt"]
     transconductance = {name: corner.current * (tt.temperature + KELVIN) / (corner.temperature + KELVIN)

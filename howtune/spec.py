@@ -6,6 +6,9 @@ import pathlib
 import tomllib
 
 ROWS = ("s21", "nf", "s11", "iip3")
+
+# HBT V_CE with the wake bench's tone, held by the sizing at every corner and supply and temperature end
+VCE_ROW = "vce_wake"
 CORNERS = ("tt", "slow_hot", "fast_cold")
 
 # kit corner of the HBT library and the characterisation's corner that holds it
@@ -65,7 +68,6 @@ class Spec:
     load: float
     pad: float
     vce_q1: float
-    vce_q2: float
     b2_feed: float
     supply_limit: float
     bias_current: float
@@ -78,6 +80,9 @@ class Spec:
     spirals: dict
     search: dict
     layout: dict = dataclasses.field(default_factory=lambda: {key: 0.0 for key in LAYOUT})
+    vce: Row = None
+    ends: tuple = ()
+    tone: dict = dataclasses.field(default_factory=dict)
 
     @property
     def current_ceiling(self):
@@ -134,12 +139,14 @@ def check_keys(data, allowed, where):
 
 
 def read_limits(path):
-    """Rows and corners of the specification, as the locked limits file gives them."""
+    """Rows and corners of the specification, as the locked limits file gives them, and the supply and
+    temperature ends of its row vce."""
     data = load_toml(path)
     for key in ("spec", "corner"):
         if not isinstance(data.get(key, []), list) or not all(isinstance(entry, dict) for entry in data.get(key, [])):
             raise SpecError(f"{path}: {key} must be a list of tables")
     rows = {}
+    ends = None
     for entry in data.get("spec", []):
         if entry.get("name") in ROWS and "samples" not in entry and "at" not in entry:
             senses = [sense for sense in ("min", "max") if sense in entry]
@@ -148,7 +155,11 @@ def read_limits(path):
             rows[entry["name"]] = (senses[0], number(entry, senses[0], f"{path}: row {entry['name']}"))
         if entry.get("name") == "icc" and "max" in entry:
             rows["icc"] = ("max", number(entry, "max", f"{path}: row icc"))
-    missing = [name for name in ROWS + ("icc",) if name not in rows]
+        if entry.get("name") == VCE_ROW and "max" in entry:
+            rows[VCE_ROW] = ("max", number(entry, "max", f"{path}: row {VCE_ROW}"))
+        if entry.get("name") == "vce":
+            ends = supply_ends(entry.get("at"), f"{path}: row vce")
+    missing = [name for name in ROWS + ("icc", VCE_ROW) if name not in rows] + (["vce"] if ends is None else [])
     if missing:
         raise SpecError(f"{path}: no row {missing[0]}")
     corners = {}
@@ -162,7 +173,20 @@ def read_limits(path):
     missing = [name for name in CORNERS if name not in corners]
     if missing:
         raise SpecError(f"{path}: no corner {missing[0]}")
-    return rows, corners
+    return rows, corners, ends
+
+
+def supply_ends(at, where):
+    """Every combination of the supply and temperature ends of a row's at."""
+    if not isinstance(at, dict) or set(at) != {"vdd", "temp"}:
+        raise SpecError(f"{where}: at must give vdd and temp")
+    values = {}
+    for key in ("vdd", "temp"):
+        items = at[key] if isinstance(at[key], list) else [at[key]]
+        if not items or any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in items):
+            raise SpecError(f"{where}: at's {key} must be a number or a list of numbers")
+        values[key] = [float(item) for item in items]
+    return tuple((vdd, temp) for vdd in values["vdd"] for temp in values["temp"])
 
 
 def read(path, root=None, band=None):
@@ -172,7 +196,7 @@ def read(path, root=None, band=None):
     data = load_toml(path)
     where = str(path)
     check_keys(data, ("limits", "characterisation", "band", "ports", "operating_point", "current",
-                      "spread", "margins", "tolerances", "fixed", "bias", "spirals", "search", "layout"), where)
+                      "spread", "margins", "tolerances", "fixed", "bias", "spirals", "search", "layout", "tone"), where)
     for key in ("limits", "characterisation"):
         if not isinstance(data.get(key), str):
             raise SpecError(f"{where}: {key} must name a file")
@@ -180,7 +204,7 @@ def read(path, root=None, band=None):
     characterisation = root / data["characterisation"]
     if not characterisation.is_file():
         raise SpecError(f"{where}: no characterisation table at {characterisation}")
-    rows, corners = read_limits(limits)
+    rows, corners, ends = read_limits(limits)
 
     # band
     band_table = table(data, "band", where)
@@ -196,20 +220,27 @@ def read(path, root=None, band=None):
     ports = table(data, "ports", where)
     check_keys(ports, ("source", "load", "pad"), f"{where} [ports]")
     operating = table(data, "operating_point", where)
-    check_keys(operating, ("vce_q1", "vce_q2", "b2_feed"), f"{where} [operating_point]")
+    check_keys(operating, ("vce_q1", "b2_feed"), f"{where} [operating_point]")
     current = table(data, "current", where)
     check_keys(current, ("bias", "margin"), f"{where} [current]")
 
     # margins and tolerances of the rows
     margins = table(data, "margins", where)
     tolerances = table(data, "tolerances", where)
-    check_keys(margins, ROWS, f"{where} [margins]")
-    check_keys(tolerances, ROWS, f"{where} [tolerances]")
+    check_keys(margins, ROWS + (VCE_ROW,), f"{where} [margins]")
+    check_keys(tolerances, ROWS + (VCE_ROW,), f"{where} [tolerances]")
     built = {}
-    for name in ROWS:
+    for name in ROWS + (VCE_ROW,):
         sense, limit = rows[name]
         built[name] = Row(name, limit, sense, number(margins, name, f"{where} [margins]", -1e-12),
                           number(tolerances, name, f"{where} [tolerances]", 0))
+    vce = built.pop(VCE_ROW)
+
+    # the wake bench's tone, at which Q2's collector swing is taken
+    tone = table(data, "tone", where)
+    check_keys(tone, ("frequency", "power", "least_vce"), f"{where} [tone]")
+    tone = {"frequency": number(tone, "frequency", f"{where} [tone]", 0), "power": number(tone, "power", f"{where} [tone]"),
+            "least_vce": number(tone, "least_vce", f"{where} [tone]")}
 
     # corners: temperature and supply from the limits, current spread from the reference
     spread = table(data, "spread", where)
@@ -288,10 +319,9 @@ def read(path, root=None, band=None):
         source=number(ports, "source", f"{where} [ports]", 0), load=number(ports, "load", f"{where} [ports]", 0),
         pad=number(ports, "pad", f"{where} [ports]", -1e-30),
         vce_q1=number(operating, "vce_q1", f"{where} [operating_point]", 0),
-        vce_q2=number(operating, "vce_q2", f"{where} [operating_point]", 0),
         b2_feed=number(operating, "b2_feed", f"{where} [operating_point]", 0),
         supply_limit=rows["icc"][1] * 1e-3,
         bias_current=number(current, "bias", f"{where} [current]", -1e-30),
         current_margin=number(current, "margin", f"{where} [current]", -1e-30),
         rows=built, corners=corner_specs, highest_current=highest, fixed=fixed, bias=bias, spirals=spirals,
-        search=search, layout=layout)
+        search=search, layout=layout, vce=vce, ends=ends, tone=tone)

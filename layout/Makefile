@@ -5,10 +5,10 @@ OUT := ../build/gds
 PEX := ../build/pex
 NETLIST := ../build/netlist
 SIZING := ../spec/cascode_sizing.toml
-LEAVES := q1_array q2_array cin cex csh cout cdec czero rb rstab rcc rbleed lg le ld
+LEAVES := q1_array q2_array qd_array cin cex csh cout cdec czero rb rstab rcc rbleed lg le ld
 CELLS := $(LEAVES) cascode bias
 EXTRACTED := lg le ld cascode
-SOURCES := cells.py cascode.py hbt.py guard.py mim.py rppd.py spiral.py tech.py vias.py \
+SOURCES := cells.py cascode.py hbt.py guard.py mim.py ring.py rppd.py spiral.py tech.py vias.py \
 	../howtune/inductor.py ../howtune/cascode.py $(SIZING)
 
 .PHONY: gds pex clean

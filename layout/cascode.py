@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from howtune import cascode as cascode_model
-from layout import hbt, mim, tech, vias
+from layout import hbt, mim, ring, tech, vias
 
 # clearance between a spiral's ring and the next spiral or block
 SPIRAL_CLEARANCE = 30.0
@@ -19,6 +19,12 @@ C2_BAND = 48.0
 CAP_ROW = 66.0
 ZERO_ROW = 95.4
 TOP_GAP = 6.0
+
+# QD: its base bus above the capacitor row, the VCC band over its collector bus, and its least
+# clearance from the VCC lead
+DROP_GAP = 1.8
+DROP_BAND = 1.8
+DROP_CLEARANCE = 2.0
 
 
 def snapped(box):
@@ -81,10 +87,9 @@ class Coil(Placed):
 
     def __init__(self, cell, child, coil, trans):
         super().__init__(cell, child, trans)
-        from layout import cells
         width = coil.marker_width * 1e6
         # the ring's pSD reaches 0.4 um past its Activ
-        reach = cells.SPIRAL_RING_GAP + cells.SPIRAL_RING_WIDTH + 0.4
+        reach = ring.SPIRAL_RING_GAP + ring.SPIRAL_RING_WIDTH + 0.4
         self.ring = self.box((-width / 2 - reach, -reach, width / 2 + reach, width + reach))
         self.marker = self.box((-width / 2, 0.0, width / 2, width))
         pins = spiral_pins(child, coil.width * 1e6)
@@ -104,11 +109,10 @@ class Coil(Placed):
         raise ValueError("a spiral's feed does not cross its marker's edge")
 
 
-def cascode_cell(layout, sizing, data):
-    """The signal path: L_g, Q1 over L_e, Q2 over Q1, L_d, and the capacitors and resistors between them."""
-    from layout import cells
+def cascode_cell(layout, sizing, built):
+    """The signal path: L_g, Q1 over L_e, Q2 over Q1, L_d, QD, and the capacitors and resistors between them.
 
-    built = {name: builder(layout, sizing, data) for name, builder in cells.BUILDERS.items() if name != "cascode"}
+    built holds each leaf cell as layout/cells.py drew it, by cell name."""
     cell = layout.create_cell("cascode")
     draw(cell, layout, sizing, built)
     return cell
@@ -279,17 +283,34 @@ def draw(cell, layout, sizing, built):
     dec_place = Placed(cell, dec.cell, db.DTrans(db.DTrans.M90, dec_dx, dec_dy))
     dec_plus, dec_minus = dec_place.box(dec.plus_pad), dec_place.box(dec.minus_pad)
 
-    # R_cc between VCC and VD, under C_dec's top-plate pad
+    # QD right of the RFOUT lead above the capacitor row, its emitter strap ending short of L_d's ring
+    drop = built["qd_array"]
+    row_top = max(shunt_place.outline()[3], output_place.outline()[3])
+    qd_dx = tech.snap(ld.ring[0] - 1.0 - drop.emitter[2])
+    qd_dy = tech.snap(row_top + DROP_GAP - drop.base[1])
+    qd_place = Placed(cell, drop.cell, db.DTrans(db.DVector(qd_dx, qd_dy)))
+    qd_base, qd_emitter = qd_place.box(drop.base), qd_place.box(drop.emitter)
+    qd_collector = qd_place.box(drop.collector)
+    if qd_emitter[0] < supply_x + LEAD + DROP_CLEARANCE:
+        raise ValueError(f"QD's {qd_emitter[2] - qd_emitter[0]:.1f} um do not fit between the VCC lead and L_d")
+
+    # R_cc over QD's collector band, beside L_d's LA feed
+    supply_band = (supply_x, qd_collector[1], qd_collector[2], qd_collector[3] + DROP_BAND)
     supply_resistor = built["rcc"]
     rcc_place = Placed(cell, supply_resistor.cell, db.DTrans(db.DVector(
         tech.snap(dec_plus[0] - 14.0 - supply_resistor.tie[2]),
-        tech.snap(ld_la[1] - 8.0 - supply_resistor.ends[1][3]))))
-    rcc_supply, rcc_drain = rcc_place.box(supply_resistor.ends[0]), rcc_place.box(supply_resistor.ends[1])
+        tech.snap(supply_band[3] + 1.0 - supply_resistor.tie[1]))))
+    rcc_vq, rcc_drain = rcc_place.box(supply_resistor.ends[0]), rcc_place.box(supply_resistor.ends[1])
+
+    # VQ: QD's emitter strap up to R_cc on Metal3, over the collector band
+    stack(cell, rcc_vq, "Metal1", "Metal3")
+    vq = wire(cell, "Metal3", (rcc_vq[0], qd_emitter[1], rcc_vq[2], rcc_vq[3]))
+    labels["VQ"] = ("Metal3", *center((vq[0], qd_emitter[3], vq[2], rcc_vq[1])))
 
     # VD: C_dec's top plate down to L_d's LA feed and R_cc
     vd_left = dec_plus[0]
     for metal in ("Metal3", "Metal4"):
-        wire(cell, metal, (vd_left, rcc_drain[1], dec_plus[2], dec_plus[3]))
+        wire(cell, metal, (vd_left, min(rcc_drain[1], ld_la[1]), dec_plus[2], dec_plus[3]))
     stack(cell, (vd_left, ld_la[1], dec_plus[2], ld_la[3]), "Metal3", "TopMetal1")
     wire(cell, "TopMetal1", (vd_left, ld_la[1], ld_la[2], ld_la[3]))
     stack(cell, rcc_drain, "Metal1", "Metal2")
@@ -297,13 +318,17 @@ def draw(cell, layout, sizing, built):
     vias.cuts_between(cell, "Metal2", "Metal3", vd_left, rcc_drain[1], dec_plus[2], rcc_drain[3])
     labels["VD"] = ("TopMetal1", *center((vd_left, ld_la[1], ld_la[2], ld_la[3])))
 
-    # VCC: C_zero's supply row and R_cc, up to the top edge
+    # VCC: C_zero's supply row, and QD's collectors and bases, up to the top edge
     for metal in ("Metal3", "Metal4"):
         wire(cell, metal, (zero_supply[0], zero_supply[1], supply_x + LEAD, zero_supply[3]))
-    wire(cell, "Metal3", (supply_x, rcc_supply[1], supply_x + LEAD, zero_supply[3]))
-    stack(cell, rcc_supply, "Metal1", "Metal2")
-    wire(cell, "Metal2", (supply_x, rcc_supply[1], rcc_supply[2], rcc_supply[3]))
-    vias.cuts_between(cell, "Metal2", "Metal3", supply_x, rcc_supply[1], supply_x + LEAD, rcc_supply[3])
+    wire(cell, "Metal3", (supply_x, supply_band[1], supply_x + LEAD, zero_supply[3]))
+    # The band carries the whole core current to the collector bus, so it is doubled on Metal3 and
+    # Metal4 up to the VQ riser.
+    wire(cell, "Metal2", supply_band)
+    stack(cell, (supply_x, supply_band[1], vq[0] - 1.0, supply_band[3]), "Metal2", "Metal4")
+    # The bases join the band on Metal4 over the strap's left end, clear of C_out and the RFOUT stack.
+    base_join = stack(cell, (qd_emitter[0], qd_base[1], qd_base[0], qd_base[3]), "Metal2", "Metal4")
+    wire(cell, "Metal4", (base_join[0], base_join[1], base_join[2], supply_band[3]))
     stack(cell, (supply_x, zero_supply[1], supply_x + LEAD, zero_supply[3]), "Metal3", "TopMetal2")
 
     # C_dec's bottom plates to ground, left of the array
@@ -384,6 +409,11 @@ def draw(cell, layout, sizing, built):
     stack(cell, g_stack, "Metal2", "TopMetal1")
     stack(cell, rb_vb1, "Metal1", "Metal2")
     vb1_stack = (g_left - 2.0, rb_vb1[3] + 3.0, g_left + 6.0, rb_vb1[3] + 3.0 + LEAD)
+    # A long R_b would bring the stack's TopMetal1 onto the B1 band, so VB1 then runs on Metal2 under
+    # the band to a stack above it.
+    space = tech.TOP_SPACE["TopMetal1"]
+    if vb1_stack[3] > b1_band[1] - space:
+        vb1_stack = (g_left - 2.0, b1_band[3] + space, g_left + 6.0, b1_band[3] + space + LEAD)
     wire(cell, "Metal2", (rb_vb1[0], rb_vb1[1], rb_vb1[2], vb1_stack[3]))
     stack(cell, vb1_stack, "Metal2", "TopMetal2")
     wire(cell, "TopMetal2", (vb1_stack[0], vb1_stack[1], vb1_stack[2], edge))

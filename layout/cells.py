@@ -13,7 +13,7 @@ if __package__ in (None, ""):
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 from howtune import cascode as cascode_model, size  # noqa: E402
-from layout import bias, guard, hbt, mim, rppd, spiral, tech  # noqa: E402
+from layout import bias, guard, hbt, mim, ring, rppd, spiral, tech  # noqa: E402
 from layout import cascode as cascode_layout  # noqa: E402
 
 SIZING = ROOT / "spec" / "cascode_sizing.toml"
@@ -32,10 +32,6 @@ RESISTORS = {"rb": "r_b", "rstab": "r_stab", "rcc": "r_cc", "rbleed": "r_bleed"}
 
 # spirals of the signal path
 SPIRAL_ELEMENTS = {"lg": "l_g", "le": "l_e", "ld": "l_d"}
-
-# substrate ring around a spiral's marker
-SPIRAL_RING_GAP = 2.0
-SPIRAL_RING_WIDTH = 1.0
 
 
 def read_sizing(path=None):
@@ -105,6 +101,15 @@ def q2_array(layout, sizing, data=None):
     return array
 
 
+def qd_array(layout, sizing, data):
+    """QD, the diode-connected devices that feed Q2's collector, [devices] qd of the sizing file."""
+    if "qd" not in data["devices"]:
+        raise ValueError("the sizing file has no qd under [devices]")
+    array = hbt.npn13g2_array(layout, "qd_array", cascode_model.NX, data["devices"]["qd"])
+    label_array(array)
+    return array
+
+
 def mim_cell(layout, sizing, data, name):
     element, rows = MIM_ROWS[name]
     capacitor = getattr(sizing, element)
@@ -148,14 +153,14 @@ def spiral_cell(layout, sizing, data, name):
 
     # substrate ring clear of the marker, which is also the ground of the spiral's substrate terminal
     left, bottom, right, top = coil.marker
-    gap = SPIRAL_RING_GAP
+    gap = ring.SPIRAL_RING_GAP
     outline = guard.substrate_ring(cell, tech.snap(left - gap), tech.snap(bottom - gap), tech.snap(right + gap),
-                                   tech.snap(top + gap), width=SPIRAL_RING_WIDTH)
+                                   tech.snap(top + gap), width=ring.SPIRAL_RING_WIDTH)
 
     # pins
     for pin, (metal, box) in sorted(coil.pins.items()):
         tech.label(cell, metal, pin, *center(box))
-    tech.label(cell, "Metal1", "GND", (outline[0] + outline[2]) / 2, outline[1] + SPIRAL_RING_WIDTH / 2)
+    tech.label(cell, "Metal1", "GND", (outline[0] + outline[2]) / 2, outline[1] + ring.SPIRAL_RING_WIDTH / 2)
     return cell
 
 
@@ -167,20 +172,30 @@ def cut_spiral_cell(layout, name, width, space):
     tech.box(cell, "TopMetal2", -half - feed, -1.0, half + feed, 1.0 + feed)
     tech.label(cell, "TopMetal2", "LA", -half - feed / 2, 0.0)
     tech.label(cell, "TopMetal2", "LB", half + feed / 2, 0.0)
-    outline = guard.substrate_ring(cell, -half - feed - 2.0, -3.0, half + feed + 2.0, -2.0 + 0.5, width=SPIRAL_RING_WIDTH)
-    tech.label(cell, "Metal1", "GND", (outline[0] + outline[2]) / 2, outline[1] + SPIRAL_RING_WIDTH / 2)
+    outline = guard.substrate_ring(cell, -half - feed - 2.0, -3.0, half + feed + 2.0, -2.0 + 0.5,
+                                   width=ring.SPIRAL_RING_WIDTH)
+    tech.label(cell, "Metal1", "GND", (outline[0] + outline[2]) / 2, outline[1] + ring.SPIRAL_RING_WIDTH / 2)
     return cell
 
 
-BUILDERS = {
+LEAVES = {
     "q1_array": q1_array,
     "q2_array": q2_array,
+    "qd_array": qd_array,
     **{name: functools.partial(mim_cell, name=name) for name in MIM_ROWS},
     "czero": czero,
     **{name: functools.partial(resistor_cell, name=name) for name in RESISTORS},
     **{name: functools.partial(spiral_cell, name=name) for name in SPIRAL_ELEMENTS},
-    "cascode": cascode_layout.cascode_cell,
 }
+
+
+def cascode(layout, sizing, data):
+    """The signal path: every leaf cell built here, then placed and wired by layout/cascode.py."""
+    built = {name: builder(layout, sizing, data) for name, builder in LEAVES.items()}
+    return cascode_layout.cascode_cell(layout, sizing, built)
+
+
+BUILDERS = {**LEAVES, "cascode": cascode}
 
 
 def build(name, folder, sizing_path=None):

@@ -39,23 +39,25 @@ def labels(cell, name):
     return sorted(texts)
 
 
-def run_top_bench(bench, folder):
-    """Run a testbench of the top cell on its schematic at tt, 2.5 V and 27 C, with the models and
-    options that signoff gives it, and return what it printed."""
+def run_top_bench(bench, folder, process="tt", library="typ", temperature=27, vdd=2.5):
+    """Run a testbench of the top cell on its schematic, at tt, 2.5 V and 27 C unless told otherwise, with the
+    models and options that signoff gives it, and return what it printed.
+
+    library is the corner of the HBT, rppd and MIM libraries: typ, bcs or wcs."""
     models = ngspice.kit_models()
     osdi = models.parent / "osdi"
     header = "\n".join([
-        f"* {bench.stem} testbench at tt",
-        f'.lib "{models / "cornerMOSlv.lib"}" mos_tt',
-        f'.lib "{models / "cornerMOShv.lib"}" mos_tt',
-        f'.lib "{models / "cornerHBT.lib"}" hbt_typ',
-        f'.lib "{models / "cornerRES.lib"}" res_typ',
-        f'.lib "{models / "cornerCAP.lib"}" cap_typ',
+        f"* {bench.stem} testbench at {process}, {library}, {vdd:g} V, {temperature:g} C",
+        f'.lib "{models / "cornerMOSlv.lib"}" mos_{process}',
+        f'.lib "{models / "cornerMOShv.lib"}" mos_{process}',
+        f'.lib "{models / "cornerHBT.lib"}" hbt_{library}',
+        f'.lib "{models / "cornerRES.lib"}" res_{library}',
+        f'.lib "{models / "cornerCAP.lib"}" cap_{library}',
         f'.include "{ROOT / "models" / "inductor.lib"}"',
         f'.include "{NETLIST}"',
         ".options rshunt=1e12",
-        ".temp 27",
-        ".param vdd=2.5",
+        f".temp {temperature:g}",
+        f".param vdd={vdd:g}",
         ""])
     body = bench.read_text().split("\n", 1)[1]
     body = body.replace(".control\n", f".control\npre_osdi {osdi / 'psp103.osdi'}\npre_osdi {osdi / 'r3_cmc.osdi'}\n", 1)

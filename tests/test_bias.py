@@ -24,9 +24,10 @@ def inputs():
     inputs = specs.read(SPEC)
     sizing, _ = size.read_sizing(SIZING)
     table = cascode.DeviceTable(char.read_table(inputs.characterisation))
-    setting = cascode.Setting(inputs.source, inputs.load, inputs.pad, inputs.b2_feed, inputs.vce_q1, inputs.vce_q2)
     tt = inputs.corners["tt"]
     corner = cascode.Corner("tt", tt.device, tt.temperature, tt.current, tt.capacitance, tt.resistance, tt.vcc)
+    setting = cascode.Setting(inputs.source, inputs.load, inputs.pad, inputs.b2_feed, inputs.vce_q1,
+                              switch_drop=inputs.bias["switch_drop"], tt=corner)
     return inputs, sizing, table, setting, corner
 
 

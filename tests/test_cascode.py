@@ -61,7 +61,7 @@ def test_table_refuses_a_current_outside_it(table, current):
 
 def test_table_refuses_a_corner_it_lacks(table):
     with pytest.raises(cascode.CascodeError, match="no sweep"):
-        table.device("typ", 85, 10, 1.1, 1e-3)
+        table.device("typ", 100, 10, 1.1, 1e-3)
 
 
 # Passives
@@ -255,13 +255,25 @@ def test_intercept_without_degeneration_is_the_textbook_value():
 # Search
 
 def test_score_picks_the_worst_in_either_order(sizer):
-    good = {"s21": 20.0, "nf": 1.0, "s11": -20.0, "iip3": 0.0}
+    good = {"s21": 20.0, "nf": 1.0, "s11": -20.0, "iip3": 0.0, "vce_wake": 1.2, "vce_least": 0.4}
     bad_nf = dict(good, nf=2.4)
     bad_s21 = dict(good, s21=14.5)
     assert sizer.score({"tt": good, "slow_hot": bad_nf})[1:] == ("nf", "slow_hot")
     assert sizer.score({"tt": bad_nf, "slow_hot": good})[1:] == ("nf", "tt")
     assert sizer.score({"tt": bad_nf, "slow_hot": bad_s21})[1:] == ("s21", "slow_hot")
     assert sizer.score({"tt": bad_s21, "slow_hot": bad_nf})[1:] == ("s21", "tt")
+
+    # V_CE with the tone, and Q2's least V_CE under two tones, each just past its bound
+    vce = sizer.spec.vce
+    over = dict(good, vce_wake=vce.limit - vce.margin + 0.01)
+    under = dict(good, vce_least=sizer.spec.tone["least_vce"] - 0.01)
+    assert sizer.score({"tt": good, "slow_hot": over})[1:] == ("vce_wake", "slow_hot")
+    assert sizer.score({"tt": over, "slow_hot": good})[1:] == ("vce_wake", "tt")
+    assert sizer.score({"tt": good, "slow_hot": under})[1:] == ("vce_least", "slow_hot")
+    assert sizer.score({"tt": under, "slow_hot": good})[1:] == ("vce_least", "tt")
+    assert sizer.score({"tt": over, "slow_hot": good})[0] == pytest.approx(-0.01 / vce.tolerance)
+    inside = dict(good, vce_wake=vce.limit - vce.margin - 0.01)
+    assert sizer.score({"tt": inside})[0] > 0
 
 
 def test_input_match_brings_s11_down_at_the_centre(sizer):

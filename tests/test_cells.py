@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT, region
 from howtune import leaves
-from layout import cells, extract, tech
+from layout import cascode, cells, extract, hbt, tech
 
 LEAVES = leaves.CELLS
 SIZING = tomllib.loads((ROOT / "spec" / "cascode_sizing.toml").read_text())
@@ -80,10 +80,10 @@ def test_cascode_labels_its_ports_and_inner_nets():
     print(f"cascode labels {sorted(found)}")
     assert set(circuit["ports"]) <= found
     assert found <= set(circuit["ports"]) | nets
-    assert {"G", "B1", "E1", "MID", "C2", "VD", "Z"} <= found
+    assert {"G", "B1", "E1", "MID", "C2", "VQ", "VD", "Z"} <= found
 
 
-@pytest.mark.parametrize("name, key", [("q1_array", "q1"), ("q2_array", "q2")])
+@pytest.mark.parametrize("name, key", [("q1_array", "q1"), ("q2_array", "q2"), ("qd_array", "qd")])
 def test_arrays_follow_the_sizing(name, key):
     devices = int(SIZING["devices"][key])
     circuit = read_subcircuits(ROOT / "build" / "netlist" / f"{name}.spice")[name]
@@ -140,7 +140,7 @@ def test_cascode_holds_every_cell_once():
     children = sorted(instance.cell.name for instance in cell.each_inst())
     print("cascode holds", children)
     assert children == sorted(LEAVES)
-    assert region(cell, "TRANS").count() == SIZING["devices"]["q1"] + SIZING["devices"]["q2"]
+    assert region(cell, "TRANS").count() == sum(SIZING["devices"][key] for key in ("q1", "q2", "qd"))
 
 
 def changed_sizing(tmp_path, edit):
@@ -178,8 +178,99 @@ def test_layout_follows_a_changed_sizing(tmp_path):
     print("lg drawn from the changed sizing:", shape)
     assert shape["turns"] == 3 and shape["inner"] == pytest.approx(200.0)
     whole = read_gds("cascode", out)
-    assert region(whole, "TRANS").count() == 4 + SIZING["devices"]["q2"]
+    assert region(whole, "TRANS").count() == 4 + SIZING["devices"]["q2"] + SIZING["devices"]["qd"]
     assert len(units(whole)) == sum(SIZING[name]["units"] for name in ("c_ex", "c_shunt", "c_out", "c_dec", "c_zero")) + 10
+
+
+@pytest.mark.parametrize("devices", [3, 5])
+def test_qd_follows_a_changed_sizing(tmp_path, devices):
+    sizing = changed_sizing(tmp_path, lambda text: set_value(text, "devices", "qd", devices))
+    out = tmp_path / "gds"
+    assert cells.main(["qd_array", "cascode", "--sizing", str(sizing), "--out", str(out)]) == 0
+    drawn = region(read_gds("qd_array", out), "TRANS").count()
+    whole = region(read_gds("cascode", out), "TRANS").count()
+    print(f"qd = {devices}: {drawn} devices in qd_array, {whole} in cascode")
+    assert drawn == devices
+    assert whole == SIZING["devices"]["q1"] + SIZING["devices"]["q2"] + devices
+
+    assert leaves.main(["qd_array", "--sizing", str(sizing), "--out", str(tmp_path)]) == 0
+    circuit = read_subcircuits(tmp_path / "qd_array.spice")["qd_array"]
+    assert len(circuit["instances"]) == devices
+
+
+def most_drop_devices():
+    """The most QD devices that fit between the VCC lead and L_d, from the drawn cascode.
+
+    QD's right end stays where it is and each device more adds one pitch on the left."""
+    cell = read_gds("cascode")
+    layout = cell.layout()
+    qd = next(instance.dbbox() for instance in cell.each_inst() if instance.cell.name == "qd_array")
+    label = next(shape.text for shape in cell.shapes(tech.layer(layout, "TopMetal2.text")).each()
+                 if shape.is_text() and shape.text_string == "VCC")
+    point = db.DPoint(label.x * layout.dbu, label.y * layout.dbu)
+    lead = next(polygon.bbox() for polygon in region(cell, "TopMetal2").each()
+                if polygon.bbox().to_dtype(layout.dbu).contains(point)).to_dtype(layout.dbu)
+    pitch = hbt.device_pitch(SIZING["devices"]["nx"])
+    single = qd.width() - (SIZING["devices"]["qd"] - 1) * pitch
+    room = qd.right - lead.right - cascode.DROP_CLEARANCE
+    most = int((room - single) // pitch) + 1
+    print(f"QD spans {qd.left:.2f} to {qd.right:.2f} um, the VCC lead ends at {lead.right:.2f} um: {most} devices fit")
+    return most
+
+
+@pytest.mark.parametrize("more, fits", [(0, True), (1, False)])
+def test_qd_fits_its_place_up_to_its_limit(tmp_path, capsys, more, fits):
+    devices = most_drop_devices() + more
+    sizing = changed_sizing(tmp_path, lambda text: set_value(text, "devices", "qd", devices))
+    if fits:
+        assert cells.main(["cascode", "--sizing", str(sizing), "--out", str(tmp_path)]) == 0
+        assert region(read_gds("cascode", tmp_path), "TRANS").count() == (
+            SIZING["devices"]["q1"] + SIZING["devices"]["q2"] + devices)
+        return
+    with pytest.raises(SystemExit):
+        cells.main(["cascode", "--sizing", str(sizing), "--out", str(tmp_path)])
+    message = capsys.readouterr().err
+    print(f"qd = {devices}: {message}")
+    assert "do not fit between the VCC lead and L_d" in message
+    assert not (tmp_path / "cascode.gds").exists()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: re.sub(r"^qd = .*\n", "", text, count=1, flags=re.MULTILINE), "no qd under [devices]"),
+    (lambda text: set_value(text, "devices", "qd", "\"four\""), "whole number of devices"),
+    (lambda text: set_value(text, "devices", "qd", 0), "whole number of devices"),
+])
+def test_missing_or_garbled_qd_is_refused(tmp_path, capsys, edit, message):
+    sizing = changed_sizing(tmp_path, edit)
+    with pytest.raises(SystemExit):
+        cells.main(["qd_array", "--sizing", str(sizing), "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+    assert not (tmp_path / "qd_array.gds").exists()
+
+
+def label_nets(cell):
+    """The net under each label of a cell's own, by label text."""
+    netlist, regions, _ = extract.wiring(cell.layout(), cell)
+    nets = {}
+    for label in extract.top_labels(cell.layout(), cell):
+        net = netlist.probe_net(regions[label.metal], label.point)
+        nets[label.text] = net.cluster_id if net is not None else None
+    return nets
+
+
+@pytest.mark.parametrize("longer", [1.0, 2.0, 12.5])
+def test_long_r_b_keeps_vb1_off_b1(tmp_path, longer):
+    # R_b a little and a lot longer than sized: VB1 must stay off B1 either way
+    length = round(SIZING["r_b"]["l"] + longer * 1e-6, 9)
+    sizing = changed_sizing(tmp_path, lambda text: set_value(text, "r_b", "l", length))
+    out = tmp_path / "gds"
+    assert cells.main(["cascode", "--sizing", str(sizing), "--out", str(out)]) == 0
+    nets = label_nets(read_gds("cascode", out))
+    print(f"R_b of {length * 1e6:.2f} um: nets of the labels {nets}")
+    # L_g's metal joins G and B1, and R_b's body is no metal, so VB1 must be a net of its own
+    assert nets["VB1"] is not None and nets["VB1"] not in (nets["B1"], nets["G"])
 
 
 def test_cut_le_is_drawn_as_a_short(tmp_path):
@@ -236,17 +327,26 @@ def test_floorplan_of_the_plan():
                    key=lambda box: box.bottom)
     assert len(markers) == 3
     lg, le, ld = markers
-    q1 = [box for box in trans if box.bottom == trans[0].bottom]
-    q2 = [box for box in trans if box.bottom != trans[0].bottom]
-    assert len(q1) == SIZING["devices"]["q1"] and len(q2) == SIZING["devices"]["q2"]
+    rows = sorted({box.bottom for box in trans})
+    assert len(rows) == 3
+    q1, q2, qd = ([box for box in trans if box.bottom == row] for row in rows)
+    assert [len(q1), len(q2), len(qd)] == [SIZING["devices"][key] for key in ("q1", "q2", "qd")]
     q1_span = (min(box.left for box in q1), max(box.right for box in q1))
-    print(f"L_g {lg}, L_e {le}, L_d {ld}, Q1 from {q1_span[0]:.1f} to {q1_span[1]:.1f} um")
+    qd_span = (min(box.left for box in qd), max(box.right for box in qd))
+    print(f"L_g {lg}, L_e {le}, L_d {ld}, Q1 from {q1_span[0]:.1f} to {q1_span[1]:.1f} um, "
+          f"QD from {qd_span[0]:.1f} to {qd_span[1]:.1f} um")
 
     # L_e directly under Q1, Q2 over Q1, L_g and L_d on either side
     assert le.left < q1_span[0] and q1_span[1] < le.right and le.top < min(box.bottom for box in q1)
     assert min(box.bottom for box in q2) > max(box.top for box in q1)
     assert lg.right < q1_span[0] and ld.left > q1_span[1]
     assert lg.right < le.left and ld.left > le.right
+
+    # QD over Q2 and right of it, just left of L_d, under R_cc
+    rcc = next(instance.dbbox() for instance in cell.each_inst() if instance.cell.name == "rcc")
+    assert min(box.bottom for box in qd) > max(box.top for box in q2)
+    assert qd_span[0] > max(box.right for box in q2) and ld.left - qd_span[1] < 10.0
+    assert max(box.top for box in qd) < rcc.bottom and rcc.right > qd_span[0] and rcc.left < qd_span[1]
 
     # ports on the top metal
     texts = {shape.text_string for shape in cell.shapes(tech.layer(layout, "TopMetal2.text")).each() if shape.is_text()}

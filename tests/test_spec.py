@@ -185,6 +185,16 @@ REFUSALS = [
     refusal("layout below zero", lambda text: replace(text, "c2 = 130e-15", "c2 = -1e-15"), "c2 = -1e-15 must be above"),
     refusal("layout as text", lambda text: replace(text, "r_b1 = 0.32", 'r_b1 = "0.32"'), "r_b1 must be a number"),
     refusal("layout not a table", lambda text: "layout = 1\n" + drop_table(text, "layout"), "layout must be a table"),
+    refusal("missing tone", lambda text: drop_table(text, "tone"), r"no \[tone\] table"),
+    refusal("least V_CE missing", lambda text: replace(text, "least_vce = 0.15\n", ""), "least_vce is missing"),
+    refusal("least V_CE as text", lambda text: replace(text, "least_vce = 0.15", 'least_vce = "0.15"'),
+            "least_vce must be a number"),
+    refusal("tone at no frequency", lambda text: replace(text, "frequency = 1.845e9", "frequency = 0.0"),
+            "frequency = 0.0 must be above 0"),
+    refusal("vce_q2 no longer an input", lambda text: replace(text, "vce_q1 = 0.66", "vce_q1 = 0.66\nvce_q2 = 1.25"),
+            r"\[operating_point\]: unknown key vce_q2"),
+    refusal("vce_wake margin missing", lambda text: replace(text, "iip3 = 2.0\nvce_wake = 0.1", "iip3 = 2.0"),
+            "vce_wake is missing"),
 ]
 
 
@@ -222,12 +232,37 @@ def test_refuses_characterisation_missing(tmp_path):
     print(f"missing characterisation: {error.value}")
 
 
-@pytest.mark.parametrize("name", ["s21", "nf", "s11", "iip3", "icc"])
+@pytest.mark.parametrize("name", ["s21", "nf", "s11", "iip3", "icc", "vce_wake", "vce"])
 def test_refuses_limits_without_row(tmp_path, name):
     path = write_case(tmp_path, limits=drop_row(LIMITS.read_text(), name))
     with pytest.raises(SpecError, match=f"no row {name}$") as error:
         spec.read(path, root=tmp_path)
     print(f"limits without {name}: {error.value}")
+
+
+def test_supply_and_temperature_ends_of_row_vce(tmp_path):
+    inputs = spec.read(SPEC)
+    print(f"ends: {inputs.ends}, row vce_wake {inputs.vce}")
+    assert inputs.ends == ((2.375, -40.0), (2.375, 85.0), (2.625, -40.0), (2.625, 85.0))
+    assert (inputs.vce.sense, inputs.vce.limit, inputs.vce.margin) == ("max", 1.5, 0.1)
+    limits = replace(LIMITS.read_text(), 'any HBT, enabled"\nat = {vdd = [2.375, 2.625], temp = [-40, 85]}',
+                     'any HBT, enabled"\nat = {vdd = 2.5, temp = [0, 50]}')
+    assert spec.read(write_case(tmp_path, limits=limits), root=tmp_path).ends == ((2.5, 0.0), (2.5, 50.0))
+
+
+@pytest.mark.parametrize("at, message", [
+    ("at = {vdd = [2.375, 2.625]}", "at must give vdd and temp"),
+    ('at = {vdd = ["low"], temp = [-40]}', "at's vdd must be a number"),
+    ("at = {vdd = [], temp = [-40]}", "at's vdd must be a number"),
+])
+def test_refuses_garbled_ends(tmp_path, at, message):
+    text = LIMITS.read_text()
+    start = text.index('name = "vce"\n')
+    end = text.index("[[spec]]", start)
+    row = re.sub(r"^at = .*$", at, text[start:end], flags=re.MULTILINE)
+    with pytest.raises(SpecError, match=message) as error:
+        spec.read(write_case(tmp_path, limits=text[:start] + row + text[end:]), root=tmp_path)
+    print(f"{at}: {error.value}")
 
 
 def test_refuses_limits_row_with_both_senses(tmp_path):
