@@ -464,7 +464,7 @@ constraints) and checked three hazards with hand calculations and short
 ngspice runs of its own on the schematic of ``lna``: the headroom at
 slow_hot, 2.375 V, 85 C with the tone, the stability of the supply filter
 that QD, R_cc and C_dec form with L_d, and V_CE through both edges of EN. It
-reviewed the sizing of that moment, whose R_b of 10.3 kohm came from a search
+checked the sizing of that moment, whose R_b of 10.3 kohm came from a search
 range that reached 20 kohm. The fix of finding V1 followed, and the
 signoff run of 2026-12-22 on the present sizing gives the coverage figures.
 
@@ -536,7 +536,7 @@ signoff run of 2026-12-22 on the present sizing gives the coverage figures.
 
 Found sound by the review: at slow_hot, 2.375 V, 85 C neither device
 saturates with one or two tones (V_CE2 down to 0.51 V, V_CE1 to 0.55 V; S21
-17.18 dB, IIP3 -6.74 dBm on the sizing it reviewed); the supply filter adds no
+17.18 dB, IIP3 -6.74 dBm on the sizing it checked); the supply filter adds no
 resonance from 10 MHz to 20 GHz (K at least 5.88, 4.51 with a 1 nH bond wire
 on VCC), and a 50 mV step on VCC in 1 ns reaches RFOUT as 1.4 mV that is gone
 within 10 ns without ringing; V_CE stays under 1.3 V through both edges with
