@@ -720,8 +720,10 @@ crest while the block is enabled: at -12 dBm the peak is 3.0 to 3.7 V, and
 under compression on the p1db bench 3.0 V at tt. The two tones of the ip3
 bench, -30 dBm each, have a crest 6 dB above either tone, so they exceed the
 safe level at fast_cold (Design review, finding V3). ``tests/test_safe_bench.py``
-runs the bench at tt and holds each level within 1.5 dB of a hand figure from
-the swing at -30 dBm, -30 dBm + 20 log((1.5 V - V_CE2) / swing).
+runs the bench at tt and 1.845 GHz and holds the level within 1.5 dB of a hand
+figure from the swing at -30 dBm, -30 dBm + 20 log((1.5 V - V_CE2) / swing):
+-22.88 dBm by hand against -22.89 dBm. It also holds the sizing's predicted
+swing there within 15% of the bench's (0.267 against 0.259 V).
 
 Device probes
 -------------
