@@ -688,8 +688,9 @@ Safe input level
 5 ns and held 20 ns. ``benches/safe.py`` takes the highest V_CE of any HBT at
 each level, and gives the level at which it reaches 1.5 V, linear between the
 two levels around it. The lowest of the three frequencies is the figure
-safe_dbm, which row safe_input holds at -30 dBm or more. Run of 2026-12-22 on
-the present sizing:
+safe_dbm. It is a datasheet figure outside the rows, so ``signoff run`` leaves
+the bench out, and ``signoff sim signoff/lna.toml safe --schematic --corner
+CORNER`` gives it. Run of 2026-12-22 on the present sizing:
 
 .. list-table::
    :header-rows: 1

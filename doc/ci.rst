@@ -10,10 +10,13 @@ prints ``signoff/pending``. It fails when the tests fail, when signoff fails
 outside ``signoff/pending``, when a prediction at tt misses, or when a row of
 the extracted signal path misses or its run fails.
 
-The table gives two runs of ``.ci/run`` on clean clones of main at fc7f1cb,
-one after the other on one machine: one on all 8 cores and one under
-``taskset -c 0,1`` (2 cores). The budget is set from the 2-core run, with
-about a fifth in hand.
+The table gives two runs of ``.ci/run`` on clean clones of main, one after
+the other on one machine: one on all 8 cores at 86d8cef and one under
+``taskset -c 0,1`` (2 cores) at 58e8912, whose safe-level test runs one
+frequency instead of three. Both ran the safe bench in signoff as the row
+safe_input, which is no row since, so signoff no longer runs it; that took
+some 2.5 minutes of one core at each corner, not measured apart. The budget
+is set from the 2-core run, and with the bench inside it was over the hour.
 
 .. list-table::
    :header-rows: 1
@@ -23,40 +26,40 @@ about a fifth in hand.
      - 8 cores
      - Budget on 2 cores
    * - system packages and Python environment
-     - 29 s
-     - 32 s
+     - 33 s
+     - 36 s
      - 2 min
    * - layouts, netlists and the own extraction
-     - 24 s
-     - 26 s
+     - 30 s
+     - 29 s
      - 1 min
-   * - ``make test`` (882 tests and 5 known misses)
-     - 342 s
-     - 326 s
-     - 7 min
-   * - signoff: drc, lvs, pex (17 cells)
-     - 428 s
-     - 35 s
+   * - ``make test`` (963 tests and 5 known misses)
+     - 470 s
+     - 537 s (three frequencies in the safe-level test)
+     - 9 min
+   * - signoff: drc, lvs, pex (18 cells)
+     - 490 s
+     - 22 s
      - 9 min
    * - signoff: the benches at every corner, end and sample
-     - 2343 s
-     - 853 s
-     - 47 min
+     - 2674 s
+     - 917 s
+     - 45 min
    * - signoff: six faults
-     - 306 s
-     - 225 s
+     - 353 s
+     - 238 s
      - 7 min
    * - signoff in all (its checks overlap)
-     - 2649 s
-     - 1079 s
-     - 54 min
+     - 3029 s
+     - 1155 s
+     - 52 min
    * - ``make extraction`` (30 ngspice runs on 3 workers)
-     - 148 s
-     - 108 s
-     - 3 min
+     - 214 s
+     - 181 s
+     - 4 min
    * - all
-     - 3192 s (53 min)
-     - 1571 s (26 min)
+     - 3776 s (63 min)
+     - 1938 s (32 min)
      - 65 min
 
 The tests run on one core whatever the machine gives, so they take the same
@@ -79,6 +82,9 @@ each on one core:
    * - p1db
      - 3
      - 9 to 13 minutes
+   * - safe (outside ``signoff run``, by ``signoff sim``)
+     - 3
+     - about 2.5 minutes
    * - dc, pd, m1_off, ref_off, sp, stab, noise
      - 3 to 42 each
      - under 5 s

@@ -444,8 +444,8 @@ Found in the wake bench
        0.15 V or more, over every corner and end (Bias cell, Q2's V_CE with
        the tone, with the two designs that missed).
      - Rows vce_wake and vce_wake_ends, met: at most 1.305 V, at fast_cold,
-       2.625 V, -40 C (signoff run of 2026-12-22). Row safe_input holds the
-       input level at which every HBT stays under 1.5 V at -30 dBm or more
+       2.625 V, -40 C (signoff run of 2026-12-22). The safe bench gives the
+       input level at which every HBT stays under 1.5 V for the datasheet
        (-26.1 dBm at fast_cold). Row vce_edges_ends: at most 1.115 V.
 
 Case P1 is high because it breaks a binding row. The limit of 1.5 V comes
@@ -504,7 +504,7 @@ signoff run of 2026-12-22 on the present sizing gives the coverage figures.
        tones.
      - medium
      - None in the design; the datasheet gives the safe input level.
-     - Row safe_input (one tone): -26.1 dBm at fast_cold, 1.98 GHz. Two
+     - The safe bench (one tone): -26.1 dBm at fast_cold, 1.98 GHz. Two
        tones of -30 dBm have a crest 6 dB higher, so they exceed it there.
    * - V4
      - The divider's middle tap, the gate of the start-up pull-down MSD,
