@@ -207,16 +207,18 @@ class Sizer:
         found = []
         for end in self.ends(sizing, name):
             low, _ = self.table.currents(end.device, end.temperature, cascode.NX)
-            peaks = []
-            for fraction in WAKE_FRACTIONS:
-                if sizing.current * end.current * fraction / sizing.q1_devices < low:
+            points = {}
+            for fraction in dict.fromkeys(WAKE_FRACTIONS + (1.0,)):
+                # the final current must lie in the table; a share of it under the table carries little gain
+                if fraction < 1.0 and sizing.current * end.current * fraction / sizing.q1_devices < low:
                     continue
-                point = cascode.operating_point(sizing, end, self.table, setting, ratio, fraction)
-                swing = cascode.collector_swing(sizing, end, self.table, setting, frequencies, tone["power"],
-                                                fraction)
-                peaks.append(max(point["vce2"] + swing["q2"][0], point["vce1"] + swing["q1"][0]))
+                points[fraction] = (cascode.operating_point(sizing, end, self.table, setting, ratio, fraction),
+                                    cascode.collector_swing(sizing, end, self.table, setting, frequencies,
+                                                            tone["power"], fraction))
+            point, swing = points[1.0]
+            peak = max(max(each["vce2"] + tones["q2"][0], each["vce1"] + tones["q1"][0]) for each, tones in points.values())
             found.append({"end": end.name, "vce1": point["vce1"], "vce2": point["vce2"], "swing": float(swing["q2"][0]),
-                          "least": point["vce2"] - 2 * float(swing["q2"].max()), "peak": max(peaks)})
+                          "least": point["vce2"] - 2 * float(swing["q2"].max()), "peak": float(peak)})
         return found
 
     def rows(self):

@@ -1,6 +1,7 @@
 # Operating point of the core against a hand calculation and the dc testbench
 
 import concurrent.futures
+import dataclasses
 import math
 import re
 import tomllib
@@ -72,6 +73,26 @@ def test_spread_by_the_ptat_law(sizer):
     assert bias.temperature_spread(sizer.table, corner, 27.0, 5, current) == pytest.approx(1.0)
     cold = bias.temperature_spread(sizer.table, corner, -40.0, 5, current)
     assert cold < 1 < found
+
+
+def test_each_end_reports_its_own_final_current(sizer, sizing):
+    # the table's figures of an end are those of its full core current, and the peak is at least their sum
+    ratio = cascode.divider_ratio(sizing, sizer.table, sizer.setting)
+    found = sizer.collector_voltages(sizing, "fast_cold")
+    for end, entry in zip(sizer.ends(sizing, "fast_cold"), found):
+        point = cascode.operating_point(sizing, end, sizer.table, sizer.setting, ratio)
+        print(f"{entry['end']}: V_CE2 {entry['vce2']:.3f} V, swing {entry['swing']:.3f} V, peak {entry['peak']:.3f} V")
+        assert entry["end"] == end.name
+        assert entry["vce2"] == pytest.approx(point["vce2"], abs=1e-12)
+        assert entry["peak"] >= entry["vce2"] + entry["swing"] - 1e-12
+    assert len({round(entry["vce2"], 6) for entry in found}) == len(found)
+
+
+def test_an_end_under_the_characterisation_is_refused(sizer, sizing):
+    # a core current under the table's least is refused rather than read from another end
+    small = dataclasses.replace(sizing, current=1e-5)
+    with pytest.raises(cascode.CascodeError, match="outside the characterised"):
+        sizer.collector_voltages(small, "tt")
 
 
 def dc_figures(job):
