@@ -13,7 +13,7 @@ CPOUT out 0 150f
 op
 
 * device probes: written by python -m howtune.probes from build/netlist/lna.spice; do not edit
-let vce = unitvec(23)
+let vce = unitvec(51)
 let lv = unitvec(78)
 * hbt xcascode.xq1_1
 let vce[0] = v(xdut.xcascode.mid) - v(xdut.xcascode.e1)
@@ -41,26 +41,82 @@ let vce[10] = v(xdut.vsw) - v(xdut.xcascode.vq)
 let vce[11] = v(xdut.vsw) - v(xdut.xcascode.vq)
 * hbt xcascode.xqd_4
 let vce[12] = v(xdut.vsw) - v(xdut.xcascode.vq)
-* hbt xbias.xqa
+* hbt xbias.xqa_1
 let vce[13] = v(xdut.xbias.b)
+* hbt xbias.xqa_2
+let vce[14] = v(xdut.xbias.b)
+* hbt xbias.xqa_3
+let vce[15] = v(xdut.xbias.b)
+* hbt xbias.xqa_4
+let vce[16] = v(xdut.xbias.b)
 * hbt xbias.xq8_1
-let vce[14] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_2
-let vce[15] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_3
-let vce[16] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_4
 let vce[17] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_5
+* hbt xbias.xq8_2
 let vce[18] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_6
+* hbt xbias.xq8_3
 let vce[19] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_7
+* hbt xbias.xq8_4
 let vce[20] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xq8_8
+* hbt xbias.xq8_5
 let vce[21] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
-* hbt xbias.xqr
-let vce[22] = v(xdut.vb1)
+* hbt xbias.xq8_6
+let vce[22] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_7
+let vce[23] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_8
+let vce[24] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_9
+let vce[25] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_10
+let vce[26] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_11
+let vce[27] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_12
+let vce[28] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_13
+let vce[29] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_14
+let vce[30] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_15
+let vce[31] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_16
+let vce[32] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_17
+let vce[33] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_18
+let vce[34] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_19
+let vce[35] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_20
+let vce[36] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_21
+let vce[37] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_22
+let vce[38] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_23
+let vce[39] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_24
+let vce[40] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_25
+let vce[41] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_26
+let vce[42] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_27
+let vce[43] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_28
+let vce[44] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_29
+let vce[45] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_30
+let vce[46] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_31
+let vce[47] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xq8_32
+let vce[48] = v(xdut.xbias.c8) - v(xdut.xbias.e8)
+* hbt xbias.xqr_1
+let vce[49] = v(xdut.vb1)
+* hbt xbias.xqr_2
+let vce[50] = v(xdut.vb1)
 * lv xbias.xm0
 let lv[0] = abs(0)
 let lv[1] = abs(v(xdut.xbias.g0))

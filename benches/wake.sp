@@ -29,14 +29,15 @@ save all @q.xdut.xcascode.xq1_1.qnpn13g2[ic] @q.xdut.xcascode.xq1_2.qnpn13g2[ic]
 * end of saved device currents
 tran 25p 100n
 
-* wake-up and both edges again, without the tone
+* wake-up and both edges again, without the tone; steps of at most 0.5 ns, since with 1 ns the step
+* control failed on EN's edge at fast_cold, 2.375 V, 85 C (timestep too small in Q1 at 22 ns)
 alterparam enabled = 0
 alterparam tone = 0
 reset
 * saved device currents: written by python -m howtune.probes from build/netlist/lna.spice; do not edit
 save all @q.xdut.xcascode.xq1_1.qnpn13g2[ic] @q.xdut.xcascode.xq1_2.qnpn13g2[ic] @q.xdut.xcascode.xq1_3.qnpn13g2[ic] @q.xdut.xcascode.xq1_4.qnpn13g2[ic] @q.xdut.xcascode.xq1_5.qnpn13g2[ic]
 * end of saved device currents
-tran 100p 1.252u 0 1n
+tran 100p 1.252u 0 0.5n
 
 * probe every run and write each run's waveforms for benches/wake.py as run_tran1 to run_tran3
 set wr_singlescale
@@ -44,7 +45,7 @@ set wr_vecnames
 foreach run tran1 tran2 tran3
 setplot $run
 * device probes: written by python -m howtune.probes from build/netlist/lna.spice; do not edit
-let vce = unitvec(23)
+let vce = unitvec(51)
 let lv = unitvec(78)
 * hbt xcascode.xq1_1
 let vce[0] = vecmax(v(xdut.xcascode.mid) - v(xdut.xcascode.e1))
@@ -72,26 +73,82 @@ let vce[10] = vecmax(v(xdut.vsw) - v(xdut.xcascode.vq))
 let vce[11] = vecmax(v(xdut.vsw) - v(xdut.xcascode.vq))
 * hbt xcascode.xqd_4
 let vce[12] = vecmax(v(xdut.vsw) - v(xdut.xcascode.vq))
-* hbt xbias.xqa
+* hbt xbias.xqa_1
 let vce[13] = vecmax(v(xdut.xbias.b))
+* hbt xbias.xqa_2
+let vce[14] = vecmax(v(xdut.xbias.b))
+* hbt xbias.xqa_3
+let vce[15] = vecmax(v(xdut.xbias.b))
+* hbt xbias.xqa_4
+let vce[16] = vecmax(v(xdut.xbias.b))
 * hbt xbias.xq8_1
-let vce[14] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_2
-let vce[15] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_3
-let vce[16] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_4
 let vce[17] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_5
+* hbt xbias.xq8_2
 let vce[18] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_6
+* hbt xbias.xq8_3
 let vce[19] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_7
+* hbt xbias.xq8_4
 let vce[20] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xq8_8
+* hbt xbias.xq8_5
 let vce[21] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
-* hbt xbias.xqr
-let vce[22] = vecmax(v(xdut.vb1))
+* hbt xbias.xq8_6
+let vce[22] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_7
+let vce[23] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_8
+let vce[24] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_9
+let vce[25] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_10
+let vce[26] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_11
+let vce[27] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_12
+let vce[28] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_13
+let vce[29] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_14
+let vce[30] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_15
+let vce[31] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_16
+let vce[32] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_17
+let vce[33] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_18
+let vce[34] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_19
+let vce[35] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_20
+let vce[36] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_21
+let vce[37] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_22
+let vce[38] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_23
+let vce[39] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_24
+let vce[40] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_25
+let vce[41] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_26
+let vce[42] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_27
+let vce[43] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_28
+let vce[44] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_29
+let vce[45] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_30
+let vce[46] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_31
+let vce[47] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xq8_32
+let vce[48] = vecmax(v(xdut.xbias.c8) - v(xdut.xbias.e8))
+* hbt xbias.xqr_1
+let vce[49] = vecmax(v(xdut.vb1))
+* hbt xbias.xqr_2
+let vce[50] = vecmax(v(xdut.vb1))
 * lv xbias.xm0
 let lv[0] = vecmax(abs(0))
 let lv[1] = vecmax(abs(v(xdut.xbias.g0)))

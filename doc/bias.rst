@@ -42,9 +42,12 @@ An sg13_hv_pmos switch MSW (2000 um, 100 fingers) connects VCC to VSW while
 EN is high. Its gate ENB comes from an HV inverter on VCC, so that it swings
 between 0 V and VCC. In power-down every node behind the switch falls to 0 V.
 
-The reference is a PTAT cell. QA and eight npn13G2 Q8_1 to Q8_8 (one emitter
-each) sit under the sg13_hv_pmos mirror MPA and MPB, and R_ptat is in the
-emitters of the eight, so I_0 = n_f V_T ln(8) / R_ptat. An sg13_hv_nmos
+The reference is a PTAT cell. Four npn13G2 QA_1 to QA_4 and 32 npn13G2 Q8_1
+to Q8_32 (one emitter each) sit under the sg13_hv_pmos mirror MPA and MPB,
+and R_ptat is in the emitters of the 32, so I_0 = n_f V_T ln(8) / R_ptat.
+The 36 devices are drawn as a square of six by six in four tiles of three
+by three, each tile with a QA amid eight Q8, so that the two sides share a
+centroid (Supply current over mismatch, below). An sg13_hv_nmos
 MDA stands diode-connected under MPA, and MDB, under MPB, takes its gate
 from MDA. Both collectors therefore sit near V_BE, the two sides see the same
 V_CB, and Q8 cannot float up while the cell carries no current.
@@ -79,7 +82,8 @@ rppd and cap_cmim delay and a NAND on VCC. PRE (350 ns at tt by hand) closes
 MPC, an sg13_hv_nmos switch across R_f, so that M1's gate follows M0's.
 BST (150 ns) closes MBT and MBD, which add the boost: MBP, one short
 sg13_hv_pmos of nine times the PTAT units' W/L on PG, sources about 9 I_0
-into MB_1 to MB_9, nine units of M0 beside it. C_f then reaches M0's gate
+into MB_1 to MB_9 beside M0, nine devices of 4/2 um, M0's W/L at half its
+8/4 um. C_f then reaches M0's gate
 voltage in tens of nanoseconds. BST ends well before PRE, so M0 alone sets
 the gate that C_f keeps, and the boost's ratio need not be exact. MBP is a
 single short device rather than nine PTAT units, because nine more gates on
@@ -89,16 +93,17 @@ Every gate of the one-shots swings between 0 V and VCC. When VSW falls, RDYB
 clears both delay nodes at once (MPRE_CLR, MBST_CLR), so no pulse comes on
 the falling edge, and a new burst finds them empty.
 
-The turnaround MP0 : MP1 = 1 : p with p = 3 feeds the replica QR, one
-npn13G2 of one emitter. Q1 holds N = 10 x 5 = 50 such emitters, and QR's
-base has N R_b in series (50 rppd segments of R_b's own geometry), so the
-drops in the base resistors cancel. MP1 also feeds the base current of all
-N + 1 emitters, so
+The turnaround MP0 : MP1 = 1 : p with p = 6 feeds the replica QR_1 and QR_2,
+two npn13G2 of one emitter each with their terminals joined. Q1 holds
+10 x 5 = 50 such emitters, N = 25 times the replica's two, and the
+replica's base has N R_b in series (25 rppd segments of R_b's own
+geometry), so the drops in the base resistors cancel. MP1 also feeds the
+base current of Q1 and of the replica, so
 
    I_C1 = N p k I_0 / (1 + (N + 1) / beta).
 
-The V_B2 divider RT over RD (8.44 and 12.27 kohm) runs from VSW with a
-Thevenin resistance of 5 kohm and about 120 uA. Its ratio, 0.593, is set
+The V_B2 divider RT over RD (8.46 and 12.22 kohm) runs from VSW with a
+Thevenin resistance of 5 kohm and about 120 uA. Its ratio, 0.591, is set
 from the loaded value, V_B2 = V_CE1 + V_BE2 under Q2's base current, for
 Q1's V_CE of 0.66 V at tt. The divider is compensated by C_zero in the
 signal path. 10 of C_zero's 17 units return to VCC and 7 to GND, in the ratio
@@ -135,7 +140,7 @@ The sizes below are those of ``spec/cascode_sizing.toml``, as
 ``howtune size cascode --band 1.71e9,1.98e9 --spec spec/lna.toml`` writes
 them. ``tests/test_bias.py`` runs the dc bench at tt on the schematic of
 ``lna`` and compares it with these hand values (the figures of its run of
-2026-12-22 on the present sizing).
+2026-12-23 on the present sizing).
 
 .. list-table::
    :header-rows: 1
@@ -143,21 +148,23 @@ them. ``tests/test_bias.py`` runs the dc bench at tt on the schematic of
    * - Quantity
      - Hand value
      - dc bench, tt
-   * - I_0 = 1.018 V_T ln(8) / R_ptat, R_ptat 3985 ohm (rppd 1 x 15.24 um)
-     - 13.74 uA
-     - 13.82 uA (QA's collector)
-   * - I_C1 = N p k I_0 / (1 + 51 / 798), with the bench's I_0
-     - 3.898 mA
-     - 3.830 mA
+   * - I_0 = 1.018 V_T ln(8) / R_ptat, R_ptat 4443 ohm (rppd 1 x 17.02 um)
+     - 12.32 uA
+     - 12.34 uA (the four QA's collectors)
+   * - I_C1 = N p k I_0 / (1 + 26 / 798), with the bench's I_0
+     - 3.585 mA
+     - 3.516 mA
    * - I_C1 without the beta term
-     - 4.147 mA
-     - 3.830 mA
+     - 3.702 mA
+     - 3.516 mA
    * - V_B2 = V_SW R_D / (R_T + R_D) - I_B2 R_th, with the bench's V_SW and I_C1
-     - 1.449 V
-     - 1.449 V
+     - 1.447 V
+     - 1.447 V
 
 The tolerances of the test are 3% on the currents and 10 mV on V_B2. A
-factor of 2 in any term, or a missing beta term (6.9%), fails them.
+factor of 2 in any term fails them. The beta term is 3.3% with N = 25, so
+the check that the bench differs from I_C1 without it by more than 3%
+passes by a small step (5.0%).
 
 Reference compared
 ------------------
@@ -291,46 +298,46 @@ CORNER --at vdd=V --at temp=T`` gives one point.
      - I_CC (mA)
      - Switch drop (mV)
    * - tt, 2.5 V, 27 C
-     - 1.572
-     - 1.449
-     - 0.782
-     - 0.659
-     - 0.911
-     - 3.830
-     - 4.122
-     - 13.7
+     - 1.583
+     - 1.447
+     - 0.780
+     - 0.660
+     - 0.921
+     - 3.516
+     - 3.865
+     - 12.8
    * - slow_hot, 2.375 V, 85 C
-     - 1.479
-     - 1.329
-     - 0.733
-     - 0.587
-     - 0.890
-     - 3.835
-     - 4.119
-     - 19.1
+     - 1.484
+     - 1.328
+     - 0.731
+     - 0.588
+     - 0.894
+     - 3.661
+     - 4.007
+     - 18.6
    * - fast_cold, 2.625 V, -40 C
-     - 1.669
-     - 1.545
-     - 0.840
-     - 0.700
-     - 0.968
-     - 3.418
-     - 3.711
-     - 8.7
+     - 1.680
+     - 1.542
+     - 0.837
+     - 0.699
+     - 0.981
+     - 3.080
+     - 3.422
+     - 8.0
    * - ss, wcs, 2.625 V, 85 C
-     - 1.729
-     - 1.477
-     - 0.733
-     - 0.735
-     - 0.992
-     - 3.852
-     - 4.148
-     - 18.0
+     - 1.734
+     - 1.476
+     - 0.731
+     - 0.736
+     - 0.997
+     - 3.677
+     - 4.035
+     - 17.5
 
-The switch drops 19.1 mV at 4.12 mA at slow_hot, which is 32 mV at 7 mA.
-These points are runs of ``signoff sim`` of 2026-12-22 on the present sizing.
+The switch drops 18.6 mV at 4.01 mA at slow_hot, which is 32 mV at 7 mA.
+These points are runs of ``signoff sim`` of 2026-12-23 on the present sizing.
 Q1's V_CE is lowest at -40 C and 2.375 V, 0.53 V at slow_hot, where its V_BE
-is 0.85 V, so its base-collector junction is forward by 0.32 V there. It
+is 0.84 V, so its base-collector junction is forward by 0.31 V there. It
 stays out of saturation even so, and the sp, noise and ip3 benches meet
 their rows at the three corners.
 
@@ -340,8 +347,9 @@ Supply current
 ``signoff run signoff/lna.toml`` runs the rows icc, vce and lv_stress at
 both supply ends and both temperature ends of every corner, icc_mc with 30
 mismatch samples at tt, and icc_mc_ends with 30 samples at fast_cold, 2.625 V
-and 85 C. The figures are those of its run of 2026-12-22 on the present
-sizing.
+and 85 C. The figures of the ends are those of ``signoff sim
+studies/mismatch.toml dc --schematic --samples 300 -j 3`` of 2026-12-23 on
+the present sizing, which runs the same rows.
 
 .. list-table::
    :header-rows: 1
@@ -352,54 +360,288 @@ sizing.
      - 2.375 V, 85 C
      - 2.625 V, 85 C
    * - tt
-     - 3.287 mA
-     - 3.324 mA
-     - 4.765 mA
-     - 4.802 mA
+     - 3.048 mA
+     - 3.082 mA
+     - 4.514 mA
+     - 4.549 mA
    * - slow_hot (ss, wcs)
-     - 2.943 mA
-     - 2.973 mA
-     - 4.119 mA
-     - 4.148 mA
+     - 2.757 mA
+     - 2.785 mA
+     - 4.006 mA
+     - 4.035 mA
    * - fast_cold (ff, bcs)
-     - 3.666 mA
-     - 3.711 mA
-     - 5.419 mA
-     - 5.467 mA
+     - 3.381 mA
+     - 3.422 mA
+     - 5.047 mA
+     - 5.092 mA
 
-The highest is 5.467 mA, at ff, bcs, 2.625 V and 85 C. Over the 30 samples
-at tt the supply current runs from 3.62 to 4.77 mA. At fast_cold, 2.625 V and
-85 C the 30 samples run from 4.81 to 6.31 mA, and 5 of them exceed 6 mA, so
-row icc_mc_ends misses and stays in ``signoff/pending``. The kit's HBT
-mismatch library scales each npn13G2's area by 10% (one sigma) whatever its
-Nx, so QR against Q1's bank and QA against the eight Q8 set most of that
-spread.
+The highest is 5.092 mA, at ff, bcs, 2.625 V and 85 C. The 300 samples of
+that run give 3.20 to 4.52 mA at tt and 4.16 to 6.02 mA at fast_cold, 2.625 V
+and 85 C. Its first 30, the samples of row icc_mc_ends, run from 4.39 to
+5.57 mA, so the row is met; one of the 300 (sample 223, 6.020 mA) is over
+6 mA (Supply current over mismatch, below).
 
 Powered down, the block draws 0.024 uA at ff, bcs, 2.625 V and 85 C, the
-worst of the twelve ends, and VSW sits at 0.58 mV.
+worst of the twelve ends.
+
+Supply current over mismatch
+----------------------------
+
+Row icc_mc_ends asks for at most 6 mA in each of 30 mismatch samples at
+fast_cold, 2.625 V and 85 C. On the design before this change (commit
+1376fc5: one QA against eight Q8, one replica device with N = 50, p = 3, and
+a core current of 3.875 mA at tt) 5 of those 30 samples were over 6 mA
+(4.81 to 6.31 mA, the first 30 of the 300-sample run below). The
+kit's mismatch libraries give each npn13G2 instance its own area error of
+10% (one sigma), whatever its Nx, and each MOS device a threshold offset of
+A / sqrt(W L) with A of 3.9 mV um (sg13_lv_nmos), 7 mV um (sg13_hv_nmos) and
+4.5 mV um (sg13_hv_pmos); rppd has a sheet error of 1.5%.
+
+Contribution of each group
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python scripts/mismatch_study.py --point tt --samples 300`` runs the dc
+bench on the schematic of ``lna`` at tt with mismatch on one matched group
+of the bias chain at a time (``mm_ok=0`` on every other kit device, the same
+seeds 1 to 300 in every group), then on every device outside the groups
+(rest), then on every device (all), and gives each group's variance of the
+supply current as a share of the full run's. For the two largest groups it
+also works out a hand figure: the kit's offset sigma of the group's two
+sides, times the sensitivity dI_CC/dV from a dc sweep of +-1 mV in a source
+common to one side's emitters or sources. It fails when the hand figure is
+more than a factor of 1.5 from the simulated sigma either way, or when the
+shares do not add up to the full run's variance within 20%.
+
+Its run of 2026-12-23 (3000 runs) was made on the sizing that came just
+before the present one, with the same devices and counts and the core
+current at 3.529 mA at tt (3.580 mA now, Sizing the cascode, The chosen
+sizing); it was not run again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - sigma of I_CC
+     - Share
+     - Hand
+     - Hand / simulated
+   * - replica: QR_1 and QR_2 against Q1's five devices
+     - 0.1473 mA
+     - 64.1%
+     - 0.1430 mA
+     - 0.971
+   * - PTAT cell: the four QA against the 32 Q8
+     - 0.0869 mA
+     - 22.3%
+     - 0.0914 mA
+     - 1.051
+   * - M0 against M1
+     - 0.0298 mA
+     - 2.6%
+     -
+     -
+   * - PTAT cell: MPA against MPB
+     - 0.0265 mA
+     - 2.1%
+     -
+     -
+   * - MPM against the PTAT mirror
+     - 0.0166 mA
+     - 0.8%
+     -
+     -
+   * - R_ptat, N R_b and R_b
+     - 0.0161 mA
+     - 0.8%
+     -
+     -
+   * - MP0 against MP1
+     - 0.0146 mA
+     - 0.6%
+     -
+     -
+   * - every other device
+     - 0.0017 mA
+     - 0.0%
+     -
+     -
+   * - PTAT cell: MDA against MDB
+     - 0.0000 mA
+     - 0.0%
+     -
+     -
+   * - every device (the full run)
+     - 0.1839 mA (4.81% of 3.826 mA)
+     - 100%
+     -
+     -
+
+The shares add up to 93.4% of the full run's variance. The hand figures:
+the replica's offset sigma is n V_T sigma_a sqrt(1/2 + 1/5) = 2.203 mV (two
+replica devices, five Q1 devices), and the sweep gives 0.0649 mA/mV; the PTAT
+pair's is n V_T sigma_a sqrt(1/4 + 1/32) = 1.396 mV, at 0.0655 mA/mV. The
+MOS groups have no hand figure, since none is among the two largest.
+
+The same study of the design before the change (``--netlist`` of that
+design's ``lna``, 100 samples, run of 2026-12-23) gave 0.2933 mA in all
+(7.11% of 4.123 mA), 48.5% for the PTAT pair (one QA against eight Q8; hand
+figure 0.972 of the simulated sigma, offset sigma 2.793 mV), 42.7% for the
+replica (one device against five; 1.025, 2.884 mV), 4.6% for M0 against M1
+(4/2 um units then) and under 1% for each other group; the shares add up to
+97.6%.
+
+A trial with nine QA against 72 Q8 (not kept, below) gave, with 200
+samples, 0.2097 mA (5.40%) in all, 50.8% for the replica and 17.5% for the
+PTAT pair, with hand figures at 0.968 and 1.063 of the simulated sigmas, but
+its shares added up to only 73.8% of the full run's variance, outside the
+20%. The cause was not found; the present design's run adds up to 93.4%.
+
+What was changed
+~~~~~~~~~~~~~~~~
+
+On the design before the change the PTAT pair and the replica set 91% of
+the variance (48.5% and 42.7%) and M0 against M1 the next 4.6%, so those
+three were enlarged, and the sizing was given the spread as a constraint
+(Sizing the cascode, section Supply current over mismatch). After the change
+the replica sets 64%, the PTAT pair 22% and M0 against M1 2.6%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Area of the devices' cells
+     - Bias current at tt
+   * - PTAT cell: four QA against 32 Q8 (one QA against eight before), in a
+       common-centroid square of four tiles, each a QA amid eight Q8; the
+       ratio stays 8, so I_0 = n V_T ln 8 / R_ptat
+     - +27 npn13G2 cells, +1286 um2
+     - none of its own; I_0 is set by R_ptat for the core current
+   * - replica: two npn13G2 (one before), N = 25 (50), N R_b of 25 segments
+       (50), and the turnaround p = 6 (3) to keep I_C1 = N p k I_0
+     - +1 npn13G2 cell (+48 um2), three more MP units (+669 um2), RN
+       -713 um2
+     - MP1 feeds p k I_0 into the replica: 148.1 uA against 82.9 uA,
+       +65.2 uA
+   * - M0, M1 and MSL of 8/4 um (4/2 um), the same W/L; the boost keeps 4/2
+     - +202 um2
+     - none
+   * - the sizing's mismatch bound: the core current at tt 3.580 mA
+       (3.875 mA), R_ptat 4443 ohm (3985 ohm)
+     - none
+     - I_0 12.34 uA (13.82 uA) in each of the six I_0 branches (the PTAT
+       cell's two, MPM with M0, M1's two on MP0, and MPS), -8.9 uA
+
+The split into branches comes from an ngspice operating point of the dc
+bench at tt (``show`` of each device's drain current) on the sizing before
+the present one, where MP1 carried 12 I_0 and each of the six other branches
+I_0 or 2 I_0 as listed; the figures above take the dc bench's I_0 of the
+present sizing (12.34 uA) and of 1376fc5 (13.82 uA). The bias cell draws
+0.349 mA at tt against 0.292 mA before (dc bench, 2026-12-23), +57 uA, which
+the two lines account for (+65.2 - 8.9 = +56.3 uA).
+The cell's outline grew from 165.4 x 353.5 um (58,446 um2) to
+156.9 x 394.4 um (61,891 um2), +5.9%. The device areas are the outlines of
+the devices' own cells in the GDS, without their wiring.
+
+A trial with nine QA against 72 Q8 (sigma 5.40% at tt, above) failed the
+operating point at fast_cold, 2.625 V, 85 C in 7 of 300 mismatch samples of
+the dc bench (no convergence through gmin and source stepping, with gmin,
+KLU or nodeset options tried), where four QA failed in none of 300, so four
+were kept. The boost devices stay at 4/2 um: they then start 39 mV above M0's
+threshold (design review, the change for the supply current over mismatch,
+case M1).
+
+Before and after, 300 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``studies/mismatch.toml`` includes ``signoff/lna.toml`` and adds rows with
+samples at the corners where each figure is worst: S21 and NF at slow_hot
+(2.375 V, 85 C), IIP3 at fast_cold and the supply current at slow_hot. Run
+outside CI with ``signoff sim studies/mismatch.toml dc --schematic --samples
+300``, ``... sp noise --schematic --samples 300`` and ``... ip3 --schematic
+--samples 16`` (``studies/runs.sh``), on 2026-12-23: before on commit
+1376fc5, after on the present design. The samples use seeds 1 to N, the same
+in both. The runs after add ``gmin=1e-15`` to every deck, as
+``signoff/lna.toml`` now does; those before have ngspice's default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, samples
+     - Before (1376fc5)
+     - After
+   * - supply current at fast_cold, 2.625 V, 85 C, 300
+     - 4.43 to 6.50 mA, sigma 0.422 mA (7.7%), 31 over 6 mA
+     - 4.16 to 6.02 mA, sigma 0.297 mA (5.8%), one over 6 mA (6.020 mA)
+   * - supply current at slow_hot, 2.375 V, 85 C, 300
+     - 3.48 to 4.72 mA, sigma 0.247 mA (6.0%), none over 6 mA
+     - 3.54 to 4.49 mA, sigma 0.163 mA (4.1%), none over 6 mA
+   * - supply current at tt, 300
+     - 3.39 to 4.83 mA, sigma 0.304 mA (7.4%)
+     - 3.20 to 4.52 mA, sigma 0.210 mA (5.4%)
+   * - S21 at slow_hot, lowest over the band, 300
+     - 16.45 to 17.96 dB, sigma 0.30 dB
+     - 16.31 to 17.47 dB, sigma 0.20 dB
+   * - NF at slow_hot, highest over the band, 300
+     - 2.12 to 2.22 dB, sigma 0.020 dB, in 299: sample 233 found no
+       operating point
+     - 2.21 to 2.33 dB, sigma 0.019 dB
+   * - S21 at tt, lowest over the band, 300 (row s21_mc)
+     - 17.59 to 19.29 dB, sigma 0.34 dB
+     - 16.82 to 18.43 dB, sigma 0.25 dB
+   * - IIP3 at fast_cold, lowest of three pairs, 16
+     - -9.07 to -6.06 dBm, sigma 0.95 dB; nominal -7.87 dBm
+     - not finished when this table was written
+
+Before, the nominal IIP3 less three sigma was -10.71 dBm, under the row's
+-10 dBm. The nominal figures are the corner's own run in the same command. NF at slow_hot moves with the lower core
+current: its highest sample rose from 2.22 to 2.33 dB, 0.17 dB inside its
+row, and S21's lowest there fell from 16.45 to 16.31 dB.
+
+Against the prediction
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing predicts a sigma of 5.28% of the supply current from the device
+counts and R_b (``bias.mismatch_sigma``, with the rest of 2.8% fitted on the
+trial with nine QA). The 300 samples at tt give 5.44%, 3.0% above the
+prediction. ``tests/test_mismatch_study.py`` reads the committed fixture of
+that run (``tests/fixtures/icc_mc_tt_300.csv``) and holds the two within
+20%. At fast_cold, 2.625 V, 85 C the 300 samples give 5.82% (0.297 mA of
+5.097 mA), 7% more than at tt, where the sizing takes the sigma of tt for
+every corner; its nominal plus three sigma there, 5.983 mA, lies under the
+highest of the 300 samples (6.020 mA). The tail of one sample in 300 past
+6 mA is what remains of the 31 before the change.
+
+On the sizing just before the present one (3.529 mA at tt, the same devices
+and counts) the same 300-sample run gave 4.81% at tt and 5.15% at fast_cold,
+2.625 V, 85 C, with none of the 300 over 6 mA (4.45 to 5.89 mA). The present
+sizing's netlist has one MIM unit fewer in C_ex, which may shift the kit's
+random draws of the devices after it, so that the same seeds draw other
+samples. The difference of 13% in sigma at tt, about three standard errors
+of a 300-sample sigma, was not looked into further.
 
 How the sizing takes the bias
 -----------------------------
 
 ``spec/lna.toml`` holds what the sizing needs from the dc bench: the bias
-current where the total is highest (0.337 mA), the spread of I_C1 against tt
-at each corner (slow_hot 0.992, fast_cold 0.906), and its largest value over
-every corner and end (1.394, at ff, bcs, 2.625 V and 85 C). These come from
-``signoff sim signoff/lna.toml dc --schematic`` on an earlier sizing, with
-V_CE1 at 1.1 V and before the start-up's pull-down. On the committed sizing
-the same run gives 0.344 mA, 0.994, 0.902 and 1.366, so the committed inputs
-hold the highest spread 2% high, which errs towards a lower core current.
-The switch drop at tt (14 mV) sets the divider.
+current where the total is highest (0.432 mA), the spread of I_C1 against tt
+at each corner (slow_hot 1.041, fast_cold 0.876), and its largest value over
+every corner and end (1.322, at ff, bcs, 2.625 V and 85 C). These come from
+``signoff sim signoff/lna.toml dc --schematic`` on an earlier sizing of this
+change (core current 3.448 mA at tt), on 2026-12-23. On the present sizing
+the same bench gives 0.349 mA at tt, I_C1 of 3.516 mA at tt, 3.661 mA at
+slow_hot (1.041) and 3.080 mA at fast_cold (0.876). The switch drop at tt
+(14 mV in ``[bias]``, 12.8 mV on the bench) sets the divider.
 
-``howtune size`` keeps the core current at tt under (6 - 0.337 - 0.2) mA /
-1.394 = 3.919 mA, with 0.2 mA of room for mismatch, and chose 3.875 mA.
-It prints g_m against tt at each corner from the spread and the temperature
-(slow_hot 0.831, fast_cold 1.166) and sizes S21 and NF at slow_hot, where
-g_m is lowest. At the supply and temperature ends it takes the core current
-from each corner's spread by the PTAT law: V_T over R_ptat's body, and the
-replica's beta term (``tests/test_operating_point.py`` holds it within 5% of
-the dc bench at all 13 points; it reads 2 to 4% high at -40 C). Its predictions before extraction, from its
-printout of 2026-12-22:
+``howtune size`` keeps the core current at tt under (6 - 0.432) mA / 1.322
+= 4.212 mA, and holds the supply current at fast_cold, 2.625 V and 85 C plus
+three predicted sigmas of mismatch under 6 mA less 0.05 mA, or as near as
+the other rows allow. It chose 3.580 mA. It prints g_m against tt at each corner from the spread and the
+temperature (slow_hot 0.872, fast_cold 1.128) and sizes S21 and NF at
+slow_hot, where g_m is lowest. At the supply and temperature ends it takes
+the core current from each corner's spread by the PTAT law: V_T over
+R_ptat's body, and the replica's beta term (``tests/test_operating_point.py``
+holds it within 5% of the dc bench at all 13 points). Its predictions
+before extraction, from its printout of 2026-12-23:
 
 .. list-table::
    :header-rows: 1
@@ -409,31 +651,36 @@ printout of 2026-12-22:
      - slow_hot
      - fast_cold
    * - S21 (at least 14 dB)
-     - 19.22 dB
-     - 16.02 dB
-     - 19.20 dB
+     - 18.59 dB
+     - 15.69 dB
+     - 18.49 dB
    * - NF (at most 2.5 dB)
-     - 1.49 dB
-     - 2.23 dB
-     - 0.91 dB
+     - 1.55 dB
+     - 2.32 dB
+     - 0.93 dB
    * - S11 (at most -10 dB)
-     - -19.12 dB
-     - -13.12 dB
-     - -13.75 dB
+     - -19.64 dB
+     - -13.89 dB
+     - -14.30 dB
    * - IIP3 (at least -10 dBm)
-     - -6.99 dBm
-     - -6.71 dBm
-     - -8.18 dBm
-   * - V_CE with the -30 dBm tone, highest of the corner and its ends
+     - -6.62 dBm
+     - -6.04 dBm
+     - -8.11 dBm
+   * - V_CE with the tone, highest of the corner and its ends
        (at most 1.5 V, held at 1.4 V)
-     - 1.28 V
-     - 1.22 V
-     - 1.31 V
+     - 1.29 V
+     - 1.23 V
+     - 1.32 V
    * - Q2's V_CE at the crest of two -30 dBm tones, least of the corner and
        its ends (at least 0.15 V)
-     - 0.26 V
+     - 0.27 V
      - 0.37 V
-     - 0.17 V
+     - 0.19 V
+   * - at the core current less three sigma: S21, NF at slow_hot; IIP3 at
+       fast_cold
+     -
+     - 14.81 dB, 2.40 dB
+     - -9.79 dBm
 
 Held states
 -----------
@@ -503,7 +750,7 @@ the same over the run without the tone.
 
 The project's ends are both supply ends and both temperature ends of every
 corner. Figures of ``signoff run signoff/lna.toml`` on the schematic of
-``lna``, run of 2026-12-22 on the present sizing (the worst of the four ends
+``lna``, run of 2026-12-23 on the present sizing (the worst of the four ends
 at each corner, then the corner's own point):
 
 .. list-table::
@@ -514,33 +761,33 @@ at each corner, then the corner's own point):
      - slow_hot
      - fast_cold
    * - gain error, ends
-     - 0.041 dB
-     - 0.038 dB
      - 0.040 dB
+     - 0.043 dB
+     - 0.036 dB
    * - core current at 1 us, least of the ends
+     - 99.3%
      - 99.2%
-     - 99.4%
-     - 99.2%
+     - 99.3%
    * - within 1 dB after, latest of the ends
-     - 171 ns
-     - 221 ns
-     - 131 ns
+     - 205 ns
+     - 237 ns
+     - 169 ns
    * - V_CE with the tone, ends
-     - 1.293 V
-     - 1.251 V
+     - 1.296 V
+     - 1.259 V
      - 1.305 V
    * - V_CE with the tone, corner's point
-     - 1.192 V
-     - 1.089 V
+     - 1.199 V
+     - 1.099 V
      - 1.305 V
    * - V_CE without the tone, ends
-     - 1.114 V
-     - 1.115 V
+     - 1.116 V
+     - 1.118 V
      - 1.114 V
    * - LV terminal voltage, ends, without the tone (the higher)
-     - 0.575 V
-     - 0.598 V
-     - 0.545 V
+     - 0.540 V
+     - 0.562 V
+     - 0.520 V
    * - PRE, corner's point
      - 316 ns
      - 403 ns
@@ -550,9 +797,9 @@ at each corner, then the corner's own point):
      - 177 ns
      - 103 ns
    * - pulse ratio, least of the ends
-     - 5.6
-     - 6.1
-     - 4.6
+     - 5.4
+     - 5.5
+     - 4.5
    * - PRE after VSW is up, least of the ends
      - 1.9 ns
      - 2.1 ns
@@ -560,20 +807,22 @@ at each corner, then the corner's own point):
 
 The core current 1 us after EN rises is within 1% of its final value at
 every corner and end, and the gain within 0.05 dB. The wake-up itself takes
-120 to 220 ns. VSW is up about 4 ns after EN, the PTAT cell runs some 30 ns
+160 to 240 ns. VSW is up about 4 ns after EN, the PTAT cell runs some 30 ns
 later, M1's gate is charged by 60 to 80 ns, and the rest is Q1's base
 network settling from the replica. The one-shots track their rppd and MIM,
 so PRE runs from 239 ns (fast_cold) to 403 ns (slow_hot).
 
 While Q1's base network charges through R_b, the replica's collector VB1
-rises well above its final value, and the charge that the MIM across N R_b
+rises above its final value, and the charge that the MIM across N R_b
 takes then decays only with N R_b times that MIM. The core current therefore
-overshoots during the wake-up and settles from above: on the wake bench it
-peaks at 8.3 mA (2.3 times its final value) about 165 ns after EN rises at
-fast_cold, 2.625 V, -40 C, at 5.8 mA (1.8 times) at tt, 2.625 V, -40 C and
-at 4.2 mA (1.5 times) at slow_hot, -40 C (runs of the wake bench at every end
-on the present sizing, the mean over 2 ns of Q1's collector current). No row
-judges that peak. It is why R_b is held at 5 kohm or less: at 10.3 kohm, which
+overshoots during the wake-up and settles from above: on the run without the
+tone it peaks at 5.24 mA (1.13 times its final value) about 190 ns after EN
+rises at fast_cold, 2.625 V, 85 C, and at 1.21 times its final value at
+slow_hot, 2.625 V, 85 C, the largest ratio of the fifteen points (the same
+signoff run, the mean over 2 ns of Q1's collector current). With one replica
+device and N R_b of 50 segments it peaked at 8.3 mA, 2.3 times, at fast_cold,
+2.625 V, -40 C (the run of 2026-12-22 on the design before). No row judges
+that peak. It is why R_b is held at 5 kohm or less: at 10.3 kohm, which
 the search chose when its range went to 20 kohm, the core current peaked at
 19 mA at fast_cold and was still 11% over its final value 1 us after EN rose at
 slow_hot, 2.375 V, -40 C, where row core_wake_ends allows 10%.

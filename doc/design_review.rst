@@ -543,3 +543,143 @@ within 10 ns without ringing; V_CE stays under 1.3 V through both edges with
 the tone, and VD and V_B2 lag only downwards at the enable edge. Not checked
 by the review: the extracted netlist, mismatch beyond one dc run, a brown-out
 restart, and QD's reverse base-emitter voltage against the kit's BVEBO.
+
+Review of the change for the supply current over mismatch
+----------------------------------------------------------
+
+One reviewer who had no part in the change read the specification and the
+changed plan (four QA against 32 Q8 on a common centroid, the replica as two
+npn13G2 with N = 25, MP0 : MP1 = 1 : 6, M0, M1 and MSL at 8/4 um with the
+boost devices left at 4/2 um, R_ptat of 4615 ohm) and checked three hazards
+with hand calculations and short ngspice runs of its own on the schematic of
+``lna``. The hazards were the start-up of the PTAT cell and of the whole bias
+at every corner and end and over mismatch, the headroom at slow_hot, 2.375 V,
+85 C, and the wake-up with the larger capacitances on the PTAT nodes, on G0
+and G1 and on the replica's turnaround. It checked the sizing of that
+moment, with I_0 of 11.86 uA and a core current of 3.45 mA at tt. The runs,
+all of 2026-12-23, are named below as follows:
+
+- the dc run, ``signoff sim signoff/lna.toml dc --schematic -j 2``, with two
+  more draws of its samples by ``--seed 2`` and ``--seed 3``,
+- the wake run, ``signoff sim signoff/lna.toml wake --schematic -j 2``, at
+  the three corners and the twelve ends,
+- the stab run, ``signoff sim signoff/lna.toml stab --schematic -j 2``,
+- the headroom run, an operating point of ``lna`` (``ngspice -b``) that
+  prints V_DS, V_DSsat and the gate capacitance of every bias device at
+  slow_hot, 2.375 V, 85 C and at the cold ends of slow_hot and fast_cold,
+- the start-up run, a transient of ``lna`` (``ngspice -b``) from power-down
+  without the tone over 1.05 us, with steps of at most 0.5 ns, at the twelve
+  ends, nominal and with the kit's mismatch draws of seeds 1 to 30, each held
+  against an operating point with the same draws (at fast_cold, 2.625 V,
+  85 C these repeat the dc run's 30 samples, 4.494 to 5.770 mA),
+- the comparison run, the same transient on the netlist before the change at
+  tt and at four ends,
+- the trial run, the same transient with MB_1 to MB_9 at 8/4 um at four
+  ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Coverage
+   * - M1
+     - The boost no longer matches M0. MB_1 to MB_9 stayed at 4/2 um, whose
+       threshold lies 39 mV above that of M0 at 8/4 um (0.217 against
+       0.178 V at slow_hot, 85 C, headroom run), and the boost already
+       drove the gate above its final value before the change. At the end
+       of BST M1's gate sits 62 to 88 mV above its final value at every end
+       and draw (start-up run), against 32 to 63 mV before the change
+       (comparison run). M0 alone pulls G0 and G1 (about 3.3 pF) back down
+       during the rest of PRE. PRE therefore lasts only 1.54 to 1.78 times
+       the time that M1's gate needs to come within 2% of its final value
+       (wake run), against 1.99 to 2.20 before the change (comparison run),
+       while the plan sizes PRE at three times the boost's charge time. PRE
+       still ends at least 87 ns after the gate has settled, with the gate
+       within 0.30 mV of its final value (start-up run).
+     - low
+     - None in the circuit. With MB_1 to MB_9 at 8/4 um the excess falls to
+       33 to 62 mV and PRE lasts 2.02 to 2.23 times the settling, but the
+       core current 1 us after EN rises drops by 0.24 to 0.44 points (trial
+       run), so that is not proposed. Proposed, not built: the wake bench's
+       post script takes the charge time to M1's gate 1 us after EN rises
+       rather than to its value at the end of BST.
+     - Row pulse_ratio_ends does not see the excess, because it compares
+       the gate with its own value at the end of BST. It reads at least
+       4.37 (fast_cold, 2.625 V, -40 C). Rows wake_ends and core_wake_ends
+       judge the outcome: at most 0.044 dB and at least 99.24% (slow_hot,
+       2.625 V, -40 C, wake run).
+   * - M2
+     - Figures in the guides and in signoff's list of open items were not
+       renewed with the change. Bias cell, Supply current still gives the
+       run of 2026-12-22 on the sizing before it (5.467 mA at most, 5 of 30
+       samples over 6 mA, row icc_mc_ends missed), where the dc run gives
+       4.908 mA and 4.49 to 5.77 mA. Bias cell, How the sizing takes the
+       bias still gives a core current of 3.875 mA at tt, and Bias cell,
+       Wake-up a peak core current of 8.3 mA and a least pulse ratio of 4.6.
+       Bias cell, The circuit and Sizing the cascode, Supply current over
+       mismatch point to a section Supply current over mismatch of the bias
+       guide, which does not exist. Sizing the cascode calls N_Q1 Q1's
+       emitters, where ``bias.mismatch_sigma`` takes Q1's devices, which is
+       what the kit's area error for each instance needs. The open items of
+       wake_ends, vce_wake_ends, lv_stress_wake_ends, core_wake_ends and
+       pulse_ratio_ends keep 0.041 dB, 1.305 V, 0.60 V, 99.2% and 4.63,
+       against 0.044 dB, 1.245 V, 0.563 V, 99.24% and 4.37 (wake run).
+     - low
+     - Proposed, not built: renew those figures from runs on the present
+       sizing and add or rename the section that the two guides cite.
+     - None.
+
+Found sound by the review: the start-up, the headroom and the wake-up. The
+PTAT cell keeps a loop gain of 32 / 4 = 8 at zero current, so any current
+that the kick leaves grows, and I_0 = 1.018 V_T ln 8 / 4615 ohm = 11.86 uA at
+27 C by hand. MSP, a quarter of a mirror unit, pulls SA up with about
+I_0 / 4 against 15 nA in MSD (headroom run). Each of the 372 transients of
+the start-up run started: I_0 reached 5 uA 15.9 to 36.1 ns after EN rose
+(1.0 to 3.4 ns later than before the change at the same points, comparison
+run), equalled its operating point at 1 us, and the core current at 1 us was
+99.09 to 99.93% of each draw's own. None of the 372 operating points of the
+start-up run or of the dc run's 180 samples settled with the cell at zero
+current (I_0 at least 7.97 uA, and SA at least 2.35 V in the start-up
+run). At slow_hot, 2.375 V, 85 C the headroom run gives V_DS less V_DSsat
+of 1.31 V for MP1, 0.175 V for M1, whose drain sits at M0's V_GS of 0.41 V through MCD and MC, 0.81 V
+for MC, and 0.64 and 0.71 V for MPA and MDB. The replica's V_CE is 0.79 V,
+with its collector 63 mV above its base, Q8's V_CE is 0.56 V, and the switch
+drops 17.9 mV at 3.86 mA (32 mV at 7 mA). M1's margin is 0.25 V at slow_hot,
+2.375 V, -40 C and 0.19 V at fast_cold, 2.625 V, -40 C. By the headroom
+run's gate capacitances (222 fF for M0 and for each M1, 75 fF for each MB,
+241 fF for each turnaround PMOS) G0 and G1 carry about 3.3 pF with C_f
+against 2.9 pF before, and D0 about 1.7 pF against 1.0 pF. The boost's
+10 I_0 charges the 3.3 pF to 0.41 V in about 11 ns by hand, and the wake run
+reads 25 to 71 ns against a BST of 103 to 177 ns. Every row of the wake run
+is met at every corner and end (gain error at most 0.044 dB, within 1 dB
+147 to 237 ns after EN rises, V_CE at most 1.245 V, LV terminal voltage at
+most 0.564 V, PRE at least 1.75 ns after VSW is up). The core current
+overshoots far less in the wake-up than before the change. At fast_cold,
+2.625 V, -40 C it peaks at 3.19 mA in the start-up run, against 7.93 mA
+before the change (comparison run), and its peak is at most 1.23 times the
+final value at every end and draw. The wake run's highest 2 ns mean of Q1's
+current with the tone is 5.24 mA, at fast_cold, 2.625 V, 85 C. Rows icc_mc and icc_mc_ends are met
+in the dc run (3.45 to 4.33 mA and 4.49 to 5.77 mA). With the draws of seeds
+2 and 3 the 30 samples at fast_cold, 2.625 V, 85 C run from 4.45 to 5.29 mA
+and from 4.47 to 5.56 mA. Over the 90 samples the mean is 4.920 mA with a
+sigma of 5.51%, and the mean plus three sigma is 5.734 mA. The stab run
+gives K of at least 6.85 (fast_cold, 9.6 GHz) with the replica's new
+N R_b. Not checked by the review: the bias after extraction and the 6 x 6
+square's gradients, which the kit's mismatch model does not place, the
+wake bench with the tone over mismatch, mismatch at the corners' own points
+in the start-up run, a restart after a brown-out or a short low pulse on EN,
+a VCC ramp slower than the switch, the sp, noise and ip3 benches on the
+present sizing, and ``signoff run``.
+
+After the review the sizing's spreads were renewed from the dc bench, the
+search's score was changed so that no row is missed outright, and NF's
+margin was raised to 0.4 dB after the extraction (Sizing the cascode,
+sections Sizing inputs and Search; Figures after extraction): the present
+sizing takes 3.580 mA at tt, R_ptat of 4443 ohm and I_0 of 12.3 uA, with
+the same topology and device counts. The review's own runs were not repeated on it;
+signoff's rows cover the wake-up and the supply current there. The figures
+of case M2 were renewed on the present sizing in the same change.

@@ -3,7 +3,7 @@ Figures after extraction
 
 The binding rows of the specification (S21, S11, NF and IIP3 over 1.71 to
 1.98 GHz) are met after extraction at tt, slow_hot and fast_cold, with the
-least margin in NF at slow_hot (0.14 dB). ``scripts/extraction_figures.py``
+least margin in NF at slow_hot (0.03 dB). ``scripts/extraction_figures.py``
 runs the signal path's own testbenches on the schematic netlist of
 ``cascode`` and on its extracted netlist (Layout of the signal path, section
 Own extraction), at the three corners, and sets the two side by side with
@@ -126,10 +126,15 @@ Figures
 The sizing holds the layout's wiring as allowances (``[layout]`` in
 ``spec/lna.toml``), so the schematic alone is tuned for capacitance that it
 does not have. Its output resonance lies above the band's centre, and the
-wiring of the drawn cell brings it back: S21 at slow_hot falls from 16.75 to
-15.49 dB at 1.98 GHz, and rises at the bottom of the band at tt and
-fast_cold. NF rises by 0.08 to 0.17 dB with the wiring resistance at the
-input. The run is that of the sizing with QD (Bias cell, Q2's V_CE with the
-tone), whose drawn cascode also holds QD and R_cc beside L_d. The table below is the run that the documents quote.
+wiring of the drawn cell brings it back: S21 at slow_hot falls from 16.47 to
+15.16 dB, and rises at the bottom of the band at tt and fast_cold. NF rises
+by 0.09 to 0.17 dB with the wiring resistance at the input, 0.17 dB at
+slow_hot, to 2.47 dB, where the sizing predicts 2.32 dB with its allowances
+(2.18 dB without them, against 2.30 dB from the schematic netlist here). That
+is why the sizing now keeps 0.4 dB of margin on NF: with 0.3 dB and the
+mismatch bound on the current, the first sizing of this change read 2.53 dB
+at slow_hot after extraction, 0.03 dB over the row. The run is that of the
+present sizing (3.580 mA at tt, the mismatch bound of Sizing the cascode,
+Supply current over mismatch), on 2026-12-23. The table below is the run that the documents quote.
 
 .. include:: extraction_figures.rst

@@ -100,10 +100,10 @@ is labelled on TopMetal2, and every inner net of the signal path (G, B1, E1,
 MID, C2, VQ, VD and Z) carries one label at the point where its capacitors and
 resistors join it.
 
-The cell measures 1203.6 x 637.6 um, 0.767 mm2 (``signoff run`` of
-2026-12-22, figure cascode.area_um2 = 767427). QD and R_cc fit in space that
-was free, so they add no area; the cell grew from 0.672 mm2 with the present
-sizing's L_d of three turns on a 253 um inner diameter.
+The cell measures 1152.9 x 625.1 um, 0.721 mm2 (``signoff run`` of
+2026-12-23 on the present sizing, figure cascode.area_um2 = 720710; 0.767 mm2
+on the sizing before the mismatch bound). QD and R_cc fit in space that was
+free, so they add no area.
 Each spiral keeps 30 um between its substrate ring and the next spiral. QD
 grows to the left, under the RFOUT lead, as ``qd`` grows. When it would come
 within 2 um of the VCC lead, ``layout/cells.py`` stops with an error.
@@ -309,7 +309,8 @@ The cells ``lg``, ``le`` and ``ld`` stay in ``signoff/pending`` with a
 ``tool:`` row each. On its own, each is a spiral and its ring, so its wiring is
 almost nothing, while Magic counts the spiral's metal as wiring. The model's
 oxide capacitance holds that metal, and ``tests/test_spiral.py`` compares it
-with Magic within 15% (149.7 against 149.4 fF for lg, 79.7 against 77.4 fF for
-le, 103.1 against 103.2 fF for ld). ``cascode`` needs no such row, since its
+with Magic within 15% (146.0 against 145.7 fF for lg, 86.4 against 84.2 fF for
+le, 102.7 against 102.8 fF for ld, in its run of 2026-12-23 on the present
+sizing). ``cascode`` needs no such row, since its
 wiring is more than half of what Magic finds even with the spirals' metal
 counted, and signoff's pex passes it.

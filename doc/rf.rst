@@ -40,7 +40,7 @@ Figures
 -------
 
 ``signoff run signoff/lna.toml`` on the schematic of ``lna`` (the run of
-2026-12-22 on the sizing with QD, Bias cell, Q2's V_CE with the tone), with
+2026-12-23 on the present sizing, Sizing the cascode, The chosen sizing), with
 limits and the margin at the worst corner:
 
 .. list-table::
@@ -53,57 +53,57 @@ limits and the margin at the worst corner:
      - Limit
      - Margin
    * - S21, lowest over the band
-     - 18.56 dB
-     - 17.29 dB
-     - 17.98 dB
+     - 17.70 dB
+     - 16.94 dB
+     - 17.08 dB
      - at least 14 dB
-     - 3.29 dB
+     - 2.94 dB
    * - S11, highest over the band
-     - -19.05 dB
-     - -13.10 dB
-     - -13.61 dB
+     - -19.08 dB
+     - -13.48 dB
+     - -14.38 dB
      - at most -10 dB
-     - 3.10 dB
+     - 3.48 dB
    * - NF, highest over the band
-     - 1.44 dB
-     - 2.16 dB
-     - 0.87 dB
+     - 1.50 dB
+     - 2.26 dB
+     - 0.90 dB
      - at most 2.5 dB
-     - 0.34 dB
+     - 0.24 dB
    * - IIP3, lowest of three pairs
-     - -6.76 dBm
-     - -6.45 dBm
-     - -7.87 dBm
+     - -6.41 dBm
+     - -5.72 dBm
+     - -7.74 dBm
      - at least -10 dBm
-     - 2.13 dB
+     - 2.26 dB
    * - NF (stretch)
-     - 1.44 dB
-     - 2.16 dB
-     - 0.87 dB
+     - 1.50 dB
+     - 2.26 dB
+     - 0.90 dB
      - at most 1.5 dB
-     - missed by 0.66 dB
+     - missed by 0.76 dB
    * - Rollett K, least from 10 MHz to 20.7 GHz (stretch)
-     - 8.00
-     - 10.12
-     - 6.46
+     - 7.49
+     - 7.53
+     - 6.49
      - above 1
      - met
    * - S22, highest over the band (datasheet)
-     - -3.96 dB
-     - -6.00 dB
-     - -1.82 dB
+     - -3.81 dB
+     - -6.94 dB
+     - -1.76 dB
      -
      -
    * - reverse isolation, least (datasheet)
-     - 56.9 dB
-     - 56.2 dB
-     - 57.9 dB
+     - 56.6 dB
+     - 56.0 dB
+     - 57.7 dB
      -
      -
 
 NF is highest at 1.98 GHz at every corner. In every tone pair the upper
 product, 2 f2 - f1, gives the lower intercept, which is the one taken. Over
-30 mismatch samples at tt (row s21_mc) S21 runs from 17.96 to 19.20 dB in
+30 mismatch samples at tt (row s21_mc) S21 runs from 17.03 to 18.09 dB in
 the same signoff run.
 
 Compression
@@ -118,7 +118,7 @@ falls while it settles, so shorter steps read OP1dB high (2.36 dBm with
 ``benches/p1db.py`` fits the tone over the last 10 ns of each step, takes
 the gain at -40 dBm as the small-signal gain and interpolates the 1 dB
 point. A corner's run takes 9 to 13 minutes of one core. Figures of the
-same signoff run of 2026-12-22 (1.71 / 1.845 / 1.98 GHz):
+same signoff run of 2026-12-23 (1.71 / 1.845 / 1.98 GHz):
 
 .. list-table::
    :header-rows: 1
@@ -129,25 +129,27 @@ same signoff run of 2026-12-22 (1.71 / 1.845 / 1.98 GHz):
      - OP1dB
      - Lowest OP1dB (at least 0 dBm, stretch)
    * - tt
-     - 18.59 / 20.41 / 20.25 dB
-     - -13.39 / -15.05 / -15.77 dBm
-     - 4.20 / 4.36 / 3.48 dBm
-     - 3.48 dBm
+     - 17.72 / 19.55 / 19.60 dB
+     - -12.84 / -14.60 / -15.32 dBm
+     - 3.88 / 3.95 / 3.28 dBm
+     - 3.28 dBm
    * - slow_hot
-     - 18.14 / 18.58 / 17.25 dB
-     - -16.11 / -16.07 / -15.12 dBm
-     - 1.03 / 1.51 / 1.13 dBm
-     - 1.03 dBm
+     - 17.47 / 18.03 / 16.90 dB
+     - -15.47 / -15.61 / -14.74 dBm
+     - 1.01 / 1.42 / 1.16 dBm
+     - 1.01 dBm
    * - fast_cold
-     - 18.02 / 20.77 / 22.40 dB
-     - -11.43 / -13.87 / -15.76 dBm
-     - 5.59 / 5.89 / 5.64 dBm
-     - 5.59 dBm
+     - 17.12 / 19.77 / 21.50 dB
+     - -10.99 / -13.38 / -15.15 dBm
+     - 5.13 / 5.40 / 5.35 dBm
+     - 5.13 dBm
 
 The gain of a transient at -40 dBm is not S21: at fast_cold it first rises
-by up to 1.2 dB before it compresses. The highest V_CE under compression is
-always Q2's, at the top of the sweep: 2.99 V (tt), 2.53 V (slow_hot) and
-3.54 V (fast_cold) in the same run (4.59, 3.87 and 5.46 V before QD).
+by up to 1.2 dB before it compresses (a run of an earlier sizing; not read
+again on this one). The highest V_CE under compression (vce_peak_v, the
+highest of any HBT) is 3.09 V (tt), 2.60 V (slow_hot) and 3.70 V
+(fast_cold) in the same run; on earlier sizings it was Q2's, at the top of
+the sweep (4.59, 3.87 and 5.46 V before QD).
 The collector swings far past BVCEO there; no row holds V_CE under
 compression, and the datasheet gives these figures with the safe input level
 of the safe bench (Bias cell, Safe input level).

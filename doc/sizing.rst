@@ -131,26 +131,35 @@ relative to the project's root, the folder above the one that holds it.
        the collector swing for the row vce_wake, and the least V_CE of Q2 at
        the crest of two such tones (0.15 V, the row vce_least)
    * - ``[current]``
-     - supply current of the bias cell where the total is highest (0.337 mA,
-       from the dc bench) and room for mismatch (0.2 mA)
+     - supply current of the bias cell where the total is highest (0.432 mA,
+       from the dc bench)
+   * - ``[mismatch]``
+     - what the sizing needs to predict the supply current's sigma over
+       mismatch (Supply current over mismatch, below): the kit's area sigma
+       of each npn13G2 instance (0.1), Q1's emitter and base resistance that
+       degenerates the replica's error (1.3 ohm), the rest of the relative
+       sigma from the bias study (0.028), and the number of sigmas (3)
    * - ``[spread]``
-     - core current at each corner against tt, 0.992 at slow_hot and 0.906 at
-       fast_cold, and ``highest`` (1.394), the largest over every corner at
+     - core current at each corner against tt, 1.041 at slow_hot and 0.876 at
+       fast_cold, and ``highest`` (1.322), the largest over every corner at
        both supply ends and both temperature ends, which is fast_cold at
        2.625 V and 85 C. The reference is a PTAT cell (``doc/bias.rst``,
        How the sizing takes the bias).
    * - ``[margins]``
      - how far inside each row the prediction should stay, for extraction
-       and for the error of the prediction (0.1 V for vce_wake)
+       and for the error of the prediction (0.4 dB for NF, which the
+       extraction of this sizing shows to be needed; 0.1 V for vce_wake,
+       0.05 mA for icc_mc_ends)
    * - ``[tolerances]``
      - the agreement with ngspice that the tests hold: S21 1.5 dB, NF
        0.5 dB, S11 3 dB, IIP3 3 dB; and 0.05 V for vce_wake, the unit in
-       which the search counts the slack of both V_CE rows
+       which the search counts the slack of both V_CE rows, and 0.1 mA for
+       icc_mc_ends
    * - ``[fixed]``
      - C_in, C_zero, R_stab, R_cc, C_dec and R_bleed (100 kohm), which the
        search does not trade
    * - ``[bias]``
-     - the bias cell's mirror ratios M1 : M0 = k = 2 and P1 : P0 = p = 3, the
+     - the bias cell's mirror ratios M1 : M0 = k = 2 and P1 : P0 = p = 6, the
        R_f C_f filter to M1's gate (1 Mohm, 2 pF), the supply switch's drop
        at tt (14 mV), and the precharge: a boost of 9 M0 units, one-shots
        of 350 ns (PRE) and 150 ns (BST) by hand, and 1 pF in each delay
@@ -168,13 +177,18 @@ also take each corner at the supply and temperature ends of the limits
 file's row vce (Operating point and V_CE).
 
 The highest core current at tt is the supply row less the bias cell's
-current and the room for mismatch, divided by the largest of the corner
-spreads and ``highest``: (6 - 0.337 - 0.2) mA / 1.394 = 3.919 mA. The bias
-current and the spreads come from the dc bench on an earlier sizing. On the
-present sizing the dc bench gives 1.332 at fast_cold, 2.625 V and 85 C
-(5.100 mA against 3.830 mA at tt), in the run of
-``tests/test_operating_point.py`` made for this guide, so ``highest`` errs
-towards a lower core current. The least Q of L_g is 9 at 85 C, not the
+current, divided by the largest of the corner spreads and ``highest``:
+(6 - 0.432) mA / 1.322 = 4.212 mA. Over mismatch the sizing holds a tighter
+bound, below. The bias current and the spreads are the dc bench's figures on
+the sizing before the present one (``signoff sim signoff/lna.toml dc
+--schematic`` of 2026-12-23): I_C1 at each corner and end against tt, and the
+bias cell's current at fast_cold, 2.625 V and 85 C. With the spreads that
+came before them (0.992, 0.906 and 1.34), the sizing's core current at
+fast_cold, -40 C was 5.3% above the bench's, outside the 5% that
+``tests/test_operating_point.py`` holds. On the present sizing
+``signoff sim studies/mismatch.toml dc --schematic`` of 2026-12-23 gives
+5.092 mA of supply current at fast_cold, 2.625 V and 85 C (row icc), against
+the 5.165 mA that the sizing predicts there. The least Q of L_g is 9 at 85 C, not the
 plan's 12, which no inductor2 of 5 to 6 nH reaches under GFil.i
 (``doc/spirals.rst``). The trace widths end at 25 um, because the corners of
 a 30 um trace break the kit's slit rule for TopMetal2 (Slt.c.TM2).
@@ -276,9 +290,15 @@ final value 1 us after EN rose (the comment of ``[search]`` in
 - The V_B2 divider is set at tt for Q1's V_CE of 0.66 V, and the operating
   point and collector swing are worked out at every end of each corner.
 
-The score of a sizing is its least slack over six rows at the three
-corners, each slack measured from the row's limit moved in by its margin and
-divided by the row's tolerance:
+The score of a sizing is its least slack over the rows below, each at the
+corners that it names, each slack measured from the row's limit moved in by
+its margin and divided by the row's tolerance. A row past its limit itself ranks below
+every row that only misses its margin: its slack is taken further down by the
+largest margin of any row in that row's own tolerances (2, vce_wake's). Before
+that rule the search traded Q2's V_CE under two tones, which has no margin,
+for the margin of NF: with the refreshed spreads its best design missed row
+vce_least by 0.010 V at fast_cold while its least slack, -0.504 at nf_low,
+looked better than any design that met every row.
 
 .. list-table::
    :header-rows: 1
@@ -301,11 +321,53 @@ divided by the row's tolerance:
        corner's ends
      - 0.15 V or more, no margin
      - 0.05 V
+   * - icc_mc_ends, at fast_cold only
+     - the supply current at fast_cold, 2.625 V and 85 C plus three sigma of
+       its spread over mismatch
+     - 6 mA less 0.05 mA
+     - 0.1 mA
+   * - s21_low and nf_low at slow_hot, iip3_low at fast_cold
+     - S21, NF and IIP3 at the core current less three sigma
+     - the rows' own limits moved in by their margins
+     - the rows' own tolerances
 
 vce_least keeps Q2 off saturation under the ip3 bench's two tones. In three
 sizings, the ip3 bench's IIP3 at fast_cold was -7.9 dBm with Q1's V_CE at
 0.66 V, but fell to -11.0 dBm in one and -14.4 dBm in the other of the two
 with 0.78 and 0.72 V, where Q2 sat at 0.05 V or less on the crests.
+
+Supply current over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Row icc_mc_ends asks for at most 6 mA in each of 30 mismatch samples at
+fast_cold, 2.625 V and 85 C, where the supply current is highest. The
+sizing predicts the relative sigma of the supply current from the bias
+study of ``doc/bias.rst`` (Supply current over mismatch there) with
+``bias.mismatch_sigma``:
+
+    sigma^2 = sigma_ptat^2 + sigma_replica^2 + sigma_other^2
+
+    sigma_ptat = sigma_a sqrt(1/m + 1/(8 m)) / ln 8
+
+    sigma_replica = sigma_a sqrt(1/r + 1/N_Q1) d I_C1 / I_CC,
+    d = n V_T / (n V_T + I_C1 (R_b / beta + R_e))
+
+with sigma_a the kit's 10% area sigma of each npn13G2 instance, m the QA
+devices of the PTAT cell (each against eight Q8), r the replica devices, N_Q1
+Q1's devices (the kit's area error is one draw for each device, whatever its
+Nx), and d the share of a V_BE error that reaches Q1's current
+through R_b over beta and Q1's own emitter and base resistance R_e (1.3 ohm,
+fitted to the replica's share in the study). sigma_other (2.8%) is what the
+full run at tt holds beyond the PTAT pair and the replica. The sizing takes
+the sigma at tt, where the study was made, and keeps
+
+    I_CC(fast_cold, 2.625 V, 85 C) (1 + 3 sigma) <= 6 mA - 0.05 mA
+
+and checks S21 and NF at slow_hot and IIP3 at fast_cold at the core current
+times (1 - 3 sigma), rows s21_low, nf_low and iip3_low. ``tests/test_bias.py``
+holds ``bias.mismatch_sigma`` against hand values, and
+``tests/test_mismatch_study.py`` holds the predicted sigma against the
+300-sample run at tt of ``tests/fixtures/icc_mc_tt_300.csv`` within 20%.
 
 Nelder-Mead (scipy) maximises the score from the plan's first cut (1.2 pF,
 5 kohm, 4.4 nH, full current) for each Q1 device count of 2 to 5, with a
@@ -315,14 +377,11 @@ devices, rounded up, and QD as many as Q2.
 The chosen sizing
 -----------------
 
-These figures come from the printout of the command above, made in the
-project's working tree on 2026-12-22, and run again for this guide with
-``--out`` into a scratch folder, which printed the same but for its last
-line, which names the folder. The sizing file, schematics and symbols it
-wrote equal the committed ones, and its netlists differ from those in
-``build/netlist`` only in the path on their first line.
-The search's best least slack was -0.558 tolerances with 2 Q1 devices,
--0.391 with 3, -0.181 with 4 and -0.059 with 5.
+These figures come from the printout of the command above, run on
+2026-12-23 in the project's working tree with ``--out`` into a scratch
+folder. The sizing file that it wrote equals the committed one. The
+search's best least slack was -2.994 tolerances with 2 Q1 devices and
+-2.681 with 3, each missing a row outright, -0.665 with 4 and -0.605 with 5.
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +390,7 @@ The search's best least slack was -0.558 tolerances with 2 Q1 devices,
      - Value
      - Drawn as
    * - Q1
-     - 3.875 mA at tt
+     - 3.580 mA at tt
      - 5 npn13G2 of Nx = 10
    * - Q2
      -
@@ -343,26 +402,26 @@ The search's best least slack was -0.558 tolerances with 2 Q1 devices,
      - 7.996 pF
      - 14 cap_cmim of 19.46 um
    * - R_b
-     - 4.736 kohm
-     - rppd of 1 x 18.16 um
+     - 5.000 kohm
+     - rppd of 1 x 19.19 um
    * - L_g
-     - 6.756 nH, Q 10.96 at 85 C
-     - inductor2 of 4 turns, w 12.5 um, d 207.42 um
+     - 6.361 nH, Q 10.75 at 85 C
+     - inductor2 of 4 turns, w 12.5 um, d 196.43 um
    * - C_ex
-     - 1.089 pF
-     - 2 cap_cmim of 19.00 um
+     - 1.206 pF
+     - 2 cap_cmim of 20.00 um
    * - L_e
-     - 0.560 nH, Q 7.29 at 85 C
-     - inductor2 of 1 turn, w 25 um, d 236.77 um
+     - 0.640 nH, Q 7.57 at 85 C
+     - inductor2 of 1 turn, w 25 um, d 265.08 um
    * - L_d
-     - 4.968 nH, Q 9.65 at 85 C
-     - inductor2 of 3 turns, w 12.5 um, d 252.84 um
+     - 5.738 nH, Q 8.81 at 85 C
+     - inductor2 of 4 turns, w 10 um, d 175.58 um
    * - shunt C
-     - 0.727 pF
-     - 2 cap_cmim of 15.51 um
+     - 0.542 pF
+     - 1 cap_cmim of 18.95 um
    * - C_out
-     - 0.741 pF
-     - 2 cap_cmim of 15.66 um
+     - 0.670 pF
+     - 2 cap_cmim of 14.89 um
    * - C_zero, R_stab
      - 10.0 pF, 10.0 ohm
      - 17 cap_cmim of 19.75 um (10 to VCC, 7 to GND), rppd of 20 x 0.5 um
@@ -373,7 +432,7 @@ The search's best least slack was -0.558 tolerances with 2 Q1 devices,
      - 100.0 kohm
      - 4 rppd segments of 0.5 x 48.96 um
 
-The V_B2 divider of the bias cell is 8438 over 12272 ohm, a ratio of 0.5925
+The V_B2 divider of the bias cell is 8463 over 12220 ohm, a ratio of 0.5909
 (``doc/bias.rst``). Predicted figures over the band, with the layout
 allowances of ``[layout]`` (the printout calls them before extraction):
 
@@ -387,52 +446,111 @@ allowances of ``[layout]`` (the printout calls them before extraction):
      - fast_cold
    * - S21, lowest
      - 14 dB or more
-     - 19.22 dB
-     - 16.02 dB
-     - 19.20 dB
+     - 18.59 dB
+     - 15.69 dB
+     - 18.49 dB
    * - NF, highest
      - 2.5 dB or less
-     - 1.49 dB
-     - 2.23 dB
-     - 0.91 dB
+     - 1.55 dB
+     - 2.32 dB
+     - 0.93 dB
    * - S11, highest
      - -10 dB or less
-     - -19.12 dB
-     - -13.12 dB
-     - -13.75 dB
+     - -19.64 dB
+     - -13.89 dB
+     - -14.30 dB
    * - IIP3, lowest
      - -10 dBm or more
-     - -6.99 dBm
-     - -6.71 dBm
-     - -8.18 dBm
+     - -6.62 dBm
+     - -6.04 dBm
+     - -8.11 dBm
    * - vce_wake, highest V_CE with the tone
      - 1.5 V or less
-     - 1.28 V
-     - 1.22 V
-     - 1.31 V
+     - 1.29 V
+     - 1.23 V
+     - 1.32 V
    * - vce_least, Q2 under two tones
      - 0.15 V or more
-     - 0.26 V
+     - 0.27 V
      - 0.37 V
-     - 0.17 V
+     - 0.19 V
+   * - icc_mc_ends, nominal plus three sigma
+     - 6 mA or less
+     -
+     -
+     - 5.98 mA
+   * - s21_low, at the core current less three sigma
+     - 14 dB or more
+     -
+     - 14.81 dB
+     -
+   * - nf_low, at the core current less three sigma
+     - 2.5 dB or less
+     -
+     - 2.40 dB
+     -
+   * - iip3_low, at the core current less three sigma
+     - -10 dBm or more
+     -
+     -
+     - -9.79 dBm
 
-Every row is met at every corner, but not every row with its margin. The
-least slack is -0.059 tolerances, at NF at slow_hot (2.23 dB against the
-2.2 dB that its 0.3 dB margin asks for), and IIP3 at fast_cold is at
--8.18 dBm against the -8 dBm of its margin, -0.059 tolerances as well. Both
-V_CE rows are met with room: the highest V_CE with the tone is 1.31 V at
-fast_cold, 0.09 V under the 1.4 V of its margin, and Q2's least V_CE under
-two tones is 0.17 V at fast_cold, 2.375 V and -40 C. The allowances cost NF:
-the same sizing without them predicts 2.10 dB at slow_hot (the sizing file's
-``[schematic.slow_hot]``). The search reports the best that it found and
-writes it. After extraction NF at slow_hot was 2.36 dB, 0.14 dB inside its
-limit, on an earlier sizing (Figures after extraction), which has not been
-extracted again on this one. With the PTAT reference the core current stays
-near its tt value at both extreme corners (0.992 and 0.906 of it). g_m goes
-with the current over the absolute temperature, and the printout gives it
-as 0.831 of tt at slow_hot, where it is lowest, and 1.166 at fast_cold. At
-slow_hot the MIMs are 10% larger, so the gain tilts from 18.54 dB at
-1.755 GHz to 16.02 dB at 1.98 GHz.
+The printout's mismatch line reads: sigma 5.28% predicted, nominal 5.165 mA
+where highest, 5.983 mA at 3 sigma. Every row is met at every corner, but
+not every row with its margin, and the printout says which:
+
+::
+
+    meets nf at slow_hot only inside its margin: 2.316 dB, 0.184 dB from the limit of 2.5 dB, where the margin is 0.4 dB
+    meets iip3 at fast_cold only inside its margin: -8.112 dBm, 1.888 dBm from the limit of -10 dBm, where the margin is 2 dBm
+    meets icc_mc_ends at fast_cold only inside its margin: 5.983 mA, 0.017 mA from the limit of 6 mA, where the margin is 0.05 mA
+    meets s21_low at slow_hot only inside its margin: 14.811 dB, 0.811 dB from the limit of 14 dB, where the margin is 1.5 dB
+    meets nf_low at slow_hot only inside its margin: 2.402 dB, 0.098 dB from the limit of 2.5 dB, where the margin is 0.4 dB
+    meets iip3_low at fast_cold only inside its margin: -9.789 dBm, 0.211 dBm from the limit of -10 dBm, where the margin is 2 dBm
+
+The least slack is -0.605 tolerances, at nf_low at slow_hot. The
+mismatch bound costs current: the core current at tt fell from 3.875 mA
+(the sizing before it) to 3.580 mA, and with it NF at slow_hot rose from
+2.23 to 2.32 dB in the predictions. NF keeps 0.4 dB of margin in
+``[margins]``, so the search spends the supply current's margin on it: the
+supply current with mismatch reaches 5.983 mA at three sigma, 0.017 mA
+from the row, and IIP3 at fast_cold at the core current less three sigma
+keeps 0.21 dB. The predictions at less three sigma take the whole of the
+spread as a fall of the core current, which is how the PTAT cell and the
+replica move it. The highest V_CE with the tone is 1.32 V at fast_cold, and
+Q2's least V_CE under two tones is 0.19 V at fast_cold, 2.375 V and -40 C.
+After extraction NF at slow_hot is 2.47 dB, 0.03 dB inside its row (Figures
+after extraction, the run of 2026-12-23 on this sizing). g_m goes with the
+current over the absolute temperature, and the printout gives it as 0.872
+of tt at slow_hot, where it is lowest, and 1.128 at fast_cold.
+
+A row out of reach
+~~~~~~~~~~~~~~~~~~
+
+When the best design that the search finds misses a row's limit itself,
+``howtune size`` names each such row in its own units, writes nothing into
+the project and returns 1. With ``--out`` it writes the best design there
+and still returns 1. A row met only inside its margin is named too, and the
+command returns 0. With row icc_mc_ends tightened to 5 mA in a copy of the
+project, the command printed, on 2026-12-23 (its band tables and sizes left
+out)::
+
+    supply current over mismatch: sigma 5.47% predicted, nominal 4.325 mA where highest, 5.035 mA at 3 sigma; rows s21_low, nf_low, iip3_low at the core current less 3 sigma
+    least slack -2.846 tolerances, at icc_mc_ends at fast_cold, after 400 evaluations
+    ...
+    misses icc_mc_ends at fast_cold: 5.035 mA against <= 5 mA, 0.035 mA past the limit
+    misses nf_low at slow_hot: 2.527 dB against <= 2.5 dB, 0.027 dB past the limit
+    misses iip3_low at fast_cold: -10.480 dBm against >= -10 dBm, 0.480 dBm past the limit
+    meets s21 at slow_hot only inside its margin: 14.970 dB, 0.970 dB from the limit of 14 dB, where the margin is 1.5 dB
+    meets nf at slow_hot only inside its margin: 2.416 dB, 0.084 dB from the limit of 2.5 dB, where the margin is 0.3 dB
+    meets iip3 at fast_cold only inside its margin: -8.794 dBm, 1.206 dBm from the limit of -10 dBm, where the margin is 2 dBm
+    meets s21_low at slow_hot only inside its margin: 14.026 dB, 0.026 dB from the limit of 14 dB, where the margin is 1.5 dB
+    howtune size: the best design misses 3 rows (icc_mc_ends at fast_cold, nf_low at slow_hot, iip3_low at fast_cold); nothing was written
+
+and returned 1, and the copy's sizing file, schematics and netlists were as
+before. ``tests/test_size.py`` tightens the row just past and just inside
+the committed design's figure (exit 1 with the row named and the project's
+files unchanged, and exit 0).
 
 Operating point and V_CE
 ------------------------
@@ -448,9 +566,9 @@ L_d and V_D the drop of QD,
     V_CE2 = V_SW - V_D - I (R_cc + R_Ld) - V_B2 + V_BE2
 
 QD runs at Q2's current density, so V_BE2 - V_D stays within a millivolt and
-V_CE2 is nearly (1 - a) V_SW. At tt that is 1.0130 V, less 0.1274 V across
-R_cc and L_d (32.9 ohm), plus 0.0241 V from Q2's base current through R_th
-and -0.0002 V of V_BE2 - V_D: 0.9095 V. Q1's V_CE takes what V_BE2 leaves
+V_CE2 is nearly (1 - a) V_SW, less the drop across R_cc and L_d and plus
+Q2's base current through R_th: 0.919 V at tt in the printout of The chosen
+sizing. Q1's V_CE takes what V_BE2 leaves
 of V_B2, so it falls at -40 C, where V_BE2 rises, and at the low supply.
 
 **Ends.** Each corner is taken at itself and at every combination of the
@@ -459,9 +577,11 @@ supply and temperature ends of the limits file's row vce (2.375 and
 corner's HBT library and its MIM and rppd factors stay. The core current at
 an end follows the corner's own by the PTAT law: T over the body of R_ptat
 with rppd's temperature coefficient, and I_C1's division by
-1 + (N + 1) / beta, with the bias cell's replica ratio N = 50
-(``bias.temperature_spread``). It runs from 2.80 mA (slow_hot, -40 C) to
-5.13 mA (fast_cold, 85 C), and the supply does not move it in the model.
+1 + (N + 1) / beta, with the bias cell's replica ratio N = 25
+(``bias.temperature_spread``). On the present sizing it runs from 2.60 mA
+(slow_hot, -40 C) to 4.65 mA (fast_cold, 85 C), as ``Sizer.ends`` gives it
+in a run made for this guide on 2026-12-23, and the supply does not move it
+in the model.
 
 **Swing.** The collector swing is the amplitude of V_CE for one -30 dBm
 tone (Collector swing in Equations). At each end:
@@ -490,82 +610,82 @@ sizing:
      - peak
    * - tt
      - 0.660
-     - 0.909
-     - 0.267
-     - 0.374
-     - 1.176
+     - 0.919
+     - 0.269
+     - 0.380
+     - 1.187
    * - tt, 2.375 V, -40 C
      - 0.542
-     - 0.872
-     - 0.303
-     - 0.264
-     - 1.175
+     - 0.883
+     - 0.304
+     - 0.273
+     - 1.187
    * - tt, 2.375 V, 85 C
-     - 0.623
-     - 0.851
-     - 0.242
-     - 0.366
-     - 1.093
+     - 0.624
+     - 0.859
+     - 0.244
+     - 0.368
+     - 1.103
    * - tt, 2.625 V, -40 C
-     - 0.691
-     - 0.974
-     - 0.303
-     - 0.366
-     - 1.277
+     - 0.689
+     - 0.985
+     - 0.304
+     - 0.375
+     - 1.289
    * - tt, 2.625 V, 85 C
      - 0.772
-     - 0.953
-     - 0.242
-     - 0.467
-     - 1.195
-   * - slow_hot
-     - 0.598
-     - 0.885
-     - 0.182
-     - 0.479
-     - 1.067
-   * - slow_hot, 2.375 V, -40 C
-     - 0.533
-     - 0.883
-     - 0.236
-     - 0.372
-     - 1.119
-   * - slow_hot, 2.625 V, -40 C
-     - 0.681
-     - 0.985
-     - 0.236
-     - 0.474
-     - 1.221
-   * - slow_hot, 2.625 V, 85 C
-     - 0.747
-     - 0.987
-     - 0.182
-     - 0.580
-     - 1.169
-   * - fast_cold
-     - 0.697
-     - 0.965
-     - 0.345
-     - 0.275
-     - 1.310
-   * - fast_cold, 2.375 V, -40 C
-     - 0.549
-     - 0.863
-     - 0.345
-     - 0.172
-     - 1.209
-   * - fast_cold, 2.375 V, 85 C
-     - 0.640
-     - 0.825
-     - 0.290
+     - 0.960
      - 0.245
-     - 1.115
-   * - fast_cold, 2.625 V, 85 C
-     - 0.789
-     - 0.927
+     - 0.469
+     - 1.205
+   * - slow_hot
+     - 0.597
+     - 0.888
+     - 0.189
+     - 0.467
+     - 1.076
+   * - slow_hot, 2.375 V, -40 C
+     - 0.532
+     - 0.891
+     - 0.240
+     - 0.374
+     - 1.131
+   * - slow_hot, 2.625 V, -40 C
+     - 0.680
+     - 0.993
+     - 0.240
+     - 0.476
+     - 1.234
+   * - slow_hot, 2.625 V, 85 C
+     - 0.745
+     - 0.990
+     - 0.189
+     - 0.569
+     - 1.179
+   * - fast_cold
+     - 0.696
+     - 0.978
+     - 0.344
+     - 0.289
+     - 1.323
+   * - fast_cold, 2.375 V, -40 C
+     - 0.548
+     - 0.876
+     - 0.345
+     - 0.187
+     - 1.221
+   * - fast_cold, 2.375 V, 85 C
+     - 0.642
+     - 0.838
      - 0.290
-     - 0.347
-     - 1.217
+     - 0.258
+     - 1.128
+   * - fast_cold, 2.625 V, 85 C
+     - 0.790
+     - 0.940
+     - 0.290
+     - 0.360
+     - 1.229
 
 The sizing file holds these columns as the ``[vce.CORNER]`` tables (ends,
 vce1, vce2, swing, least and peak), and the corner's figures as
@@ -576,19 +696,19 @@ divider puts Q1 at 0.66 V at tt with the sizing file's ratio, V_CE2 against
 the hand calculation above within 2 mV at the three corners, and the PTAT
 spread against a hand value. It then runs the dc testbench (``benches/dc.sp``
 on the top cell ``lna``, with its bias cell) at all 13 points and holds V_CE
-within 40 mV and the core current within 5%. In its run for this guide
-V_CE differed by 12 mV at most (Q1 at slow_hot, 2.625 V, 85 C: 0.747 V
-against 0.735 V) and the core current by 3.6% at most (fast_cold, 2.375 V,
--40 C: 3.510 mA against 3.389 mA). The model's current is 2.3 to 3.6% high
-at every -40 C point.
+within 40 mV and the core current within 5%. In its run for this guide on
+the present sizing (2026-12-23) V_CE differed by 9 mV at most (Q1 at
+slow_hot, 2.625 V, 85 C: 0.745 V against 0.736 V) and the core current by
+4.4% at most (slow_hot, 2.375 V, -40 C: 2.600 mA against 2.490 mA). The
+model's current is 1.8 to 4.4% high at every -40 C point.
 
 ``tests/test_safe_bench.py`` runs the safe bench (``benches/safe.sp``) on
 ``lna`` at tt and holds its safe input level, within 1.5 dB, against the
 level by hand at which the swing at -30 dBm, growing as the square root of
 the power, would take Q2 from its DC V_CE to 1.5 V. In its run for this
-guide the bench's swing at 1.845 GHz was 0.259 V on a V_CE2 of 0.911 V,
-against 0.267 V on 0.909 V predicted, and its safe level there was
--22.89 dBm against -22.88 dBm by hand. No test holds the sizing's swing or
+guide on the present sizing the bench's swing at 1.845 GHz was 0.257 V on a
+V_CE2 of 0.921 V, against 0.269 V on 0.919 V predicted, and its safe level
+there was -22.99 dBm against -22.95 dBm by hand. No test holds the sizing's swing or
 its vce_wake figure against a bench.
 
 Held against ngspice
@@ -603,7 +723,8 @@ seven frequencies, S11 on its highest value over the band (its nulls move by
 tens of dB), and IIP3 at the pair 1.84 and 1.85 GHz, from a two-tone
 transient of -30 dBm tones read by ``benches/ip3.py`` over one 100 ns
 period of the spacing. The figures come from a run of ``pytest
-tests/test_hold.py -s`` on the present sizing, made for this guide.
+tests/test_hold.py -s`` on the present sizing, made for this guide on
+2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -614,24 +735,24 @@ tests/test_hold.py -s`` on the present sizing, made for this guide.
      - Largest difference
      - Tolerance
    * - S21, 1.71 to 1.98 GHz
-     - 19.22 to 20.52 dB
-     - 18.95 to 20.24 dB
+     - 18.59 to 19.82 dB
+     - 18.32 to 19.54 dB
      - 0.28 dB
      - 1.5 dB
    * - S11, highest
-     - -19.12 dB
-     - -18.10 dB
-     - 1.02 dB
+     - -19.64 dB
+     - -18.59 dB
+     - 1.06 dB
      - 3 dB
    * - NF, 1.71 to 1.98 GHz
-     - 1.30 to 1.49 dB
      - 1.34 to 1.55 dB
-     - 0.06 dB
+     - 1.39 to 1.62 dB
+     - 0.07 dB
      - 0.5 dB
    * - IIP3 at 1.84/1.85 GHz
-     - -6.33 dBm
-     - -5.11 dBm
-     - 1.21 dB
+     - -5.98 dBm
+     - -4.73 dBm
+     - 1.24 dB
      - 3 dB
 
 The IIP3 prediction is not calibrated and lies on the safe side. S21 is
@@ -639,7 +760,7 @@ predicted 0.27 to 0.28 dB high. In an ngspice operating point of the tt
 testbench of an earlier sizing, each Q1 device carried 0.760 mA, against
 0.782 mA in the equations, because the DC drop across L_e lowers Q1's V_BE,
 which the equations leave out; that has not been run again on the present
-sizing. NF is predicted 0.04 to 0.06 dB low. The equations have no noise of
+sizing. NF is predicted 0.05 to 0.07 dB low. The equations have no noise of
 the VBIC model's parasitic base resistance rbp, which gave 1.0% of the
 output noise (0.04 dB of NF) in an ngspice noise breakdown of that earlier
 tt testbench at 1.845 GHz.
@@ -691,8 +812,7 @@ the sizing file's ``[schematic.*]`` predictions, which ``howtune size``
 works out for the same sizing without the allowances. CI runs it after
 signoff and fails when a figure at tt lies outside the tolerance of
 ``spec/lna.toml``; the other two corners are printed only. Its output after
-the signoff run of commit 0f47c3c, whose sizing is the earlier one, before
-QD; it has not been run again on the present sizing:
+the signoff run of 2026-12-23 on the present sizing:
 
 .. list-table::
    :header-rows: 1
@@ -703,29 +823,29 @@ QD; it has not been run again on the present sizing:
      - fast_cold, bench / predicted
      - Tolerance
    * - S21, lowest
-     - 18.27 / 18.31 dB
-     - 17.64 / 17.67 dB
-     - 17.54 / 17.65 dB
+     - 17.70 / 17.80 dB
+     - 16.94 / 17.10 dB
+     - 17.08 / 17.22 dB
      - 1.5 dB
    * - NF, highest
-     - 1.43 / 1.39 dB
-     - 2.16 / 2.10 dB
-     - 0.86 / 0.83 dB
+     - 1.50 / 1.45 dB
+     - 2.26 / 2.18 dB
+     - 0.90 / 0.87 dB
      - 0.5 dB
    * - S11, highest
-     - -19.30 / -19.37 dB
-     - -13.28 / -13.41 dB
-     - -13.53 / -13.36 dB
+     - -19.08 / -19.46 dB
+     - -13.48 / -13.86 dB
+     - -14.38 / -14.05 dB
      - 3 dB
    * - IIP3, lowest of three pairs
-     - -7.01 / -7.70 dBm
-     - -6.88 / -7.47 dBm
-     - -7.91 / -8.63 dBm
+     - -6.41 / -7.18 dBm
+     - -5.72 / -6.62 dBm
+     - -7.74 / -8.55 dBm
      - 3 dB
 
-On that sizing, with the real bias, every prediction lay within 0.18 dB of
-the benches but IIP3, which was predicted 0.6 to 0.7 dB low at every corner,
-on the safe side.
+With the real bias every prediction lies within 0.16 dB of the benches but
+S11 (within 0.39 dB) and IIP3, which is predicted 0.8 to 0.9 dB low at every
+corner, on the safe side.
 
 Speed
 -----

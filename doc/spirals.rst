@@ -33,23 +33,23 @@ present sizing gives:
      - base inductor L_g
      - 12.5
      - 2.1
-     - 203.90
+     - 196.43
      - 4
-     - 6.63 nH, 10.9
+     - 6.36 nH, 10.8
    * - ``le``
      - degeneration L_e
      - 25
      - 2.1
-     - 238.50
+     - 265.08
      - 1
-     - 0.564 nH, 7.3
+     - 0.640 nH, 7.6
    * - ``ld``
      - load L_d
      - 10
      - 2.1
-     - 170.13
+     - 175.58
      - 4
-     - 5.54 nH, 8.7
+     - 5.74 nH, 8.8
 
 The trace widths of the sizing end at 25 um, because the corners of a wider
 trace break the kit's slit rule for TopMetal2 (Slt.c.TM2).
@@ -238,11 +238,12 @@ netgen run on the own netlists (``build/signoff/lna/cells/CELL/given``)
 ends with "Circuits match uniquely" for each. Its pex bar, that the
 netlist holds at least half of the capacitance that Magic finds, cannot be
 met. Magic, given the whole layout, counts the spiral's own metal as wiring
-(149.7 fF for ``lg``), and that capacitance sits inside the inductor model as
+(145.7 fF for ``lg``), and that capacitance sits inside the inductor model as
 its oxide capacitance. The three pex items therefore stand in
 ``signoff/pending`` with reasons that begin with ``tool:``. In their place,
 ``tests/test_spiral.py`` runs Magic on the whole layout and holds the
-model's oxide capacitance plus the netlist's wiring to it within 15%:
+model's oxide capacitance plus the netlist's wiring to it within 15%. Its
+run of 2026-12-23 on the present sizing gave:
 
 .. list-table::
    :header-rows: 1
@@ -252,16 +253,16 @@ model's oxide capacitance plus the netlist's wiring to it within 15%:
      - Model oxide (fF)
      - Own netlist wiring (fF)
    * - ``lg``
-     - 149.72
-     - 149.95
+     - 145.72
+     - 145.95
      - 0.054
    * - ``le``
-     - 77.07
-     - 79.32
+     - 84.19
+     - 86.43
      - 0.156
    * - ``ld``
-     - 100.42
-     - 100.36
+     - 102.77
+     - 102.70
      - 0.043
 
 Geometry check

@@ -13,13 +13,19 @@ from howtune.schematic import Instance
 CELL = "bias"
 PORTS = (("VCC", "inout"), ("EN", "in"), ("GND", "inout"), ("VSW", "out"), ("VB1", "out"), ("VB2", "out"))
 
-# PTAT cell: emitter ratio, and the forward ideality nf of the kit's npn13G2 model card
+# PTAT cell: emitter ratio, QA's count of npn13G2 (the other side has PTAT_RATIO times as many), and the
+# forward ideality nf of the kit's npn13G2 model card. The kit gives every npn13G2 instance 10% of area
+# mismatch whatever its Nx, so only the count of instances averages it: four QA and 32 Q8 spread I_0
+# half as much as one QA and eight Q8, in a 6 x 6 common-centroid square. Nine and 72 left the operating
+# point of 7 in 300 mismatch samples at fast_cold, 2.625 V, 85 C without convergence in ngspice.
 PTAT_RATIO = 8
+PTAT_DEVICES = 4
 IDEALITY = 1.018
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
-# replica: one npn13G2 of one emitter against Q1's bank
+# replica: two npn13G2 of one emitter each against Q1's bank, for the same reason
 REPLICA_NX = 1
+REPLICA_DEVICES = 2
 
 # drawn widths of the bias resistors
 R_PTAT_WIDTH = 1e-6
@@ -38,7 +44,8 @@ UNITS = {
     "logic_p": ("sg13_hv_pmos", 1.0, 1.0, 1),
     "logic_n": ("sg13_hv_nmos", 1.0, 1.0, 1),
     "kick_n": ("sg13_hv_nmos", 1.0, 4.0, 1),
-    "mirror_n": ("sg13_lv_nmos", 4.0, 2.0, 1),
+    "mirror_n": ("sg13_lv_nmos", 8.0, 4.0, 1),
+    "boost_n": ("sg13_lv_nmos", 4.0, 2.0, 1),
     "ready_n": ("sg13_hv_nmos", 1.0, 4.0, 1),
     "precharge_n": ("sg13_hv_nmos", 1.0, 0.45, 1),
     "boost_p": ("sg13_hv_pmos", 90.0, 0.5, 10),
@@ -89,9 +96,18 @@ class Bias:
         return count * self.turnaround * self.mirror * reference / (1 + (count + 1) / beta)
 
 
+def replica_ratio(q1_devices):
+    """N, the emitters of Q1's bank over the replica's."""
+    emitters = q1_devices * cascode.NX
+    if emitters % (REPLICA_NX * REPLICA_DEVICES):
+        raise CascodeError(f"{q1_devices} Q1 devices of Nx = {cascode.NX} do not divide among "
+                           f"{REPLICA_DEVICES} replica devices of Nx = {REPLICA_NX}")
+    return emitters // (REPLICA_NX * REPLICA_DEVICES)
+
+
 def design(sizing, table, setting, corner, inputs):
     """Bias sizes that give the sizing's core current at tt and V_B2 under Q2's base current."""
-    count = sizing.q1_devices * cascode.NX // REPLICA_NX
+    count = replica_ratio(sizing.q1_devices)
     q1 = table.device(corner.device, corner.temperature, cascode.NX, setting.vce_q1,
                       sizing.current / sizing.q1_devices)
     beta = q1["beta"]
@@ -125,12 +141,31 @@ def design(sizing, table, setting, corner, inputs):
                 c_replica=Mim.realise(inputs["replica_bypass"]))
 
 
+def mismatch_sigma(mismatch, q1_devices, core_current, supply_current, beta, r_b, temperature=27.0,
+                   ptat_devices=PTAT_DEVICES, replica_devices=REPLICA_DEVICES):
+    """Relative sigma of the supply current over mismatch, from the kit's HBT area mismatch and the groups
+    measured at tt.
+
+    The kit gives each npn13G2 instance its own area error whatever its Nx. The PTAT pair turns it into
+    I_0 through delta V_BE = nf V_T ln(8), so its term is sigma_a sqrt(1/m + 1/(8 m)) / ln(8) for m QA.
+    The replica's error reaches Q1's V_BE, which R_b over beta and Q1's own resistances degenerate, so
+    its term is sigma_a sqrt(1/r + 1/q1) V_T / (V_T + I_C1 (R_b / beta + R_e)) of I_C1. Every other group
+    is taken as it was measured."""
+    area = mismatch["area"]
+    ptat = area * math.sqrt(1 / ptat_devices + 1 / (PTAT_RATIO * ptat_devices)) / math.log(PTAT_RATIO)
+    thermal = IDEALITY * BOLTZMANN_OVER_CHARGE * (temperature + KELVIN)
+    degeneration = thermal / (thermal + core_current * (r_b / beta + mismatch["emitter"]))
+    replica = (area * math.sqrt(1 / replica_devices + 1 / q1_devices) * degeneration
+               * core_current / supply_current)
+    return math.sqrt(ptat ** 2 + replica ** 2 + mismatch["other"] ** 2)
+
+
 def temperature_spread(table, corner, temperature, q1_devices, device_current):
     """Core current at another temperature against a corner's own, by the PTAT reference and beta.
 
     I_0 = nf V_T ln(8) / R_ptat follows T over R_ptat's body, and I_C1 carries the replica's
     (N + 1) / beta term, with beta taken at the corner's current per Q1 device."""
-    count = q1_devices * cascode.NX // REPLICA_NX + 1
+    count = replica_ratio(q1_devices) + 1
     resistor = ((1 + cascode.RPPD_TC_SHEET * (corner.temperature - 27.0))
                 / (1 + cascode.RPPD_TC_SHEET * (temperature - 27.0)))
     beta = {value: table.device(corner.device, value, cascode.NX, 0.8, device_current)["beta"]
@@ -183,8 +218,9 @@ def instances(bias):
     mos("MPB", "ptat_p", "PG", "PG", "VSW", "VSW")
     mos("MDA", "stack_n", "XA", "XA", "B", "GND")
     mos("MDB", "stack_n", "PG", "XA", "C8", "GND")
-    hbt("QA", "B", "B", "GND")
-    for index in range(1, PTAT_RATIO + 1):
+    for index in range(1, PTAT_DEVICES + 1):
+        hbt(f"QA_{index}", "B", "B", "GND")
+    for index in range(1, PTAT_RATIO * PTAT_DEVICES + 1):
         hbt(f"Q8_{index}", "C8", "B", "E8")
     resistors("RPTAT", bias.r_ptat, "E8", "GND")
 
@@ -219,7 +255,8 @@ def instances(bias):
 
     # Replica with N R_b in its base. N R_b makes QR look inductive from VB1, and with the base network of
     # Q1 it rang near 70 MHz with K below 1 at the input, so a MIM bypasses it above a few MHz.
-    hbt("QR", "VB1", "BR", "GND")
+    for index in range(1, REPLICA_DEVICES + 1):
+        hbt(f"QR_{index}", "VB1", "BR", "GND")
     resistors("RN", bias.r_replica, "VB1", "BR")
     mims("CRN", bias.c_replica, "VB1", "BR")
 
@@ -257,7 +294,7 @@ def instances(bias):
     mos("MBT", "enable_n", "BD", "BST", "G0", "GND")
     mos("MBD", "enable_n", "G0", "BST", "DB", "GND")
     for index in range(1, bias.boost + 1):
-        mos(f"MB_{index}", "mirror_n", "DB", "G0", "GND", "GND")
+        mos(f"MB_{index}", "boost_n", "DB", "G0", "GND", "GND")
     return found
 
 

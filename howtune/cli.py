@@ -88,7 +88,10 @@ def size(args):
         out = pathlib.Path(args.out) if args.out else None
         sizing.run(args.spec, band,
                    sizing_path=out / "cascode_sizing.toml" if out else None,
-                   schematic_folder=out, netlist_folder=out, command=" ".join(words))
+                   schematic_folder=out, netlist_folder=out, command=" ".join(words), write_on_miss=out is not None)
+    except sizing.RowMissed as error:
+        print(f"howtune size: {error}", file=sys.stderr)
+        return 1
     except (specification.SpecError, characterisation.CharError, cascode.CascodeError,
             schematic.SchematicError, ngspice.SimulationError) as error:
         print(f"howtune size: {error}", file=sys.stderr)

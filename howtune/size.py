@@ -22,6 +22,12 @@ SPACING = 10e6
 # wake-up is taken, since it passes through every current up to the final one
 VCE = specs.VCE_ROW
 LEAST = "vce_least"
+
+# Rows that fall with the core current, held at nominal less the mismatch's sigmas at the corner where
+# each is lowest, and the corner whose highest end sets the supply current over mismatch
+LOW = "_low"
+LOW_ROWS = {"slow_hot": ("s21", "nf"), "fast_cold": ("iip3",)}
+SUPPLY_CORNER = "fast_cold"
 WAKE_FRACTIONS = (0.5, 1.0)
 
 # widths of the drawn resistors: R_b, R_stab, R_cc and the bleed
@@ -176,6 +182,10 @@ class Sizer:
                              "s21_band": cascode.db(s21), "s11_band": cascode.db(s11), "nf_band": nf,
                              "iip3_pairs": iip3, VCE: max(end["peak"] for end in ends),
                              LEAST: min(end["least"] for end in ends), "ends": ends}
+            if name in LOW_ROWS:
+                results[name].update(self.low_figures(sizing, name, setting))
+            if name == SUPPLY_CORNER:
+                results[name]["icc_nominal"], results[name][specs.SUPPLY_ROW] = self.supply(sizing)
         return results
 
     def ends(self, sizing, name):
@@ -222,19 +232,70 @@ class Sizer:
         return found
 
     def rows(self):
-        """The specification's rows, and Q2's least V_CE under two tones, which holds IIP3 off saturation."""
+        """The specification's rows, Q2's least V_CE under two tones, which holds IIP3 off saturation, the
+        supply current over mismatch, and the rows that fall with the current at nominal less its sigmas."""
         least = specs.Row(LEAST, self.spec.tone["least_vce"], "min", 0.0, self.spec.vce.tolerance)
-        return {**self.spec.rows, VCE: self.spec.vce, LEAST: least}
+        low = {}
+        for names in LOW_ROWS.values():
+            for name in names:
+                low[f"{name}{LOW}"] = dataclasses.replace(self.spec.rows[name], name=f"{name}{LOW}")
+        return {**self.spec.rows, VCE: self.spec.vce, LEAST: least, specs.SUPPLY_ROW: self.spec.supply, **low}
+
+    def judged(self, name):
+        """Corners at which a row is judged: the mismatch rows at their own, every other at all."""
+        if name == specs.SUPPLY_ROW:
+            return (SUPPLY_CORNER,)
+        found = tuple(corner for corner, names in LOW_ROWS.items() if name in (f"{row}{LOW}" for row in names))
+        return found or tuple(self.corners)
 
     def score(self, figures):
-        """Least slack of any row at any corner, in units of the row's tolerance, and where it is."""
+        """Least slack of any row at any corner, in units of the row's tolerance, and where it is.
+
+        A row past its limit itself ranks below every row that meets its limit: its slack is taken
+        further down by the largest margin of any row in that row's tolerances, so that the search never
+        trades an outright miss of a row with a small margin for the margin of another."""
+        rows = self.rows()
+        floor = max(row.margin / row.tolerance for row in rows.values())
         worst = None
-        for corner, values in figures.items():
-            for name, row in self.rows().items():
-                slack = row.slack(values[name]) / row.tolerance
+        for name, row in rows.items():
+            for corner in self.judged(name):
+                value = figures[corner][name]
+                slack = row.slack(value) / row.tolerance
+                if row.slack(value) + row.margin < 0:
+                    slack -= floor
                 if worst is None or slack < worst[0]:
                     worst = (slack, name, corner)
         return worst
+
+    def sigma(self, sizing):
+        """Relative sigma of the supply current over mismatch, taken at tt for every corner."""
+        tt = self.corners["tt"]
+        beta = self.table.device(tt.device, tt.temperature, cascode.NX, self.spec.vce_q1,
+                                 sizing.current / sizing.q1_devices)["beta"]
+        return biases.mismatch_sigma(self.spec.mismatch, sizing.q1_devices, sizing.current,
+                                     sizing.current + self.spec.bias_current, beta, sizing.r_b.resistance(),
+                                     tt.temperature)
+
+    def supply(self, sizing):
+        """Nominal supply current where it is highest, and that plus the sizing's sigmas of mismatch."""
+        nominal = sizing.current * self.spec.highest_spread + self.spec.bias_current
+        return nominal, nominal * (1 + self.spec.mismatch["sigmas"] * self.sigma(sizing))
+
+    def low_figures(self, sizing, name, setting):
+        """The rows of LOW_ROWS at a corner with its core current at nominal less the sizing's sigmas."""
+        corner = self.corners[name]
+        low = dataclasses.replace(corner, current=corner.current * (1 - self.spec.mismatch["sigmas"] * self.sigma(sizing)))
+        found = {}
+        names = LOW_ROWS[name]
+        if "s21" in names or "s11" in names:
+            s11, s21 = cascode.small_signal(sizing, low, self.table, setting, self.frequencies)
+            found["s21" + LOW], found["s11" + LOW] = float(cascode.db(s21).min()), float(cascode.db(s11).max())
+        if "nf" in names:
+            found["nf" + LOW] = float(cascode.noise_figure(sizing, low, self.table, setting, self.frequencies).max())
+        if "iip3" in names:
+            found["iip3" + LOW] = float(min(cascode.intercept(sizing, low, self.table, setting, first, second)
+                                            for first, second in self.pairs))
+        return {key: value for key, value in found.items() if key[:-len(LOW)] in names}
 
     def evaluate(self, q1, variables):
         self.evaluations += 1
@@ -470,6 +531,16 @@ def sizing_text(sizer, sizing, figures, command, bias):
                   f"nf_db = {toml_value(list(values['nf_band']))}",
                   f"iip3_pairs = {toml_value([list(pair) for pair in sizer.pairs])}",
                   f"iip3_dbm = {toml_value(list(values['iip3_pairs']))}"]
+    nominal, high = sizer.supply(sizing)
+    lines += ["", "# supply current over mismatch where it is highest: the predicted relative sigma, the nominal and",
+              "# the nominal plus the sigmas, in A; and the rows that fall with the current at nominal less the sigmas",
+              "[mismatch]",
+              f"sigma = {toml_value(sizer.sigma(sizing))}",
+              f"sigmas = {toml_value(spec.mismatch['sigmas'])}",
+              f"icc_nominal = {toml_value(nominal)}",
+              f"icc_high = {toml_value(high)}"]
+    for corner_name, names in LOW_ROWS.items():
+        lines += [f"{name}{LOW}_{corner_name} = {toml_value(figures[corner_name][name + LOW])}" for name in names]
     # the same sizing without the layout allowances, as the benches of a schematic see it
     bare = sizer.figures(sizing, dataclasses.replace(sizer.setting, layout=()))
     lines += ["", "# predictions of the schematic alone, without the layout allowances"]
@@ -507,16 +578,65 @@ def read_sizing(path, cut=False):
 
 # Command
 
+UNITS = {"s21": ("dB", 1.0), "s11": ("dB", 1.0), "nf": ("dB", 1.0), "iip3": ("dBm", 1.0), VCE: ("V", 1.0),
+         LEAST: ("V", 1.0), specs.SUPPLY_ROW: ("mA", 1e3)}
+
+
+def unit_of(name):
+    """Unit and scale of a row's figure as printed: a row at nominal less sigma takes its row's."""
+    return UNITS[name[:-len(LOW)] if name.endswith(LOW) else name]
+
+
+def misses(sizer, figures):
+    """Rows that the figures miss, and rows that they meet only inside their margins, each as
+    (row, corner, figure, limit, by how much past the limit or inside the margin, unit)."""
+    missed, inside = [], []
+    for name, row in sizer.rows().items():
+        unit, scale = unit_of(name)
+        for corner in sizer.judged(name):
+            value = figures[corner][name]
+            past = value - row.limit if row.sense == "max" else row.limit - value
+            entry = (name, corner, value * scale, row.limit * scale, abs(past) * scale, unit)
+            if past > 0:
+                missed.append(entry)
+            elif row.slack(value) < 0:
+                inside.append(entry)
+    return missed, inside
+
+
+def miss_lines(sizer, figures):
+    missed, inside = misses(sizer, figures)
+    lines = []
+    for entry in missed:
+        name, corner, value, limit, by, unit = entry
+        sense = ">=" if sizer.rows()[name].sense == "min" else "<="
+        lines.append(f"misses {name} at {corner}: {value:.3f} {unit} against {sense} {limit:g} {unit}, "
+                     f"{by:.3f} {unit} past the limit")
+    for entry in inside:
+        name, corner, value, limit, by, unit = entry
+        row = sizer.rows()[name]
+        lines.append(f"meets {name} at {corner} only inside its margin: {value:.3f} {unit}, {by:.3f} {unit} from "
+                     f"the limit of {limit:g} {unit}, where the margin is {row.margin * unit_of(name)[1]:g} {unit}")
+    return lines
+
+
 def report_lines(sizer, sizing, figures):
     spec = sizer.spec
     corners = list(figures)
     lines = ["predicted figures over the band, before extraction:",
-             f"{'row':<9}{'limit':>9}" + "".join(f"{name:>12}" for name in corners)]
-    units = {"s21": "dB", "s11": "dB", "nf": "dB", "iip3": "dBm", VCE: "V", LEAST: "V"}
+             f"{'row':<13}{'limit':>10}" + "".join(f"{name:>12}" for name in corners)]
     for name, row in sizer.rows().items():
-        bound = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"
-        lines.append(f"{name:<9}{bound:>9}" + "".join(f"{figures[corner][name]:>8.2f} {units[name]:<3}"
-                                                     for corner in corners))
+        unit, scale = unit_of(name)
+        bound = f"{'>=' if row.sense == 'min' else '<='} {row.limit * scale:g}"
+        cells = "".join(f"{figures[corner][name] * scale:>8.2f} {unit:<3}" if corner in sizer.judged(name)
+                        else f"{'':>12}" for corner in corners)
+        lines.append(f"{name:<13}{bound:>10}" + cells)
+    sigma = sizer.sigma(sizing)
+    nominal, high = sizer.supply(sizing)
+    lines.append(f"supply current over mismatch: sigma {sigma * 100:.2f}% predicted, nominal {nominal * 1e3:.3f} mA "
+                 f"where highest, {high * 1e3:.3f} mA at {spec.mismatch['sigmas']:g} sigma; "
+                 f"rows {', '.join(name + LOW for names in LOW_ROWS.values() for name in names)} at the core "
+                 f"current less {spec.mismatch['sigmas']:g} sigma")
     score, row, corner = sizer.score(figures)
     lines.append(f"least slack {score:+.3f} tolerances, at {row} at {corner}, after {sizer.evaluations} evaluations")
     lines.append(f"{'band':<20}" + "".join(f"{frequency / 1e9:>7.3f}" for frequency in sizer.frequencies) + " GHz")
@@ -558,13 +678,18 @@ def report_lines(sizer, sizing, figures):
     return lines
 
 
+class RowMissed(CascodeError):
+    """The best design misses a row's limit."""
+
+
 def run(spec_path, band=None, sizing_path=None, schematic_folder=None, netlist_folder=None, command="howtune size",
-        report=print):
+        report=print, write_on_miss=False):
     """Size the signal path and the bias cell, and write the sizing file, both schematics, their symbols
     and their netlists.
 
     Everything is checked and rendered before the first file is written, and a failed netlist takes
-    back the sizing file, schematics and symbols that were written.
+    back the sizing file, schematics and symbols that were written. When the best design misses a
+    row's limit, nothing is written unless write_on_miss, and RowMissed names the rows either way.
     """
     root = pathlib.Path(__file__).resolve().parent.parent
     spec = specs.read(spec_path, band=band)
@@ -591,6 +716,14 @@ def run(spec_path, band=None, sizing_path=None, schematic_folder=None, netlist_f
     bias_symbol = schematic.render_symbol(biases.CELL, bias_ports)
     text = sizing_text(sizer, sizing, figures, command, bias)
 
+    # Stop before writing when a row's limit is predicted to miss
+    missed, _ = misses(sizer, figures)
+    if missed and not write_on_miss:
+        for line in report_lines(sizer, sizing, figures) + miss_lines(sizer, figures):
+            report(line)
+        raise RowMissed(f"the best design misses {len(missed)} row{'s' if len(missed) > 1 else ''} "
+                        f"({', '.join(f'{name} at {corner}' for name, corner, *_ in missed)}); nothing was written")
+
     sizing_path = pathlib.Path(sizing_path or root / "spec" / "cascode_sizing.toml")
     schematic_folder = pathlib.Path(schematic_folder or root / "xschem")
     netlist_folder = pathlib.Path(netlist_folder or root / "build" / "netlist")
@@ -611,7 +744,7 @@ def run(spec_path, band=None, sizing_path=None, schematic_folder=None, netlist_f
             else:
                 path.write_bytes(content)
         raise
-    for line in report_lines(sizer, sizing, figures):
+    for line in report_lines(sizer, sizing, figures) + miss_lines(sizer, figures):
         report(line)
     report(f"bias: I_0 {bias.reference * 1e6:.2f} uA from R_ptat {bias.r_ptat.resistance():.0f} ohm, "
            f"N = {bias.replica_ratio}, k = {bias.mirror}, p = {bias.turnaround}, beta {bias.beta:.0f}, "
@@ -624,4 +757,7 @@ def run(spec_path, band=None, sizing_path=None, schematic_folder=None, netlist_f
            f"{math.log(2) * bias.r_boost.resistance() * bias.c_delay.capacitance() * 1e9:.0f} ns")
     report(f"size: wrote {sizing_path}, the schematics and symbols of {CELL} and {biases.CELL} in {schematic_folder}, "
            f"{netlist} and {bias_netlist}")
+    if missed:
+        raise RowMissed(f"the best design, written to {sizing_path}, misses {len(missed)} "
+                        f"row{'s' if len(missed) > 1 else ''} ({', '.join(f'{name} at {corner}' for name, corner, *_ in missed)})")
     return sizer, sizing, figures

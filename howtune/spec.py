@@ -7,6 +7,12 @@ import tomllib
 
 ROWS = ("s21", "nf", "s11", "iip3")
 
+# supply current over mismatch where it is highest, held by the sizing at nominal plus some sigma
+SUPPLY_ROW = "icc_mc_ends"
+
+# relative sigma of the supply current at tt by matched group, with the device counts it was taken at
+MISMATCH = ("area", "emitter", "other", "sigmas")
+
 # HBT V_CE with the wake bench's tone, held by the sizing at every corner and supply and temperature end
 VCE_ROW = "vce_wake"
 CORNERS = ("tt", "slow_hot", "fast_cold")
@@ -71,7 +77,6 @@ class Spec:
     b2_feed: float
     supply_limit: float
     bias_current: float
-    current_margin: float
     rows: dict
     corners: dict
     highest_current: float
@@ -83,12 +88,18 @@ class Spec:
     vce: Row = None
     ends: tuple = ()
     tone: dict = dataclasses.field(default_factory=dict)
+    mismatch: dict = dataclasses.field(default_factory=dict)
+    supply: Row = None
+
+    @property
+    def highest_spread(self):
+        return max([self.highest_current] + [corner.current for corner in self.corners.values()])
 
     @property
     def current_ceiling(self):
-        """Highest core current at tt that keeps the supply current under its row where the core current is highest."""
-        spread = max([self.highest_current] + [corner.current for corner in self.corners.values()])
-        return (self.supply_limit - self.bias_current - self.current_margin) / spread
+        """Highest core current at tt that keeps the nominal supply current under its row where the core current
+        is highest; the supply row over mismatch then holds the sizing below it."""
+        return (self.supply_limit - self.bias_current) / self.highest_spread
 
 
 def table(data, key, where):
@@ -157,9 +168,11 @@ def read_limits(path):
             rows["icc"] = ("max", number(entry, "max", f"{path}: row icc"))
         if entry.get("name") == VCE_ROW and "max" in entry:
             rows[VCE_ROW] = ("max", number(entry, "max", f"{path}: row {VCE_ROW}"))
+        if entry.get("name") == SUPPLY_ROW and "max" in entry:
+            rows[SUPPLY_ROW] = ("max", number(entry, "max", f"{path}: row {SUPPLY_ROW}"))
         if entry.get("name") == "vce":
             ends = supply_ends(entry.get("at"), f"{path}: row vce")
-    missing = [name for name in ROWS + ("icc", VCE_ROW) if name not in rows] + (["vce"] if ends is None else [])
+    missing = [name for name in ROWS + ("icc", VCE_ROW, SUPPLY_ROW) if name not in rows] + (["vce"] if ends is None else [])
     if missing:
         raise SpecError(f"{path}: no row {missing[0]}")
     corners = {}
@@ -196,7 +209,8 @@ def read(path, root=None, band=None):
     data = load_toml(path)
     where = str(path)
     check_keys(data, ("limits", "characterisation", "band", "ports", "operating_point", "current",
-                      "spread", "margins", "tolerances", "fixed", "bias", "spirals", "search", "layout", "tone"), where)
+                      "spread", "margins", "tolerances", "fixed", "bias", "spirals", "search", "layout", "tone",
+                      "mismatch"), where)
     for key in ("limits", "characterisation"):
         if not isinstance(data.get(key), str):
             raise SpecError(f"{where}: {key} must name a file")
@@ -222,19 +236,27 @@ def read(path, root=None, band=None):
     operating = table(data, "operating_point", where)
     check_keys(operating, ("vce_q1", "b2_feed"), f"{where} [operating_point]")
     current = table(data, "current", where)
-    check_keys(current, ("bias", "margin"), f"{where} [current]")
+    check_keys(current, ("bias",), f"{where} [current]")
 
-    # margins and tolerances of the rows
+    # margins and tolerances of the rows; the supply row's in A, as the sizing's currents
     margins = table(data, "margins", where)
     tolerances = table(data, "tolerances", where)
-    check_keys(margins, ROWS + (VCE_ROW,), f"{where} [margins]")
-    check_keys(tolerances, ROWS + (VCE_ROW,), f"{where} [tolerances]")
+    check_keys(margins, ROWS + (VCE_ROW, SUPPLY_ROW), f"{where} [margins]")
+    check_keys(tolerances, ROWS + (VCE_ROW, SUPPLY_ROW), f"{where} [tolerances]")
     built = {}
-    for name in ROWS + (VCE_ROW,):
+    for name in ROWS + (VCE_ROW, SUPPLY_ROW):
         sense, limit = rows[name]
+        if name == SUPPLY_ROW:
+            limit *= 1e-3
         built[name] = Row(name, limit, sense, number(margins, name, f"{where} [margins]", -1e-12),
                           number(tolerances, name, f"{where} [tolerances]", 0))
     vce = built.pop(VCE_ROW)
+    supply = built.pop(SUPPLY_ROW)
+
+    # mismatch contribution at tt, and the sigmas that the sizing holds
+    mismatch = table(data, "mismatch", where)
+    check_keys(mismatch, MISMATCH, f"{where} [mismatch]")
+    mismatch = {key: number(mismatch, key, f"{where} [mismatch]", -1e-30) for key in MISMATCH}
 
     # the wake bench's tone, at which Q2's collector swing is taken
     tone = table(data, "tone", where)
@@ -322,6 +344,5 @@ def read(path, root=None, band=None):
         b2_feed=number(operating, "b2_feed", f"{where} [operating_point]", 0),
         supply_limit=rows["icc"][1] * 1e-3,
         bias_current=number(current, "bias", f"{where} [current]", -1e-30),
-        current_margin=number(current, "margin", f"{where} [current]", -1e-30),
         rows=built, corners=corner_specs, highest_current=highest, fixed=fixed, bias=bias, spirals=spirals,
-        search=search, layout=layout, vce=vce, ends=ends, tone=tone)
+        search=search, layout=layout, vce=vce, ends=ends, tone=tone, mismatch=mismatch, supply=supply)

@@ -14,10 +14,11 @@ from layout import hbt, mim, mos, rppd, tech, vias
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZING = ROOT / "spec" / "cascode_sizing.toml"
 
-# the PTAT pair: QA amid a square of the other HBTs, on a common centroid
+# the PTAT pair on a common centroid: a square of 3 x 3 tiles, each a QA amid eight of the other HBTs
 CENTRE = "QA"
 AROUND = f"Q{circuit.PTAT_RATIO}"
 SQUARE = "square"
+TILE = 3
 
 # rows from bottom to top, by device name or by the prefix of numbered devices and chains
 ROWS = (
@@ -312,17 +313,27 @@ def parts(layout, instances):
 # Floorplan
 
 def square(found):
-    """Rows of the HBT square, bottom to top, with the centre device in the middle."""
-    if CENTRE not in found:
-        raise ValueError(f"the device list has no {CENTRE} for the middle of the HBT square")
-    centre_part = found.pop(CENTRE)
+    """Rows of the HBT square, bottom to top: k x k tiles of 3 x 3, each with a QA in its middle."""
+    centres = sorted((name for name in found if matches(CENTRE, name)), key=lambda name: numbered(name)[1])
     around = sorted((name for name in found if matches(AROUND, name)), key=lambda name: numbered(name)[1])
-    side = math.isqrt(len(around) + 1)
-    if side * side != len(around) + 1 or side % 2 == 0:
-        raise ValueError(f"{CENTRE} and {len(around)} {AROUND}_* HBTs make no odd square with {CENTRE} amid")
-    cells = [found.pop(name) for name in around]
-    cells.insert(len(cells) // 2, centre_part)
-    return [cells[row * side:(row + 1) * side] for row in range(side)]
+    tiles = math.isqrt(len(centres))
+    if not centres or tiles * tiles != len(centres) or len(around) != (TILE * TILE - 1) * len(centres):
+        raise ValueError(f"{len(centres)} {CENTRE} and {len(around)} {AROUND}_* HBTs fill no square of "
+                         f"{TILE} x {TILE} tiles with a {CENTRE} amid each")
+    side = TILE * tiles
+    middle = TILE // 2
+    centre_parts = [found.pop(name) for name in centres]
+    around_parts = [found.pop(name) for name in around]
+    rows = []
+    for row in range(side):
+        cells = []
+        for column in range(side):
+            if row % TILE == middle and column % TILE == middle:
+                cells.append(centre_parts.pop(0))
+            else:
+                cells.append(around_parts.pop(0))
+        rows.append(cells)
+    return rows
 
 
 def arrange(found):

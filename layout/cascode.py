@@ -274,7 +274,9 @@ def draw(cell, layout, sizing, built):
         wire(cell, metal, (zero_ground[0], zero_ground[1], ground_x + LEAD, zero_ground[3]))
     stack(cell, (ground_x, zero_ground[1], ground_x + LEAD, zero_ground[3]), "Metal3", "TopMetal2")
     wire(cell, "TopMetal2", (spine_left, zero_ground[1], ground_x + LEAD, zero_ground[3]))
-    supply_x = ground_x + LEAD + 6.0
+    # The VCC lead rises on TopMetal2 beside the ground spine, so it must stay right of the spine even
+    # where a wide L_e brings its LB feed past C_zero's ground lead.
+    supply_x = max(ground_x + LEAD + 6.0, spine_right + 6.0)
 
     # C_dec mirrored above C_zero, VD on the right next to L_d's LA feed
     dec = built["cdec"]

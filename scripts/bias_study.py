@@ -110,7 +110,7 @@ def helper_variant(text):
         for line in body:
             words = line.split()
             name = instance_name(line)
-            if name.startswith("XMP1_") or name == "XQR":
+            if name.startswith("XMP1_") or name.startswith("XQR_"):
                 if words[1].upper() != "VB1":
                     raise StudyError(f"{name} does not have its first node on VB1: {line}")
                 words[1] = HELPER_NODE
@@ -122,8 +122,8 @@ def helper_variant(text):
         return changed
 
     result = replace_bias(text, edit)
-    if "XQR" not in moved or not any(name.startswith("XMP1_") for name in moved):
-        raise StudyError("subckt bias lacks XQR or the XMP1 devices that the helper rewires")
+    if not any(name.startswith("XQR_") for name in moved) or not any(name.startswith("XMP1_") for name in moved):
+        raise StudyError("subckt bias lacks the XQR or the XMP1 devices that the helper rewires")
     return result
 
 
@@ -141,7 +141,8 @@ def expressions_of(found, variant):
     if variant == "plain":
         expressions["i0"] = "i(v.xdut.xbias.vref)"
     else:
-        expressions["i0"] = "@q.xdut.xbias.xqa.qnpn13g2[ic]"
+        expressions["i0"] = " + ".join(f"@q.xdut.xbias.xqa_{index}.qnpn13g2[ic]"
+                                       for index in range(1, bias.PTAT_DEVICES + 1))
     expressions["vsw"] = "v(xdut.vsw)"
     expressions["vb1"] = "v(xdut.vb1)"
     expressions["g0"] = "v(xdut.xbias.g0)"
@@ -151,8 +152,9 @@ def expressions_of(found, variant):
         expressions["helper_vgs"] = probes.difference(node, "xdut.vb1")
         expressions["helper_vds"] = probes.difference("xdut.vsw", "xdut.vb1")
         expressions["helper_vsb"] = probes.voltage("xdut.vb1")
-        expressions["qr_ic"] = "@q.xdut.xbias.xqr.qnpn13g2[ic]"
-        expressions["qr_ib"] = "@q.xdut.xbias.xqr.qnpn13g2[ib]"
+        for key, part in (("qr_ic", "ic"), ("qr_ib", "ib")):
+            expressions[key] = " + ".join(f"@q.xdut.xbias.xqr_{index}.qnpn13g2[{part}]"
+                                          for index in range(1, bias.REPLICA_DEVICES + 1))
 
     # V_CE of every HBT, and every terminal pair of every LV device
     hbts = {}

@@ -65,12 +65,30 @@ def le_cut(files):
     files["xschem/cascode.sch"] = schematic.replace("lab=E1}", "lab=GND}")
 
 
+def precharge_cut(files):
+    code = files["howtune/bias.py"]
+    start = code.find("    # Precharge: the switch across R_f")
+    end = code.find("    return found\n", start)
+    if start < 0 or end < 0:
+        raise FaultError("howtune/bias.py has no precharge block before the end of its instances")
+    files["howtune/bias.py"] = (code[:start]
+                                + "    # Deliberate test bug: the precharge switch across R_f and the boost branch are left "
+                                  "out, so M1's\n    # gate charges through R_f alone. The one-shots stay and drive "
+                                  "nothing.\n" + code[end:])
+    boost = re.findall(r"\{name=(MB_\d+)\n", files["xschem/bias.sch"])
+    if not boost:
+        raise FaultError("the bias schematic has no boost devices MB_1 and on")
+    for name in ("MPC", "MBP", "MBT", "MBD", *boost):
+        files["xschem/bias.sch"] = drop_instance(files["xschem/bias.sch"], name)
+
+
 EDITS = {
     "mirror_ratio_s21": mirror_halved,
     "mirror_ratio_s11": mirror_halved,
     "le_cut_turn": le_cut,
+    "precharge_removed": precharge_cut,
 }
-SOURCES = ("spec/cascode_sizing.toml", "xschem/bias.sch", "xschem/cascode.sch")
+SOURCES = ("spec/cascode_sizing.toml", "xschem/bias.sch", "xschem/cascode.sch", "howtune/bias.py")
 
 
 def header(path):

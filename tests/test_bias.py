@@ -50,7 +50,7 @@ def test_reference_and_collector_current_by_hand(designed):
     thermal = 1.018 * 8.617333e-5 * (27 + KELVIN)
     reference = thermal * math.log(8) / designed.r_ptat.resistance()
     count = designed.replica_ratio
-    collector = count * 3 * 2 * reference / (1 + (count + 1) / designed.beta)
+    collector = count * 6 * 2 * reference / (1 + (count + 1) / designed.beta)
     print(f"I_0 {reference * 1e6:.3f} uA by hand, {designed.reference_current() * 1e6:.3f} uA; I_C1 "
           f"{collector * 1e3:.4f} mA by hand against the sizing's {designed.core_current * 1e3:.4f} mA")
     assert designed.reference_current() == pytest.approx(reference, rel=1e-9)
@@ -59,9 +59,15 @@ def test_reference_and_collector_current_by_hand(designed):
     assert collector == pytest.approx(designed.core_current, rel=1e-3)
 
 
+def test_replica_ratio_refuses_a_bank_that_does_not_divide(monkeypatch):
+    monkeypatch.setattr(bias, "REPLICA_DEVICES", 3)
+    with pytest.raises(CascodeError, match="do not divide among 3 replica devices"):
+        bias.replica_ratio(5)
+
+
 def test_replica_ratio_and_resistor(designed, inputs):
     sizing = inputs[1]
-    assert designed.replica_ratio == sizing.q1_devices * cascode.NX
+    assert designed.replica_ratio == sizing.q1_devices * cascode.NX // bias.REPLICA_DEVICES == 25
     assert designed.r_replica.resistance() == pytest.approx(designed.replica_ratio * sizing.r_b.resistance(), rel=1e-12)
     assert (designed.r_replica.width, designed.r_replica.length) == (sizing.r_b.width, sizing.r_b.length)
 
@@ -87,12 +93,12 @@ def test_c_zero_split_follows_the_divider(designed, inputs):
 def test_collector_current_follows_the_ratios(designed, mirror, turnaround):
     changed = dataclasses.replace(designed, mirror=mirror, turnaround=turnaround)
     ratio = changed.collector_current() / designed.collector_current()
-    assert ratio == pytest.approx(mirror * turnaround / 6, rel=1e-12)
+    assert ratio == pytest.approx(mirror * turnaround / 12, rel=1e-12)
 
 
-@pytest.mark.parametrize("beta, share", [(1e12, 1.0), (50.0, 1 / (1 + 51 / 50))])
+@pytest.mark.parametrize("beta, share", [(1e12, 1.0), (50.0, 1 / (1 + 26 / 50))])
 def test_beta_term_at_its_ends(designed, beta, share):
-    ideal = designed.replica_ratio * 6 * designed.reference
+    ideal = designed.replica_ratio * 12 * designed.reference
     assert designed.collector_current(beta=beta) == pytest.approx(ideal * share, rel=1e-9)
 
 
@@ -128,7 +134,7 @@ def test_instances_hold_each_device_once(designed):
     for instance in found:
         kinds[instance.symbol] = kinds.get(instance.symbol, 0) + 1
     print(kinds)
-    assert kinds["sg13g2_pr/npn13G2.sym"] == 1 + 8 + 1
+    assert kinds["sg13g2_pr/npn13G2.sym"] == 4 + 32 + 2
     assert kinds["sg13g2_pr/rppd.sym"] == sum(getattr(designed, name).segments for name in
                                               ("r_ptat", "r_replica", "r_top", "r_bottom", "r_filter", "r_pulse",
                                                "r_boost"))
@@ -233,3 +239,51 @@ def test_dc_bench_v_b2_against_hand(operating_point, designed):
     hand = supply * bottom / (top + bottom) - base_current * top * bottom / (top + bottom)
     print(f"V_B2: dc bench {operating_point['vb2_v']:.4f} V, hand {hand:.4f} V from V_SW {supply:.4f} V")
     assert operating_point["vb2_v"] == pytest.approx(hand, abs=0.01)
+
+
+# Supply current over mismatch, against hand values
+
+MISMATCH = {"area": 0.1, "emitter": 1.3, "other": 0.0}
+
+
+def test_mismatch_sigma_ptat_term_by_hand():
+    # 0.1 sqrt(1/4 + 1/32) / ln 8 = 0.1 x 0.5303 / 2.0794 = 2.550%, with the replica term made nil by a
+    # base resistor that degenerates it completely
+    assert bias.mismatch_sigma(MISMATCH, 5, 3.448e-3, 5e-3, 100, 1e12, 27.0, 4, 2) == pytest.approx(
+        0.02550, rel=2e-3)
+    # one QA against eight: 0.1 sqrt(1 + 1/8) / ln 8 = 5.101%
+    assert bias.mismatch_sigma(MISMATCH, 5, 3.448e-3, 5e-3, 100, 1e12, 27.0, 1, 2) == pytest.approx(
+        0.05101, rel=2e-3)
+
+
+def test_mismatch_sigma_replica_term_by_hand():
+    # V_T = 1.018 x 8.6173e-5 x 300.15 = 26.33 mV; I_C1 (R_b / beta + R_e) = 3.448 mA x 51.3 ohm = 176.9 mV;
+    # degeneration 26.33 / 203.2 = 0.1296; two replica devices against Q1's five, each with its own area
+    # error: 0.1 sqrt(1/2 + 1/5) x 0.1296 x 3.448 / 5 = 0.748%; sqrt(2.550^2 + 0.748^2) = 2.657%
+    assert bias.mismatch_sigma(MISMATCH, 5, 3.448e-3, 5e-3, 100, 5000, 27.0, 4, 2) == pytest.approx(
+        0.02657, rel=2e-3)
+
+
+@pytest.mark.parametrize("low, high", [(2, 4), (4, 2)])
+def test_mismatch_sigma_falls_with_more_devices(low, high):
+    fewer = bias.mismatch_sigma(MISMATCH, 5, 3.448e-3, 5e-3, 100, 5000, 27.0, min(low, high), 2)
+    more = bias.mismatch_sigma(MISMATCH, 5, 3.448e-3, 5e-3, 100, 5000, 27.0, max(low, high), 2)
+    assert more < fewer
+
+
+def test_mismatch_sigma_falls_with_the_base_resistor():
+    # a larger R_b degenerates the replica's error: the sense that the sizing relies on
+    assert (bias.mismatch_sigma(MISMATCH, 5, 3.448e-3, 5e-3, 100, 5000, 27.0, 4, 2)
+            < bias.mismatch_sigma(MISMATCH, 5, 3.448e-3, 5e-3, 100, 1000, 27.0, 4, 2))
+
+
+def test_mismatch_sigma_adds_the_measured_rest():
+    rest = dict(MISMATCH, area=0.0, other=0.028)
+    assert bias.mismatch_sigma(rest, 5, 3.448e-3, 5e-3, 100, 5000, 27.0, 4, 2) == pytest.approx(0.028)
+
+
+@pytest.mark.parametrize("key", ["area", "emitter", "other"])
+def test_mismatch_sigma_refuses_a_missing_coefficient(key):
+    partial = {name: value for name, value in MISMATCH.items() if name != key}
+    with pytest.raises(KeyError):
+        bias.mismatch_sigma(partial, 5, 3.448e-3, 5e-3, 100, 5000, 27.0, 4, 2)

@@ -1,6 +1,7 @@
 # Bias cell layout
 
 import collections
+import math
 import pathlib
 import re
 import shutil
@@ -126,25 +127,44 @@ def test_drawing_is_on_grid(drawn):
     assert off_grid(drawn) == []
 
 
-def test_square_of_hbts_has_qa_in_the_middle(layout):
+def test_square_of_hbts_has_a_qa_amid_each_tile(layout):
     rows, matched = bias.arrange(bias.parts(layout, listed()))
     square = [rows[index] for index in matched]
-    assert [len(row) for row in square] == [3, 3, 3]
-    assert square[1][1].name == bias.CENTRE
-    assert sorted(part.name for row in square for part in row if part.name != bias.CENTRE) == \
-        sorted(f"{bias.AROUND}_{index}" for index in range(1, circuit.PTAT_RATIO + 1))
+    side = bias.TILE * math.isqrt(circuit.PTAT_DEVICES)
+    assert [len(row) for row in square] == [side] * side
+    centres = [(row, column) for row in range(side) for column in range(side)
+               if bias.matches(bias.CENTRE, square[row][column].name)]
+    assert centres == [(row, column) for row in range(1, side, bias.TILE) for column in range(1, side, bias.TILE)]
+    assert sorted(part.name for row in square for part in row if not bias.matches(bias.CENTRE, part.name)) == \
+        sorted(f"{bias.AROUND}_{index}" for index in range(1, circuit.PTAT_RATIO * circuit.PTAT_DEVICES + 1))
+
+    # both sides share their centroid
+    def centroid(names):
+        places = [(row, column) for row in range(side) for column in range(side) if square[row][column].name in names]
+        return (sum(place[0] for place in places) / len(places), sum(place[1] for place in places) / len(places))
+    qa = {part.name for row in square for part in row if bias.matches(bias.CENTRE, part.name)}
+    others = {part.name for row in square for part in row} - qa
+    assert centroid(qa) == centroid(others)
+
+
+def test_square_with_a_missing_qa_is_refused(layout):
+    found = bias.parts(layout, listed())
+    found.pop(f"{bias.CENTRE}_1")
+    with pytest.raises(ValueError, match="fill no square"):
+        bias.arrange(found)
 
 
 def test_square_of_hbts_is_evenly_spaced(drawn):
+    side = bias.TILE * math.isqrt(circuit.PTAT_DEVICES)
     rows = collections.defaultdict(list)
     for polygon in region(drawn, "EmWind").each():
         rows[polygon.bbox().center().y].append(polygon.bbox().center().x)
-    square = sorted(y for y, xs in rows.items() if len(xs) == 3)
-    assert len(square) == 3
-    assert square[1] - square[0] == square[2] - square[1]
+    square = sorted(y for y, xs in rows.items() if len(xs) == side)
+    assert len(square) == side
+    assert len({round(second - first, 4) for first, second in zip(square, square[1:])}) == 1
     columns = [sorted(rows[y]) for y in square]
-    assert columns[0] == columns[1] == columns[2]
-    assert columns[0][1] - columns[0][0] == columns[0][2] - columns[0][1]
+    assert all(column == columns[0] for column in columns)
+    assert len({round(second - first, 4) for first, second in zip(columns[0], columns[0][1:])}) == 1
 
 
 def changed(source, target, section, key, value):
@@ -161,7 +181,7 @@ def test_drawing_follows_a_changed_sizing_file(tmp_path):
     sizing = pathlib.Path(shutil.copy(SIZING, tmp_path / "sizing.toml"))
     sizing = changed(sizing, sizing, "bias.r_ptat", "l", "2.0e-05")
     sizing = changed(sizing, sizing, "bias.r_filter", "segments", "30")
-    sizing = changed(sizing, sizing, "bias", "turnaround", "4")
+    sizing = changed(sizing, sizing, "bias", "turnaround", "7")
     instances = listed(sizing)
     cell = build(sizing)
 

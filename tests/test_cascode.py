@@ -255,25 +255,42 @@ def test_intercept_without_degeneration_is_the_textbook_value():
 # Search
 
 def test_score_picks_the_worst_in_either_order(sizer):
-    good = {"s21": 20.0, "nf": 1.0, "s11": -20.0, "iip3": 0.0, "vce_wake": 1.2, "vce_least": 0.4}
+    good = {"s21": 20.0, "nf": 1.0, "s11": -20.0, "iip3": 0.0, "vce_wake": 1.2, "vce_least": 0.4,
+            "icc_mc_ends": 5.0e-3, "s21_low": 20.0, "nf_low": 1.0, "iip3_low": 0.0}
+
+    def scored(**corners):
+        """Every corner good but those given."""
+        return sizer.score({name: corners.get(name, good) for name in ("tt", "slow_hot", "fast_cold")})
+
     bad_nf = dict(good, nf=2.4)
     bad_s21 = dict(good, s21=14.5)
-    assert sizer.score({"tt": good, "slow_hot": bad_nf})[1:] == ("nf", "slow_hot")
-    assert sizer.score({"tt": bad_nf, "slow_hot": good})[1:] == ("nf", "tt")
-    assert sizer.score({"tt": bad_nf, "slow_hot": bad_s21})[1:] == ("s21", "slow_hot")
-    assert sizer.score({"tt": bad_s21, "slow_hot": bad_nf})[1:] == ("s21", "tt")
+    assert scored(slow_hot=bad_nf)[1:] == ("nf", "slow_hot")
+    assert scored(tt=bad_nf)[1:] == ("nf", "tt")
+    assert scored(tt=bad_nf, slow_hot=bad_s21)[1:] == ("s21", "slow_hot")
+    assert scored(tt=bad_s21, slow_hot=bad_nf)[1:] == ("s21", "tt")
 
     # V_CE with the tone, and Q2's least V_CE under two tones, each just past its bound
     vce = sizer.spec.vce
     over = dict(good, vce_wake=vce.limit - vce.margin + 0.01)
     under = dict(good, vce_least=sizer.spec.tone["least_vce"] - 0.01)
-    assert sizer.score({"tt": good, "slow_hot": over})[1:] == ("vce_wake", "slow_hot")
-    assert sizer.score({"tt": over, "slow_hot": good})[1:] == ("vce_wake", "tt")
-    assert sizer.score({"tt": good, "slow_hot": under})[1:] == ("vce_least", "slow_hot")
-    assert sizer.score({"tt": under, "slow_hot": good})[1:] == ("vce_least", "tt")
-    assert sizer.score({"tt": over, "slow_hot": good})[0] == pytest.approx(-0.01 / vce.tolerance)
+    assert scored(slow_hot=over)[1:] == ("vce_wake", "slow_hot")
+    assert scored(tt=over)[1:] == ("vce_wake", "tt")
+    assert scored(slow_hot=under)[1:] == ("vce_least", "slow_hot")
+    assert scored(tt=under)[1:] == ("vce_least", "tt")
+    assert scored(tt=over)[0] == pytest.approx(-0.01 / vce.tolerance)
     inside = dict(good, vce_wake=vce.limit - vce.margin - 0.01)
-    assert sizer.score({"tt": inside})[0] > 0
+    assert scored(tt=inside)[0] > 0
+
+    # the mismatch rows count only at their own corners: a low figure elsewhere is not judged
+    assert scored(tt=dict(good, icc_mc_ends=7e-3, nf_low=3.0))[0] > 0
+    assert scored(fast_cold=dict(good, icc_mc_ends=5.96e-3))[1:] == ("icc_mc_ends", "fast_cold")
+    assert scored(slow_hot=dict(good, nf_low=2.2))[1:] == ("nf_low", "slow_hot")
+
+
+def test_score_refuses_figures_without_a_judged_corner(sizer):
+    good = {"s21": 20.0, "nf": 1.0, "s11": -20.0, "iip3": 0.0, "vce_wake": 1.2, "vce_least": 0.4}
+    with pytest.raises(KeyError):
+        sizer.score({"tt": good, "slow_hot": good})
 
 
 def test_input_match_brings_s11_down_at_the_centre(sizer):

@@ -28,8 +28,9 @@ def test_patch_applies_to_a_copy(tmp_path, name):
                             capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
-    changed = (tmp_path / "spec" / "cascode_sizing.toml").read_text()
-    assert changed != (ROOT / "spec" / "cascode_sizing.toml").read_text()
+    changed = [source for source in fault_patches.SOURCES
+               if (tmp_path / source).read_text() != (ROOT / source).read_text()]
+    assert changed
 
 
 def test_mirror_fault_drops_the_second_mirror_device():
@@ -44,6 +45,23 @@ def test_cut_fault_grounds_e1():
     files = {source: (ROOT / source).read_text() for source in fault_patches.SOURCES}
     fault_patches.le_cut(files)
     assert "lab=E1}" not in files["xschem/cascode.sch"] and "name=LE\n" not in files["xschem/cascode.sch"]
+
+
+def test_precharge_fault_drops_the_switch_and_the_boost():
+    files = {source: (ROOT / source).read_text() for source in fault_patches.SOURCES}
+    fault_patches.precharge_cut(files)
+    for name in ("MPC", "MBP", "MBT", "MBD", "MB_1", "MB_9"):
+        assert f"name={name}\n" not in files["xschem/bias.sch"]
+    assert "name=M0\n" in files["xschem/bias.sch"]
+    assert 'mos("MPC"' not in files["howtune/bias.py"]
+    assert files["howtune/bias.py"].count("Deliberate test bug") == 1
+
+
+def test_precharge_fault_refuses_code_without_its_block():
+    files = {source: (ROOT / source).read_text() for source in fault_patches.SOURCES}
+    files["howtune/bias.py"] = files["howtune/bias.py"].replace("# Precharge: the switch across R_f", "# gone")
+    with pytest.raises(fault_patches.FaultError, match="no precharge block"):
+        fault_patches.precharge_cut(files)
 
 
 def test_missing_instance_is_refused():

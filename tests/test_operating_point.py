@@ -61,12 +61,12 @@ def test_vce2_by_hand(sizer, sizing):
 
 
 def test_spread_by_the_ptat_law(sizer):
-    # I_0 follows T / R_ptat, and I_C1 the beta term of 51 emitters
+    # I_0 follows T / R_ptat, and I_C1 the beta term (N + 1) / beta with N = 50 / 2 = 25
     corner = sizer.corners["tt"]
     current = 0.8e-3
     beta = {temperature: sizer.table.device("typ", temperature, cascode.NX, 0.8, current)["beta"]
             for temperature in (27.0, 85.0)}
-    hand = (358.15 / 300.15 / (1 + 170e-6 * 58) * (1 + 51 / beta[27.0]) / (1 + 51 / beta[85.0]))
+    hand = (358.15 / 300.15 / (1 + 170e-6 * 58) * (1 + 26 / beta[27.0]) / (1 + 26 / beta[85.0]))
     found = bias.temperature_spread(sizer.table, corner, 85.0, 5, current)
     print(f"tt to 85 C: {found:.4f}, by hand {hand:.4f}")
     assert found == pytest.approx(hand, rel=1e-6)

@@ -89,7 +89,8 @@ def quick_spec(tmp_path, **changes):
     (project / "tests" / "cases").mkdir(parents=True)
     shutil.copy(ROOT / "signoff" / "lna.limits.toml", project / "signoff")
     shutil.copy(ROOT / "tests" / "cases" / "npn13G2_char.csv", project / "tests" / "cases")
-    text = SPEC.read_text().replace("evaluations = 400", "evaluations = 8")
+    text, count = re.subn(r"^evaluations = \d+$", "evaluations = 8", SPEC.read_text(), flags=re.MULTILINE)
+    assert count == 1
     for key, value in changes.items():
         text, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, flags=re.MULTILINE)
         assert count == 1, key
@@ -98,11 +99,14 @@ def quick_spec(tmp_path, **changes):
     return path
 
 
-def test_a_short_search_writes_every_file(tmp_path):
+def test_a_short_search_writes_every_file_and_says_that_it_misses(tmp_path, capsys):
     out = tmp_path / "out"
-    assert cli.main(["size", "cascode", "--spec", str(quick_spec(tmp_path)), "--out", str(out)]) == 0
+    assert cli.main(["size", "cascode", "--spec", str(quick_spec(tmp_path)), "--out", str(out)]) == 1
     assert sorted(path.name for path in out.iterdir()) == ["bias.sch", "bias.spice", "bias.sym", "cascode.sch",
                                                           "cascode.spice", "cascode.sym", "cascode_sizing.toml"]
+    captured = capsys.readouterr()
+    assert f"written to {out / 'cascode_sizing.toml'}, misses" in captured.err
+    assert re.search(r"^misses \w+ at \w+: -?\d+\.\d+ (mA|dB|dBm|V) against [<>]= ", captured.out, re.MULTILINE)
 
 
 def test_a_spiral_under_its_least_q_writes_nothing(tmp_path, capsys):
@@ -120,7 +124,7 @@ def test_a_failed_netlist_takes_back_what_was_written(tmp_path, monkeypatch):
                                                if not (pathlib.Path(folder) / "xschem").exists()))
     with pytest.raises(schematic.SchematicError, match="xschem is not on PATH"):
         size.run(quick_spec(tmp_path), None, sizing_path=out / "cascode_sizing.toml", schematic_folder=out,
-                 netlist_folder=out, report=lambda line: None)
+                 netlist_folder=out, report=lambda line: None, write_on_miss=True)
     assert sorted(path.name for path in out.iterdir()) == ["cascode.sch"]
     assert (out / "cascode.sch").read_text() == "earlier schematic\n"
 
@@ -158,8 +162,103 @@ def test_a_spec_reads_the_limits_of_its_own_project(tmp_path):
     assert limits.read_text() != text
     lines = []
     out = tmp_path / "out"
-    size.run(path, None, sizing_path=out / "cascode_sizing.toml", schematic_folder=out, netlist_folder=out,
-             report=lines.append)
+    with pytest.raises(size.RowMissed, match="s21 at"):
+        size.run(path, None, sizing_path=out / "cascode_sizing.toml", schematic_folder=out, netlist_folder=out,
+                 report=lines.append)
     row = next(line for line in lines if line.startswith("s21 "))
     print(row)
     assert ">= 40" in row
+    assert not out.exists()
+
+
+# A row tightened in a copy of the limits, with the search held to the committed design so that the
+# figures are known: just past its figure the command names the row and writes nothing of the project's
+
+@pytest.fixture
+def committed_search(monkeypatch):
+    sizing, _ = size.read_sizing(SIZING)
+
+    def search(sizer):
+        figures = sizer.figures(sizing)
+        return sizer.score(figures)[0], sizing, figures
+    monkeypatch.setattr(size.Sizer, "search", search)
+    sizer = size.Sizer(size.specs.read(SPEC), size.char.read_table(ROOT / "tests" / "cases" / "npn13G2_char.csv"),
+                       report=lambda line: None)
+    return sizer.figures(sizing)
+
+
+def tightened(tmp_path, value):
+    path = quick_spec(tmp_path)
+    limits = path.parent.parent / "signoff" / "lna.limits.toml"
+    text = limits.read_text()
+    changed = re.sub(r'(name = "icc_mc_ends"\nfigure = "dc.icc_ma"\nmax = )6', rf"\g<1>{value:.4f}", text)
+    assert changed != text
+    limits.write_text(changed)
+    return path
+
+
+def project_files():
+    paths = [SIZING, *sorted((ROOT / "xschem").glob("*.s[cy][hm]")), *sorted((ROOT / "build" / "netlist").glob("*.spice"))]
+    return {path: path.read_bytes() for path in paths}
+
+
+def test_a_supply_row_just_past_the_design_exits_1_and_writes_nothing(tmp_path, committed_search, capsys):
+    reached = committed_search["fast_cold"]["icc_mc_ends"] * 1e3
+    before = project_files()
+    assert cli.main(["size", "cascode", "--spec", str(tightened(tmp_path, reached - 0.002))]) == 1
+    captured = capsys.readouterr()
+    print(captured.out[-2000:], captured.err)
+    assert re.search(rf"^misses icc_mc_ends at fast_cold: {reached:.3f} mA against <= {reached - 0.002:.4f} mA, "
+                     r"0\.00[12] mA past the limit", captured.out, re.MULTILINE)
+    assert "icc_mc_ends at fast_cold); nothing was written" in captured.err
+    assert project_files() == before
+
+
+def test_a_supply_row_just_inside_the_design_exits_0(tmp_path, committed_search, capsys):
+    reached = committed_search["fast_cold"]["icc_mc_ends"] * 1e3
+    out = tmp_path / "out"
+    assert cli.main(["size", "cascode", "--spec", str(tightened(tmp_path, reached + 0.002)), "--out", str(out)]) == 0
+    captured = capsys.readouterr()
+    assert "misses" not in captured.out
+    assert re.search(r"^meets icc_mc_ends at fast_cold only inside its margin: ", captured.out, re.MULTILINE)
+    assert (out / "cascode_sizing.toml").is_file()
+
+
+# The score: a row past its limit ranks below every row that only misses its margin
+
+@pytest.fixture(scope="module")
+def scored():
+    sizing, _ = size.read_sizing(SIZING)
+    sizer = size.Sizer(size.specs.read(SPEC), size.char.read_table(ROOT / "tests" / "cases" / "npn13G2_char.csv"),
+                       report=lambda line: None)
+    return sizer, sizer.figures(sizing)
+
+
+def changed(figures, corner, row, value):
+    copy = {name: dict(values) for name, values in figures.items()}
+    copy[corner][row] = value
+    return copy
+
+
+@pytest.mark.parametrize("least, nf, worst", [
+    # vce_least 0.001 V past its limit of 0.15 V, which has no margin, against NF 0.35 dB inside its margin
+    (0.149, 2.45, "vce_least"),
+    # the reverse: vce_least just meets its limit, and NF is 0.01 dB past its own
+    (0.151, 2.51, "nf"),
+])
+def test_a_row_past_its_limit_ranks_below_one_inside_its_margin(scored, least, nf, worst):
+    sizer, figures = scored
+    figures = changed(changed(figures, "fast_cold", "vce_least", least), "slow_hot", "nf", nf)
+    slack, name, _ = sizer.score(figures)
+    assert name == worst
+    # the floor is vce_wake's margin in its tolerances, 0.1 V / 0.05 V = 2
+    assert slack < -2.0 if name == "vce_least" else slack == pytest.approx((2.1 - 2.51) / 0.5 - 2.0)
+
+
+def test_a_row_inside_its_margin_keeps_its_plain_slack(scored):
+    sizer, figures = scored
+    # NF 0.38 dB inside its margin of 0.4 dB, below the committed design's least slack of -0.605 at nf_low
+    figures = changed(changed(figures, "fast_cold", "vce_least", 0.30), "slow_hot", "nf", 2.48)
+    slack, name, corner = sizer.score(figures)
+    assert (name, corner) == ("nf", "slow_hot")
+    assert slack == pytest.approx((2.1 - 2.48) / 0.5)

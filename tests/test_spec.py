@@ -66,9 +66,9 @@ def test_reads_rows_and_corners():
     corners = {name: (corner.temperature, corner.vcc, corner.device, corner.current)
                for name, corner in inputs.corners.items()}
     print(f"corners: {corners}")
-    assert corners == {"tt": (27.0, 2.5, "typ", 1.0), "slow_hot": (85.0, 2.375, "slow", 0.992),
-                       "fast_cold": (-40.0, 2.625, "fast", 0.906)}
-    assert inputs.highest_current == 1.394
+    assert corners == {"tt": (27.0, 2.5, "typ", 1.0), "slow_hot": (85.0, 2.375, "slow", 1.041),
+                       "fast_cold": (-40.0, 2.625, "fast", 0.876)}
+    assert inputs.highest_current == 1.322
     assert inputs.corners["slow_hot"].capacitance == pytest.approx(1.1)
     assert inputs.corners["fast_cold"].resistance == pytest.approx(234 / 260)
 
@@ -87,7 +87,7 @@ def test_limits_come_from_the_limits_file(tmp_path):
 
 def test_current_ceiling():
     inputs = spec.read(SPEC)
-    hand = (6e-3 - 0.337e-3 - 0.2e-3) / 1.394
+    hand = (6e-3 - 0.432e-3) / 1.322
     print(f"current ceiling {inputs.current_ceiling * 1e3:.4f} mA, hand {hand * 1e3:.4f} mA")
     assert inputs.current_ceiling == pytest.approx(hand, rel=1e-12)
 
@@ -99,9 +99,9 @@ def test_current_ceiling():
     ("slow_hot = 0.8\nfast_cold = 1.2\nhighest = 1.4", 1.4),
 ])
 def test_current_ceiling_takes_greatest_spread(tmp_path, spread, greatest):
-    text = replace(SPEC.read_text(), "slow_hot = 0.992\nfast_cold = 0.906\nhighest = 1.394", spread)
+    text = replace(SPEC.read_text(), "slow_hot = 1.041\nfast_cold = 0.876\nhighest = 1.322", spread)
     inputs = spec.read(write_case(tmp_path, text), root=tmp_path)
-    hand = (6e-3 - 0.337e-3 - 0.2e-3) / greatest
+    hand = (6e-3 - 0.432e-3) / greatest
     print(f"current ceiling with {greatest} the greatest spread: {inputs.current_ceiling * 1e3:.4f} mA, "
           f"hand {hand * 1e3:.4f} mA")
     assert inputs.current_ceiling == pytest.approx(hand, rel=1e-12)
@@ -164,14 +164,14 @@ REFUSALS = [
     refusal("widths empty", lambda text: re.sub(r"widths = \[.*\]", "widths = []", text), "widths must be a list"),
     refusal("widths nan", lambda text: replace(text, "widths = [3e-6,", "widths = [nan,"), "widths must be a list"),
     refusal("widths inf", lambda text: replace(text, "widths = [3e-6,", "widths = [inf,"), "widths must be a list"),
-    refusal("highest spread missing", lambda text: replace(text, "highest = 1.394\n", ""), "highest is missing"),
-    refusal("highest spread zero", lambda text: replace(text, "highest = 1.394", "highest = 0.0"),
+    refusal("highest spread missing", lambda text: replace(text, "highest = 1.322\n", ""), "highest is missing"),
+    refusal("highest spread zero", lambda text: replace(text, "highest = 1.322", "highest = 0.0"),
             "highest = 0.0 must be above 0"),
     refusal("missing bias", lambda text: drop_table(text, "bias"), r"no \[bias\] table"),
     refusal("mirror as float", lambda text: replace(text, "mirror = 2", "mirror = 2.0"),
             "mirror must be a whole number"),
     refusal("mirror zero", lambda text: replace(text, "mirror = 2", "mirror = 0"), "mirror must be a whole number"),
-    refusal("turnaround as text", lambda text: replace(text, "turnaround = 3", 'turnaround = "3"'),
+    refusal("turnaround as text", lambda text: replace(text, "turnaround = 6", 'turnaround = "6"'),
             "turnaround must be a whole number"),
     refusal("filter resistance zero", lambda text: replace(text, "filter_resistance = 1e6", "filter_resistance = 0.0"),
             "filter_resistance = 0.0 must be above 0"),
@@ -193,7 +193,15 @@ REFUSALS = [
             "frequency = 0.0 must be above 0"),
     refusal("vce_q2 no longer an input", lambda text: replace(text, "vce_q1 = 0.66", "vce_q1 = 0.66\nvce_q2 = 1.25"),
             r"\[operating_point\]: unknown key vce_q2"),
-    refusal("vce_wake margin missing", lambda text: replace(text, "iip3 = 2.0\nvce_wake = 0.1", "iip3 = 2.0"),
+    refusal("missing mismatch", lambda text: drop_table(text, "mismatch"), r"no \[mismatch\] table"),
+    refusal("mismatch other missing", lambda text: replace(text, "other = 0.028\n", ""), "other is missing"),
+    refusal("mismatch area as text", lambda text: replace(text, "area = 0.1", 'area = "0.1"'), "area must be a number"),
+    refusal("unknown mismatch key", lambda text: replace(text, "sigmas = 3", "sigmas = 3\nreplica = 0.03"),
+            r"\[mismatch\]: unknown key replica"),
+    refusal("supply margin missing", lambda text: replace(text, "icc_mc_ends = 0.05e-3\n", ""), "icc_mc_ends is missing"),
+    refusal("current margin no longer an input", lambda text: replace(text, "bias = 0.432e-3", "bias = 0.432e-3\nmargin = 0.2e-3"),
+            r"\[current\]: unknown key margin"),
+    refusal("vce_wake margin missing", lambda text: replace(text, "iip3 = 2.0\nvce_wake = 0.1\n", "iip3 = 2.0\n"),
             "vce_wake is missing"),
 ]
 
