@@ -590,10 +590,11 @@ in both. The runs after add ``gmin=1e-15`` to every deck, as
      - 16.82 to 18.43 dB, sigma 0.25 dB
    * - IIP3 at fast_cold, lowest of three pairs, 16
      - -9.07 to -6.06 dBm, sigma 0.95 dB; nominal -7.87 dBm
-     - not finished when this table was written
+     - -8.71 to -6.91 dBm, sigma 0.58 dB; nominal -7.74 dBm
 
 Before, the nominal IIP3 less three sigma was -10.71 dBm, under the row's
--10 dBm. The nominal figures are the corner's own run in the same command. NF at slow_hot moves with the lower core
+-10 dBm; after, it is -9.47 dBm, 0.53 dB above it. The nominal figures are
+the corner's own run in the same command. NF at slow_hot moves with the lower core
 current: its highest sample rose from 2.22 to 2.33 dB, 0.17 dB inside its
 row, and S21's lowest there fell from 16.45 to 16.31 dB.
 
