@@ -412,9 +412,9 @@ common to one side's emitters or sources. It fails when the hand figure is
 more than a factor of 1.5 from the simulated sigma either way, or when the
 shares do not add up to the full run's variance within 20%.
 
-Its run of 2026-12-23 (3000 runs) was made on the sizing that came just
-before the present one, with the same devices and counts and the core
-current at 3.529 mA at tt (3.580 mA now, Sizing the cascode, The chosen
+Its run of 2026-12-23 (3000 runs) was made on a sizing that came just
+before the present one and was not committed, with the same devices and
+counts and the core current at 3.529 mA at tt (3.580 mA now, Sizing the cascode, The chosen
 sizing); it was not run again:
 
 .. list-table::
@@ -559,7 +559,7 @@ samples at the corners where each figure is worst: S21 and NF at slow_hot
 outside CI with ``signoff sim studies/mismatch.toml dc --schematic --samples
 300``, ``... sp noise --schematic --samples 300`` and ``... ip3 --schematic
 --samples 16`` (``studies/runs.sh``), on 2026-12-23: before on commit
-1376fc5, after on the present design. The samples use seeds 1 to N, the same
+1376fc5, after on the design of commit 0a36c05, the present one. The samples use seeds 1 to N, the same
 in both. The runs after add ``gmin=1e-15`` to every deck, as
 ``signoff/lna.toml`` now does; those before have ngspice's default.
 

@@ -10,19 +10,15 @@ prints ``signoff/pending``. It fails when the tests fail, when signoff fails
 outside ``signoff/pending``, when a prediction at tt misses, or when a row of
 the extracted signal path misses or its run fails.
 
-The table gives runs of ``.ci/run`` on clean clones of main. The 8-core
-column is the run at 0a36c05 (this change: the bias chain resized for the
-supply current over mismatch, the 30 samples of row icc_mc_ends, and the
-wake bench's run without the tone at steps of at most 0.5 ns), on
-2026-12-23; for its first 27 minutes a study of three ngspice runs at a time
-shared the machine. The 2-core column is older: a run under ``taskset -c
-0,1`` at 58e8912, whose safe-level test ran one frequency instead of three,
-and it ran the safe bench in signoff as the row safe_input, which is no row
-since; that took some 2.5 minutes of one core at each corner, not measured
-apart. The 2-core run was not made again on 0a36c05, so whether CI now ends
-within the hour on 2 cores is not known; it did not at 58e8912 (63 min),
-and 0a36c05 adds 30 dc runs of a few seconds each and a longer wake run
-without the tone.
+The table gives two runs of ``.ci/run`` on clean clones of main, on
+2026-12-23. The 8-core column is the run at 0a36c05 (this change: the bias
+chain resized for the supply current over mismatch, the 30 samples of row
+icc_mc_ends, and the wake bench's run without the tone at steps of at most
+0.5 ns); for its first 27 minutes a study of three ngspice runs at a time
+shared the machine. The 2-core column is the run under ``taskset -c 0,1``
+at a2efac2, which differs from 0a36c05 only in the guides. On 2 cores CI
+took 75 minutes, over the hour (63 minutes at 58e8912 before this change):
+the budget on 2 cores is not met.
 
 .. list-table::
    :header-rows: 1
@@ -32,39 +28,39 @@ without the tone.
      - 8 cores
      - Budget on 2 cores
    * - system packages and Python environment
-     - 33 s
+     - 44 s
      - 36 s
      - 2 min
    * - layouts, netlists and the own extraction
-     - 30 s
+     - 42 s
      - 39 s
      - 1 min
-   * - ``make test`` (1033 tests and 5 known misses at 0a36c05)
-     - 470 s
+   * - ``make test`` (1033 tests and 5 known misses)
+     - 547 s
      - 541 s
      - 9 min
    * - signoff: drc, lvs, pex (18 cells)
-     - 490 s
+     - 650 s
      - 34 s
      - 9 min
    * - signoff: the benches at every corner, end and sample
-     - 2674 s
+     - 3234 s
      - 1130 s
      - 45 min
    * - signoff: six faults
-     - 353 s
+     - 424 s
      - 349 s
      - 7 min
    * - signoff in all (its checks overlap)
-     - 3029 s
+     - 3659 s
      - 1480 s
      - 52 min
    * - ``make extraction`` (30 ngspice runs on 3 workers)
-     - 214 s
+     - 211 s
      - 156 s
      - 4 min
    * - all
-     - 3776 s (63 min)
+     - 4503 s (75 min)
      - 2252 s (38 min)
      - 65 min
 

@@ -159,7 +159,7 @@ Stability
 
 The first run of the stab bench found K of -13.2 at 74 MHz at tt and -36.7
 at 83 MHz at fast_cold, with |S11| above 1 there (slow_hot stayed stable).
-QR's base carries N R_b of 240 kohm, so QR looks inductive from VB1, and
+QR's base then carried N R_b of 240 kohm, so QR looked inductive from VB1, and
 with Q1's base network it rang near 70 MHz: a 1 ns kick on VB1 died by
 only 1.4 times in 50 ns at fast_cold. A capacitor from VB1 to ground of
 20 pF, from QR's base to ground of 2 pF, or across N R_b of 0.5 pF each
