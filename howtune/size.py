@@ -261,7 +261,7 @@ class Sizer:
             for corner in self.judged(name):
                 value = figures[corner][name]
                 slack = row.slack(value) / row.tolerance
-                if row.slack(value) + row.margin < 0:
+                if row.past(value) > 0:
                     slack -= floor
                 if worst is None or slack < worst[0]:
                     worst = (slack, name, corner)
@@ -595,7 +595,7 @@ def misses(sizer, figures):
         unit, scale = unit_of(name)
         for corner in sizer.judged(name):
             value = figures[corner][name]
-            past = value - row.limit if row.sense == "max" else row.limit - value
+            past = row.past(value)
             entry = (name, corner, value * scale, row.limit * scale, abs(past) * scale, unit)
             if past > 0:
                 missed.append(entry)

@@ -51,6 +51,10 @@ class Row:
             return value - (self.limit + self.margin)
         return (self.limit - self.margin) - value
 
+    def past(self, value):
+        """Distance past the limit itself, positive when the value misses the row."""
+        return self.limit - value if self.sense == "min" else value - self.limit
+
 
 @dataclasses.dataclass(frozen=True)
 class CornerSpec:

@@ -340,3 +340,12 @@ def test_layout_allowances_are_read_and_default_to_none(tmp_path):
     assert read.layout["c2"] == pytest.approx(130e-15) and read.layout["r_e1"] == pytest.approx(0.13)
     path = write_case(tmp_path, drop_table(SPEC.read_text(), "layout"))
     assert spec.read(path, root=tmp_path).layout == {key: 0.0 for key in spec.LAYOUT}
+
+
+@pytest.mark.parametrize("sense, value, past", [
+    ("min", 13.99, True), ("min", 14.01, False), ("max", 2.51, True), ("max", 2.49, False)])
+def test_row_past_its_limit_in_either_sense(sense, value, past):
+    limit = 14.0 if sense == "min" else 2.5
+    row = spec.Row("row", limit, sense, 0.3, 0.5)
+    assert (row.past(value) > 0) is past
+    assert row.past(value) == pytest.approx(abs(value - limit) * (1 if past else -1))
