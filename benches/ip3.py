@@ -1,12 +1,17 @@
-# Two-tone IIP3
+# Two-tone IIP3, and the highest HBT V_CE under the two tones
 
 import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
+
+from howtune import probes
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # A tone that is d cycles off a whole number in the window leaks about d of its amplitude into
 # a bin one spacing away. At 1e-5 the fundamentals stay 100 dB down in the IM3 bins, 40 dB under
@@ -31,6 +36,11 @@ FIGURES = ("p1_dbm", "p2_dbm", "im3_low_dbm", "im3_high_dbm", "iip3_dbm")
 BENCH_PAIRS = ((1.71e9, 1.72e9, "two_tone_1710"), (1.84e9, 1.85e9, "two_tone_1840"), (1.97e9, 1.98e9, "two_tone_1970"))
 BENCH_POWER = -30.0
 BENCH_FIGURES = ("p1_dbm", "p2_dbm", "im3_low_dbm", "im3_high_dbm", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm")
+
+# benches/ip3.sp echoes, for each pair, the highest V_CE of every HBT over the window, in the order of
+# its probe block: "ip3-vce PAIR V V ...", with the lower tone in MHz
+BENCH_DECK = ROOT / "benches" / "ip3.sp"
+VCE_LINE = re.compile(r"^ip3-vce(?:\s+(.*))?$")
 
 
 class Ip3Error(ValueError):
@@ -219,31 +229,101 @@ def measure_bench(folder, pairs=BENCH_PAIRS, power=BENCH_POWER, load=50.0):
     return results
 
 
-def bench_figures(results):
-    """The lowest IIP3 over the pairs, each pair's being the lower of its two intercepts, then each pair's figures."""
+def bench_figures(results, peaks=None):
+    """The lowest IIP3 over the pairs, each pair's being the lower of its two intercepts, then each pair's figures;
+    with the pairs' V_CE, the highest of any HBT over every window and over each."""
     figures = {"iip3_min_dbm": min(result["iip3_dbm"] for result in results.values())}
     for pair, result in results.items():
         for name in BENCH_FIGURES:
             figures[name.replace("_dbm", f"_{pair}_dbm")] = result[name]
+    if peaks is not None:
+        figures["vce_max_v"] = max(float(values.max()) for values in peaks.values())
+        for pair, values in peaks.items():
+            figures[f"vce_max_{pair}_v"] = float(values.max())
     return figures
 
 
+def hbt_names(deck=BENCH_DECK):
+    """HBTs of the deck's probe block, in the order in which it echoes their V_CE."""
+    deck = pathlib.Path(deck)
+    try:
+        text = deck.read_text()
+        found = [path for kind, path in probes.read_block(text, deck) if kind == "hbt"]
+    except (OSError, UnicodeDecodeError) as error:
+        raise Ip3Error(f"cannot read the deck {deck}: {getattr(error, 'strerror', None) or error}") from None
+    except probes.ProbeError as error:
+        raise Ip3Error(str(error)) from None
+    if not found:
+        raise Ip3Error(f"{deck}: the probe block holds no HBT")
+    return found
+
+
+def read_peaks(log, names, pairs=BENCH_PAIRS):
+    """Highest V_CE of each HBT over each pair's window, from the lines that the deck echoed, as {pair: values}.
+
+    Each pair must be echoed once, in the deck's order, with one finite value for each HBT of its probes."""
+    log = pathlib.Path(log)
+    try:
+        text = log.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Ip3Error(f"cannot read the ngspice log {log}: {getattr(error, 'strerror', None) or error}") from None
+    expected = [f"{f1 / 1e6:.0f}" for f1, _, _ in pairs]
+    peaks = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = VCE_LINE.match(line.strip())
+        if not match:
+            continue
+        fields = (match.group(1) or "").split()
+        if not fields:
+            raise Ip3Error(f"{log}:{number}: a V_CE line without its pair: {line.strip()[:80]!r}")
+        pair, values = fields[0], fields[1:]
+        if pair not in expected or pair in peaks:
+            raise Ip3Error(f"{log}:{number}: V_CE of pair {pair!r}, where the deck echoes {', '.join(expected)} "
+                           f"once each")
+        try:
+            numbers = np.array([float(value) for value in values])
+        except ValueError:
+            raise Ip3Error(f"{log}:{number}: not a row of numbers: {line.strip()[:80]!r}") from None
+        if numbers.size != len(names):
+            raise Ip3Error(f"{log}:{number}: {numbers.size} V_CE values for pair {pair}, where the probes "
+                           f"hold {len(names)} HBTs")
+        if not np.all(np.isfinite(numbers)):
+            raise Ip3Error(f"{log}:{number}: a V_CE value is not finite for pair {pair}")
+        peaks[pair] = numbers
+    if list(peaks) != expected:
+        raise Ip3Error(f"{log}: V_CE is echoed for {', '.join(peaks) or 'no pair'}, not for {', '.join(expected)}")
+    return peaks
+
+
+def highest(peaks, names):
+    """The HBT with the highest V_CE over every window, its pair and its value."""
+    pair, values = max(peaks.items(), key=lambda item: item[1].max())
+    index = int(np.argmax(values))
+    return names[index], pair, float(values[index])
+
+
 def bench_main(arguments):
-    parser = argparse.ArgumentParser(prog="ip3.py --bench",
-                                     description="IIP3 of the three pairs of benches/ip3.sp, as its post script.")
+    parser = argparse.ArgumentParser(prog="ip3.py --bench", description="IIP3 and the highest HBT V_CE of the three "
+                                     "pairs of benches/ip3.sp, as its post script.")
     parser.add_argument("--bench", action="store_true", required=True)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."),
-                        help="run folder holding the pairs' files ($SIGNOFF_DIR)")
+                        help="run folder holding the pairs' files and ngspice's log, run.log ($SIGNOFF_DIR)")
+    parser.add_argument("--deck", default=str(BENCH_DECK), help="the deck whose probe block names the HBTs")
     options = parser.parse_args(arguments)
 
     # every pair is measured before any figure is printed
     try:
-        figures = bench_figures(measure_bench(options.folder))
+        results = measure_bench(options.folder)
+        names = hbt_names(options.deck)
+        peaks = read_peaks(pathlib.Path(options.folder) / "run.log", names)
+        figures = bench_figures(results, peaks)
     except Ip3Error as error:
         print(f"ip3: {error}", file=sys.stderr)
         return 2
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    device, pair, value = highest(peaks, names)
+    print(f"# highest V_CE: {device}, {value:.4f} V, with the pair at {pair} MHz")
     return 0
 
 

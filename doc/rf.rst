@@ -24,7 +24,7 @@ under ``benches/`` with a Python post script where the figure needs one.
      - nf_max_db
    * - ``ip3.sp``
      - two -30 dBm tones at 1.71/1.72, 1.84/1.85 and 1.97/1.98 GHz
-     - iip3_min_dbm
+     - iip3_min_dbm; vce_max_v, the highest HBT V_CE over the window
    * - ``p1db.sp``
      - one tone swept in power at 1.71, 1.845 and 1.98 GHz
      - op1db_dbm, the lowest of the three; the peak V_CE under compression

@@ -22,7 +22,8 @@ INSTANCE = "xdut"
 PORT_NETS = {"rfin": "in", "rfout": "out", "vcc": "vcc", "gnd": "0", "en": "en"}
 
 # testbenches that carry the probes: an operating point, or a transient whose peaks count
-BENCHES = {"dc": "op", "pd": "op", "m1_off": "op", "ref_off": "op", "wake": "peak", "p1db": "peak", "safe": "peak"}
+BENCHES = {"dc": "op", "pd": "op", "m1_off": "op", "ref_off": "op", "wake": "peak", "p1db": "peak", "safe": "peak",
+           "ip3": "peak"}
 
 # Q1's bank, whose collector current the dc testbench prints
 CORE = "xcascode.xq1_"

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from conftest import NETLIST, ROOT
-from howtune import ngspice
+from howtune import ngspice, probes
 from howtune.network import BOLTZMANN, KELVIN
 
 SCRIPT = ROOT / "benches" / "ip3.py"
@@ -67,15 +67,27 @@ def write(path, time, value):
     return path
 
 
+def write_log(folder, peaks=None):
+    """ngspice's log as the deck echoes each pair's V_CE, one value for each HBT that its probes hold."""
+    count = len(ip3.hbt_names())
+    peaks = peaks or {label: [1.0] * count for label in LABELS}
+    lines = ["Note: a line of ngspice's own", *(f"ip3-vce {label} " + " ".join(f"{value:g}" for value in values)
+                                               for label, values in peaks.items())]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return folder / "run.log"
+
+
 def write_pairs(folder, waveforms):
-    """One file for each pair, each from a function of time and the pair's tones."""
+    """One file for each pair, each from a function of time and the pair's tones, and the log of V_CE."""
     for (f1, f2, name), waveform in zip(PAIRS, waveforms):
         time = grid()
         write(folder / name, time, waveform(time, f1, f2))
+    write_log(folder)
 
 
-def run_script(folder=None, environment=None, cwd=ROOT):
+def run_script(folder=None, environment=None, cwd=ROOT, extra=()):
     arguments = [sys.executable, str(SCRIPT), "--bench"] + ([] if folder is None else ["--folder", str(folder)])
+    arguments += list(extra)
     environment = dict(os.environ, **(environment or {}))
     done = subprocess.run(arguments, capture_output=True, text=True, cwd=cwd, env=environment)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE)}
@@ -123,6 +135,7 @@ def test_every_figure_is_printed_once(tmp_path):
     names = re.findall(r"^(\w+) = ", done.stdout, re.MULTILINE)
     expected = ["iip3_min_dbm"] + [name.replace("_dbm", f"_{label}_dbm")
                                    for label in LABELS for name in ip3.BENCH_FIGURES]
+    expected += ["vce_max_v"] + [f"vce_max_{label}_v" for label in LABELS]
     print(f"{len(names)} figures: {', '.join(names[:9])}, ...")
     assert names == expected
 
@@ -228,6 +241,91 @@ def test_missing_and_garbled_files_fail(tmp_path, case, message):
     check_refused(done, message)
 
 
+# V_CE under the two tones, from the echoed lines
+
+def peaks_with(label, index, value, low=0.9):
+    """Every HBT at low in every pair, but one HBT of one pair at value."""
+    count = len(ip3.hbt_names())
+    peaks = {each: [low] * count for each in LABELS}
+    peaks[label][index] = value
+    return peaks
+
+
+@pytest.mark.parametrize("label, index", [("1710", 0), ("1970", 50), ("1840", 7)])
+def test_highest_v_ce_of_any_hbt_and_pair_is_taken(tmp_path, label, index):
+    write_pairs(tmp_path, cubic_pairs())
+    write_log(tmp_path, peaks_with(label, index, 1.62))
+    done, figures = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    names = ip3.hbt_names()
+    print(f"1.62 V at {names[index]} with the pair at {label} MHz: post script {figures['vce_max_v']:.4f} V; "
+          + done.stdout.strip().splitlines()[-1])
+    assert figures["vce_max_v"] == pytest.approx(1.62, abs=1e-4)
+    for each in LABELS:
+        assert figures[f"vce_max_{each}_v"] == pytest.approx(1.62 if each == label else 0.9, abs=1e-4)
+    assert f"# highest V_CE: {names[index]}, 1.6200 V, with the pair at {label} MHz" in done.stdout
+
+
+@pytest.mark.parametrize("first, second", [(1.49, 1.51), (1.51, 1.49)])
+def test_greater_of_two_hbts_is_taken_in_both_orders(tmp_path, first, second):
+    write_pairs(tmp_path, cubic_pairs())
+    peaks = peaks_with("1840", 5, first)
+    peaks["1840"][6] = second
+    write_log(tmp_path, peaks)
+    done, figures = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    print(f"{first} and {second} V: {figures['vce_max_v']:.4f} V")
+    assert figures["vce_max_v"] == pytest.approx(max(first, second), abs=1e-4)
+    assert figures["vce_max_1840_v"] == pytest.approx(max(first, second), abs=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "cannot read the ngspice log"),
+    ("no line", "echoed for no pair"),
+    ("a pair missing", "echoed for 1710, 1840, not for 1710, 1840, 1970"),
+    ("a pair twice", "once each"),
+    ("an unknown pair", "once each"),
+    ("too few values", f"{len(ip3.hbt_names()) - 1} V_CE values for pair 1840"),
+    ("too many values", f"{len(ip3.hbt_names()) + 1} V_CE values for pair 1840"),
+    ("garbled", "not a row of numbers"),
+    ("not finite", "not finite"),
+    ("without its pair", "without its pair"),
+])
+def test_missing_and_garbled_v_ce_lines_fail(tmp_path, case, message):
+    write_pairs(tmp_path, cubic_pairs())
+    log = tmp_path / "run.log"
+    lines = log.read_text().splitlines()
+    head, (low, middle, high) = lines[:1], lines[1:]
+    values = middle.split()[2:]
+    edits = {
+        "missing": None,
+        "no line": head,
+        "a pair missing": head + [low, middle],
+        "a pair twice": head + [low, middle, middle, high],
+        "an unknown pair": head + [low, middle, high.replace("1970", "1980")],
+        "too few values": head + [low, " ".join(["ip3-vce", "1840"] + values[:-1]), high],
+        "too many values": head + [low, middle + " 1", high],
+        "garbled": head + [low, middle.replace(" 1 ", " 1#0 ", 1), high],
+        "not finite": head + [low, middle.replace(" 1 ", " nan ", 1), high],
+        "without its pair": head + [low, "ip3-vce", high],
+    }
+    if edits[case] is None:
+        log.unlink()
+    else:
+        log.write_text("\n".join(edits[case]) + "\n")
+    done, _ = run_script(tmp_path)
+    check_refused(done, message)
+
+
+def test_deck_without_hbt_probes_fails(tmp_path):
+    write_pairs(tmp_path, cubic_pairs())
+    deck = tmp_path / "ip3.sp"
+    deck.write_text("* deck\n.control\n" + "\n".join([probes.BEGIN, "let vce = unitvec(0)", "let lv = unitvec(0)",
+                                                       probes.END]) + "\n.endc\n.end\n")
+    done, _ = run_script(tmp_path, extra=["--deck", str(deck)])
+    check_refused(done, "holds no HBT")
+
+
 def test_folder_comes_from_signoff_dir(tmp_path):
     write_pairs(tmp_path, cubic_pairs())
     given, figures = run_script(tmp_path)
@@ -257,6 +355,11 @@ routput drive RFOUT {source}
 """
 
 
+# probes of the cubic in place of the HBTs': its input, and half of it, whose crest is never the highest
+CUBIC_PROBES = [probes.BEGIN, "let vce = unitvec(2)", "let lv = unitvec(0)", "* hbt input",
+                "let vce[0] = vecmax(v(in))", "* hbt half_input", "let vce[1] = vecmax(0.5 * v(in))", probes.END]
+
+
 def divider(frequency):
     """Voltage across 50 ohm with a pad, fed from 50 ohm."""
     port = 1 / (1 / SOURCE + 2j * math.pi * frequency * PAD)
@@ -267,11 +370,14 @@ def test_deck_on_a_cubic_matches_the_closed_form(tmp_path):
     """benches/ip3.sp with a memoryless cubic in place of lna: the 20 mV EMFs, the pads, the window and the
     file names, against the cubic expanded by hand with the pads' dividers at each tone."""
     body = IP3_BENCH.read_text().split("\n", 1)[1]
+    lines = probes.replace(body.splitlines(), probes.BEGIN, probes.END, CUBIC_PROBES, IP3_BENCH)
+    lines = probes.replace(lines, probes.SAVE_BEGIN, probes.SAVE_END, ["save all"], IP3_BENCH)
     subcircuit = CUBIC_LNA.format(source=f"{SOURCE:g}", a1=f"{A1:g}", a3=f"{A3:g}")
-    deck = "* two-tone deck on a cubic\n.param vdd=2.5\n" + subcircuit + body
+    deck = "* two-tone deck on a cubic\n.param vdd=2.5\n" + subcircuit + "\n".join(lines) + "\n"
     print("ip3: running benches/ip3.sp on a cubic, a few seconds")
-    ngspice.run(deck, tmp_path, "ip3.sp")
-    done, figures = run_script(tmp_path)
+    output = ngspice.run(deck, tmp_path, "ip3.sp")
+    (tmp_path / "run.log").write_text(output)
+    done, figures = run_script(tmp_path, extra=["--deck", str(tmp_path / "ip3.sp")])
     assert done.returncode == 0, done.stderr
 
     emf = math.sqrt(8 * SOURCE * 10 ** (ip3.BENCH_POWER / 10) * 1e-3)
@@ -292,6 +398,11 @@ def test_deck_on_a_cubic_matches_the_closed_form(tmp_path):
         assert figures[f"im3_low_{label}_dbm"] == pytest.approx(dbm(low), abs=0.005)
         assert figures[f"im3_high_{label}_dbm"] == pytest.approx(dbm(high), abs=0.005)
         assert figures[f"iip3_{label}_dbm"] == pytest.approx(hand, abs=0.002)
+
+        # the window holds one period of the spacing, so the input's two tones meet at their crest in it
+        print(f"{label} MHz: highest probe {figures[f'vce_max_{label}_v'] * 1e3:.4f} mV against the crest of "
+              f"the input's two tones by hand, {(a + b) * 1e3:.4f} mV")
+        assert figures[f"vce_max_{label}_v"] == pytest.approx(a + b, abs=1e-4)
 
 
 # The noise deck at 85 C
