@@ -13,7 +13,7 @@ LIMITS = ROOT / "signoff" / "lna.limits.toml"
 
 # frequencies and levels of benches/safe.sp, in the order it runs them
 FREQUENCIES = (1.71e9, 1.845e9, 1.98e9)
-LEVELS = tuple(range(-36, -11, 2))
+LEVELS = tuple(range(-36, -5, 2))
 
 LINE = re.compile(r"^safe-level\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 

@@ -17,7 +17,7 @@ CPOUT out 0 150f
 * one enabled run of 25 ns for each frequency and level; benches/safe.py reads the echoed peaks
 foreach frequency 1.71e9 1.845e9 1.98e9
 alterparam freq = $frequency
-foreach level -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12
+foreach level -36 -34 -32 -30 -28 -26 -24 -22 -20 -18 -16 -14 -12 -10 -8 -6
 alterparam level = $level
 reset
 * saved device currents: written by python -m howtune.probes from build/netlist/lna.spice; do not edit

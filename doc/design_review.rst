@@ -439,14 +439,14 @@ Found in the wake bench
      - high
      - QD, four diode-connected npn13G2 between VSW and R_cc, whose drop
        follows Q2's V_BE, so that V_CE2 = (1 - a) V_SW; the V_B2 divider set
-       for Q1's V_CE of 0.66 V at tt; ``howtune size`` holds the highest V_CE
-       with the tone at 1.4 V and Q2's V_CE at the crest of two tones at
-       0.15 V or more, over every corner and end (Bias cell, Q2's V_CE with
+       for Q1's V_CE of 0.72 V at tt; ``howtune size`` holds the highest V_CE
+       with the tone at 1.4 V and Q2's V_CE under two tones between 0.15
+       and 1.4 V, over every corner and end (Bias cell, Q2's V_CE with
        the tone, with the two designs that missed).
-     - Rows vce_wake and vce_wake_ends, met: at most 1.305 V, at fast_cold,
-       2.625 V, -40 C (signoff run of 2026-12-22). The safe bench gives the
+     - Rows vce_wake and vce_wake_ends, met: at most 1.108 V, at fast_cold,
+       2.625 V, -40 C (signoff run of 2026-12-23). The safe bench gives the
        input level at which every HBT stays under 1.5 V for the datasheet
-       (-26.1 dBm at fast_cold). Row vce_edges_ends: at most 1.115 V.
+       (-19.7 dBm at fast_cold). Row vce_edges_ends: at most 1.064 V.
 
 Case P1 is high because it breaks a binding row. The limit of 1.5 V comes
 from BVCEO (SG13G2 Process Specification, section 3.1), and the three
@@ -499,16 +499,15 @@ signoff run of 2026-12-22 on the present sizing gives the coverage figures.
      - None. No row or figure judges the peak; it stands in the bias guide
        with its figures.
    * - V3
-     - The ip3 bench's two -30 dBm tones take Q2's V_CE to 1.555 V at
-       fast_cold, 2.625 V, -40 C, over 1.5 V. No row judges V_CE under two
-       tones.
+     - The ip3 bench's two -30 dBm tones took Q2's V_CE to 1.65 V at
+       fast_cold.
      - medium
-     - None in the design; the datasheet gives the safe input level.
-     - The safe bench (one tone): -26.1 dBm at fast_cold, 1.98 GHz. Two
-       tones of -30 dBm have a crest 6 dB higher, so they exceed it there.
+     - The output match loads Q2 harder, Q1's V_CE is 0.72 V, and the
+       sizing holds the crest at 1.4 V.
+     - Row vce_two_tone: 1.264 V at fast_cold.
    * - V4
      - The divider's middle tap, the gate of the start-up pull-down MSD,
-       moved from 0.375 to 0.296 of VSW. MSD draws 3.8 nA at slow_hot,
+       moved from 0.375 to 0.296 of VSW. MSD draws 6.5 nA at slow_hot,
        2.375 V, -40 C (45 nA before). It still pulls SA to 0 V against 8 pA
        of leakage, but a restart after a brown-out would be about 12 times
        slower, and no bench covers a restart.
@@ -679,7 +678,7 @@ After the review the sizing's spreads were renewed from the dc bench, the
 search's score was changed so that no row is missed outright, and NF's
 margin was raised to 0.4 dB after the extraction (Sizing the cascode,
 sections Sizing inputs and Search; Figures after extraction): the present
-sizing takes 3.580 mA at tt, R_ptat of 4443 ohm and I_0 of 12.3 uA, with
+sizing takes 3.584 mA at tt, R_ptat of 4438 ohm and I_0 of 12.3 uA, with
 the same topology and device counts. The review's own runs were not repeated on it;
 signoff's rows cover the wake-up and the supply current there. The figures
 of case M2 were renewed on the present sizing in the same change.

@@ -3,7 +3,7 @@ Figures after extraction
 
 The binding rows of the specification (S21, S11, NF and IIP3 over 1.71 to
 1.98 GHz) are met after extraction at tt, slow_hot and fast_cold, with the
-least margin in NF at slow_hot (0.03 dB). ``scripts/extraction_figures.py``
+least margin in NF at slow_hot (0.05 dB). ``scripts/extraction_figures.py``
 runs the signal path's own testbenches on the schematic netlist of
 ``cascode`` and on its extracted netlist (Layout of the signal path, section
 Own extraction), at the three corners, and sets the two side by side with
@@ -125,16 +125,48 @@ Figures
 
 The sizing holds the layout's wiring as allowances (``[layout]`` in
 ``spec/lna.toml``), so the schematic alone is tuned for capacitance that it
-does not have. Its output resonance lies above the band's centre, and the
-wiring of the drawn cell brings it back: S21 at slow_hot falls from 16.47 to
-15.16 dB, and rises at the bottom of the band at tt and fast_cold. NF rises
-by 0.09 to 0.17 dB with the wiring resistance at the input, 0.17 dB at
-slow_hot, to 2.47 dB, where the sizing predicts 2.32 dB with its allowances
-(2.18 dB without them, against 2.30 dB from the schematic netlist here). That
-is why the sizing now keeps 0.4 dB of margin on NF: with 0.3 dB and the
-mismatch bound on the current, the first sizing of this change read 2.53 dB
-at slow_hot after extraction, 0.03 dB over the row. The run is that of the
-present sizing (3.580 mA at tt, the mismatch bound of Sizing the cascode,
-Supply current over mismatch), on 2026-12-23. The table below is the run that the documents quote.
+does not have. The wiring of the drawn cell takes 0.14 to 0.50 dB off the
+least S21, 0.50 dB at slow_hot, to 15.08 dB. NF rises by 0.09 to 0.17 dB with
+the wiring resistance at the input, 0.17 dB at slow_hot, to 2.45 dB, where
+the sizing predicts 2.30 dB with its allowances. That is why the sizing
+keeps 0.4 dB of margin on NF: with 0.3 dB and the mismatch bound on the
+current, an earlier sizing read 2.53 dB at slow_hot after extraction, 0.03 dB
+over the row. The run is that of the present sizing (3.584 mA at tt, Q1's
+V_CE of 0.72 V, Sizing the cascode, The chosen sizing), on 2026-12-23. The
+table below is the run that the documents quote.
 
 .. include:: extraction_figures.rst
+
+V_CE under two tones
+--------------------
+
+Row vce_two_tone runs the ip3 bench on the top cell ``lna``, on its
+schematic until ``lna`` is laid out. The same bench was also run by hand,
+outside signoff and CI, on ``lna`` with ``cascode`` as its own extraction
+(``build/pex/cascode.spice``, with wire resistance) and ``bias`` as
+``signoff extract signoff/lna.toml bias`` writes it, with probes written by
+``python -m howtune.probes --netlist`` on that netlist, so that each HBT's
+V_CE is taken at its own pins. Runs of 2026-12-23 on the present sizing,
+highest V_CE of any HBT over the window, Q2's in every run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (signoff run)
+     - Extracted
+   * - tt
+     - 1.132 V
+     - 1.124 V
+   * - slow_hot
+     - 1.044 V
+     - 1.034 V
+   * - fast_cold
+     - 1.264 V
+     - 1.263 V
+
+Every figure is that of the pair at 1.71/1.72 GHz. At fast_cold the pair at
+1.84/1.85 GHz stopped at its first time step (timestep too small, at a QA
+device of the extracted bias cell), so that pair ran with the bias cell's
+schematic and the extracted ``cascode`` and gave 1.243 V. The limit is
+1.5 V.

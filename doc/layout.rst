@@ -100,10 +100,10 @@ is labelled on TopMetal2, and every inner net of the signal path (G, B1, E1,
 MID, C2, VQ, VD and Z) carries one label at the point where its capacitors and
 resistors join it.
 
-The cell measures 1152.9 x 625.1 um, 0.721 mm2 (``signoff run`` of
-2026-12-23 on the present sizing, figure cascode.area_um2 = 720710; 0.767 mm2
-on the sizing before the mismatch bound). QD and R_cc fit in space that was
-free, so they add no area.
+The cell measures 1182.8 x 645.8 um, 0.764 mm2 (``signoff run`` of
+2026-12-23 on the present sizing, figure cascode.area_um2 = 763880; 0.721 mm2
+on the sizing before, whose L_d had a trace of 10 um and 175.6 um inside). QD
+and R_cc fit in space that was free, so they add no area.
 Each spiral keeps 30 um between its substrate ring and the next spiral. QD
 grows to the left, under the RFOUT lead, as ``qd`` grows. When it would come
 within 2 um of the VCC lead, ``layout/cells.py`` stops with an error.
@@ -176,10 +176,11 @@ finds one emitter and exchanges le and we, so ``layout/extract.py`` extracts
    1e15 ohm, so that ngspice finds an operating point.
 
 ``signoff`` takes the result as the cell's ``extracted`` netlist. It matched
-the schematic and holds 1091 fF of wiring and 132 resistors, more than half
+the schematic and holds 1109 fF of wiring and 132 resistors, more than half
 of what Magic finds in the whole layout, where Magic counts the spirals' own
 metal (the model's oxide capacitance) as wiring (``signoff run`` of
-2026-12-22, pex of cascode, figure cascode.wiring_fF = 1091.1). The figures
+2026-12-23 on the present sizing, pex of cascode, figure cascode.wiring_fF =
+1109). The figures
 below come from the drawing on the sizing before R_b was held at 5 kohm,
 whose cascode held 1087 fF.
 
@@ -309,8 +310,8 @@ The cells ``lg``, ``le`` and ``ld`` stay in ``signoff/pending`` with a
 ``tool:`` row each. On its own, each is a spiral and its ring, so its wiring is
 almost nothing, while Magic counts the spiral's metal as wiring. The model's
 oxide capacitance holds that metal, and ``tests/test_spiral.py`` compares it
-with Magic within 15% (146.0 against 145.7 fF for lg, 86.4 against 84.2 fF for
-le, 102.7 against 102.8 fF for ld, in its run of 2026-12-23 on the present
+with Magic within 15% (146.3 against 146.1 fF for lg, 86.1 against 83.8 fF for
+le, 140.5 against 140.3 fF for ld, in its run of 2026-12-23 on the present
 sizing). ``cascode`` needs no such row, since its
 wiring is more than half of what Magic finds even with the spirals' metal
 counted, and signoff's pex passes it.

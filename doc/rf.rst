@@ -53,58 +53,64 @@ limits and the margin at the worst corner:
      - Limit
      - Margin
    * - S21, lowest over the band
-     - 17.70 dB
-     - 16.94 dB
-     - 17.08 dB
+     - 18.09 dB
+     - 16.03 dB
+     - 19.79 dB
      - at least 14 dB
-     - 2.94 dB
+     - 2.03 dB
    * - S11, highest over the band
-     - -19.08 dB
-     - -13.48 dB
-     - -14.38 dB
+     - -19.14 dB
+     - -13.67 dB
+     - -14.45 dB
      - at most -10 dB
-     - 3.48 dB
+     - 3.67 dB
    * - NF, highest over the band
-     - 1.50 dB
-     - 2.26 dB
-     - 0.90 dB
+     - 1.49 dB
+     - 2.24 dB
+     - 0.89 dB
      - at most 2.5 dB
-     - 0.24 dB
+     - 0.26 dB
    * - IIP3, lowest of three pairs
-     - -6.41 dBm
-     - -5.72 dBm
-     - -7.74 dBm
+     - -6.37 dBm
+     - -6.02 dBm
+     - -7.60 dBm
      - at least -10 dBm
-     - 2.26 dB
+     - 2.40 dB
+   * - HBT V_CE under the two tones, highest (row vce_two_tone)
+     - 1.132 V
+     - 1.044 V
+     - 1.264 V
+     - at most 1.5 V
+     - 0.236 V
    * - NF (stretch)
-     - 1.50 dB
-     - 2.26 dB
-     - 0.90 dB
+     - 1.49 dB
+     - 2.24 dB
+     - 0.89 dB
      - at most 1.5 dB
-     - missed by 0.76 dB
+     - missed by 0.74 dB
    * - Rollett K, least from 10 MHz to 20.7 GHz (stretch)
-     - 7.49
-     - 7.53
-     - 6.49
+     - 7.06
+     - 7.01
+     - 6.63
      - above 1
      - met
    * - S22, highest over the band (datasheet)
-     - -3.81 dB
-     - -6.94 dB
-     - -1.76 dB
+     - -3.52 dB
+     - -3.44 dB
+     - -3.21 dB
      -
      -
    * - reverse isolation, least (datasheet)
-     - 56.6 dB
-     - 56.0 dB
-     - 57.7 dB
+     - 58.1 dB
+     - 57.0 dB
+     - 59.1 dB
      -
      -
 
-NF is highest at 1.98 GHz at every corner. In every tone pair the upper
-product, 2 f2 - f1, gives the lower intercept, which is the one taken. Over
-30 mismatch samples at tt (row s21_mc) S21 runs from 17.03 to 18.09 dB in
-the same signoff run.
+In every tone pair the upper product, 2 f2 - f1, gives the lower intercept,
+which is the one taken. The highest V_CE under the two tones is Q2's, with
+the pair at 1.71/1.72 GHz, at every corner. Over 30 mismatch samples at tt
+(row s21_mc) S21 runs from 17.65 to 18.65 dB in the same signoff run.
 
 Compression
 -----------
@@ -129,25 +135,25 @@ same signoff run of 2026-12-23 (1.71 / 1.845 / 1.98 GHz):
      - OP1dB
      - Lowest OP1dB (at least 0 dBm, stretch)
    * - tt
-     - 17.72 / 19.55 / 19.60 dB
-     - -12.84 / -14.60 / -15.32 dBm
-     - 3.88 / 3.95 / 3.28 dBm
-     - 3.28 dBm
+     - 18.71 / 18.65 / 18.08 dB
+     - -11.73 / -11.56 / -10.98 dBm
+     - 5.98 / 6.09 / 6.09 dBm
+     - 5.98 dBm
    * - slow_hot
-     - 17.47 / 18.03 / 16.90 dB
-     - -15.47 / -15.61 / -14.74 dBm
-     - 1.01 / 1.42 / 1.16 dBm
-     - 1.01 dBm
+     - 17.21 / 16.80 / 16.01 dB
+     - -15.00 / -14.34 / -13.64 dBm
+     - 1.22 / 1.46 / 1.37 dBm
+     - 1.22 dBm
    * - fast_cold
-     - 17.12 / 19.77 / 21.50 dB
-     - -10.99 / -13.38 / -15.15 dBm
-     - 5.13 / 5.40 / 5.35 dBm
-     - 5.13 dBm
+     - 19.81 / 20.23 / 20.00 dB
+     - -10.71 / -10.86 / -10.52 dBm
+     - 8.10 / 8.37 / 8.48 dBm
+     - 8.10 dBm
 
 The gain of a transient at -40 dBm is not S21: at fast_cold it first rises
 by up to 1.2 dB before it compresses (a run of an earlier sizing; not read
 again on this one). The highest V_CE under compression (vce_peak_v, the
-highest of any HBT) is 3.09 V (tt), 2.60 V (slow_hot) and 3.70 V
+highest of any HBT) is 2.46 V (tt), 2.01 V (slow_hot) and 3.00 V
 (fast_cold) in the same run; on earlier sizings it was Q2's, at the top of
 the sweep (4.59, 3.87 and 5.46 V before QD).
 The collector swings far past BVCEO there; no row holds V_CE under

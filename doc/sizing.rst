@@ -60,7 +60,7 @@ density, so its drop tracks Q2's V_BE, and Q2's V_CE is set by the V_B2
 divider and the supply (Operating point and V_CE).
 
 C_zero's units return from Z to VCC and to GND. ``to_supply`` of them (10 of
-17) go to VCC, in the ratio of the V_B2 divider (0.5925), so that the divider
+17) go to VCC, in the ratio of the V_B2 divider (0.6151), so that the divider
 is compensated and V_B2 follows the supply as it ramps, and the rest go to
 GND. The nodal equations take the supply as AC ground, so there R_stab runs
 from B2 to Z, C_zero from Z to ground and QD is a diode from VQ to ground,
@@ -123,7 +123,7 @@ relative to the project's root, the folder above the one that holds it.
    * - ``[ports]``
      - source and load resistance, and the pad load of 150 fF at each RF pin
    * - ``[operating_point]``
-     - V_CE of Q1 at tt (0.66 V), which sets the V_B2 divider, and the
+     - V_CE of Q1 at tt (0.72 V), which sets the V_B2 divider, and the
        divider's Thevenin resistance at VB2 (5 kohm). Q2's V_CE is not an
        input: it follows from the divider.
    * - ``[tone]``
@@ -271,7 +271,7 @@ Search
 
 The search variables are the core current (60% to 100% of the highest),
 C_ex (0.6 to 2.5 pF), R_b (0.5 to 5 kohm), L_d (1.5 to 6 nH) and the
-coupling of the output match (0.4 to 1.2). R_b stays at the plan's limit of
+coupling of the output match (0.2 to 1.2). R_b stays at the plan's limit of
 5 kohm or less because Q1's base network charges through it on wake-up: at
 10 kohm the core current at slow_hot, 2.375 V, -40 C was still 11% over its
 final value 1 us after EN rose (the comment of ``[search]`` in
@@ -281,13 +281,15 @@ final value 1 us after EN rose (the comment of ``[search]`` in
   50 ohm at the band centre at tt.
 - C_out is set so that the load, seen at Q2's collector, has the coupling
   times the tank's own loss resistance, and the shunt C tunes the collector
-  at the band centre.
+  at the band centre. Under a coupling of 1 the load takes more of the
+  collector current than the tank's loss, which lowers Q2's swing for some
+  of S21.
 - Each spiral is the inductor2 of the highest series Q at 85 C among the
   widths and turns of ``[spirals]``, drawn with the inductance asked for.
 - MIMs are the fewest square units of at most 20 um that come within 0.5%
   of the value, on the 10 nm grid. R_b is rppd of 1 um width, in segments
   of at most 50 um.
-- The V_B2 divider is set at tt for Q1's V_CE of 0.66 V, and the operating
+- The V_B2 divider is set at tt for Q1's V_CE of 0.72 V, and the operating
   point and collector swing are worked out at every end of each corner.
 
 The score of a sizing is its least slack over the rows below, each at the
@@ -316,6 +318,11 @@ looked better than any design that met every row.
        current as on the wake-up, over the corner's ends
      - 1.5 V less 0.1 V, 1.4 V or less
      - 0.05 V
+   * - vce_two_tone
+     - Q2's V_CE at the crest of two -30 dBm tones, the highest over the
+       corner's ends
+     - 1.5 V less 0.1 V, 1.4 V or less
+     - 0.05 V
    * - vce_least
      - Q2's V_CE at the crest of two -30 dBm tones, the least over the
        corner's ends
@@ -331,10 +338,16 @@ looked better than any design that met every row.
      - the rows' own limits moved in by their margins
      - the rows' own tolerances
 
-vce_least keeps Q2 off saturation under the ip3 bench's two tones. In three
-sizings, the ip3 bench's IIP3 at fast_cold was -7.9 dBm with Q1's V_CE at
-0.66 V, but fell to -11.0 dBm in one and -14.4 dBm in the other of the two
-with 0.78 and 0.72 V, where Q2 sat at 0.05 V or less on the crests.
+vce_two_tone holds Q2 under the V_CE limit on the crests of the ip3 bench's
+two tones, which reach twice the swing of one tone, and signoff's row
+vce_two_tone measures the same on the bench. vce_least keeps Q2 off
+saturation on the troughs. In three sizings before vce_least, the ip3 bench's
+IIP3 at fast_cold was -7.9 dBm with Q1's V_CE at 0.66 V, but fell to
+-11.0 dBm in one and -14.4 dBm in the other of the two with 0.78 and 0.72 V,
+where Q2 sat at 0.05 V or less on the crests. The two bounds leave Q2 a
+window whose width, less the spread of V_CE2 over the ends, is four swings
+of one tone. Q1's V_CE of 0.72 V puts V_CE2 near the window's middle, and the
+search keeps the swing inside it with the output match's coupling.
 
 Supply current over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -371,7 +384,7 @@ holds ``bias.mismatch_sigma`` against hand values, and
 
 Nelder-Mead (scipy) maximises the score from the plan's first cut (1.2 pF,
 5 kohm, 4.4 nH, full current) for each Q1 device count of 2 to 5, with a
-quarter of the 400 evaluations for each. Q2 takes two thirds of Q1's
+quarter of the 500 evaluations for each. Q2 takes two thirds of Q1's
 devices, rounded up, and QD as many as Q2.
 
 The chosen sizing
@@ -380,8 +393,8 @@ The chosen sizing
 These figures come from the printout of the command above, run on
 2026-12-23 in the project's working tree with ``--out`` into a scratch
 folder. The sizing file that it wrote equals the committed one. The
-search's best least slack was -2.994 tolerances with 2 Q1 devices and
--2.681 with 3, each missing a row outright, -0.665 with 4 and -0.605 with 5.
+search's best least slack was -2.995 tolerances with 2 Q1 devices and
+-2.697 with 3, each missing a row outright, -0.674 with 4 and -0.571 with 5.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +403,7 @@ search's best least slack was -2.994 tolerances with 2 Q1 devices and
      - Value
      - Drawn as
    * - Q1
-     - 3.580 mA at tt
+     - 3.584 mA at tt
      - 5 npn13G2 of Nx = 10
    * - Q2
      -
@@ -405,23 +418,23 @@ search's best least slack was -2.994 tolerances with 2 Q1 devices and
      - 5.000 kohm
      - rppd of 1 x 19.19 um
    * - L_g
-     - 6.361 nH, Q 10.75 at 85 C
-     - inductor2 of 4 turns, w 12.5 um, d 196.43 um
+     - 6.386 nH, Q 10.76 at 85 C
+     - inductor2 of 4 turns, w 12.5 um, d 197.12 um
    * - C_ex
-     - 1.206 pF
-     - 2 cap_cmim of 20.00 um
+     - 1.199 pF
+     - 2 cap_cmim of 19.94 um
    * - L_e
-     - 0.640 nH, Q 7.57 at 85 C
-     - inductor2 of 1 turn, w 25 um, d 265.08 um
+     - 0.636 nH, Q 7.56 at 85 C
+     - inductor2 of 1 turn, w 25 um, d 263.64 um
    * - L_d
-     - 5.738 nH, Q 8.81 at 85 C
-     - inductor2 of 4 turns, w 10 um, d 175.58 um
+     - 6.001 nH, Q 10.54 at 85 C
+     - inductor2 of 4 turns, w 12.5 um, d 186.28 um
    * - shunt C
-     - 0.542 pF
-     - 1 cap_cmim of 18.95 um
+     - 0.221 pF
+     - 1 cap_cmim of 12.08 um
    * - C_out
-     - 0.670 pF
-     - 2 cap_cmim of 14.89 um
+     - 1.326 pF
+     - 3 cap_cmim of 17.11 um
    * - C_zero, R_stab
      - 10.0 pF, 10.0 ohm
      - 17 cap_cmim of 19.75 um (10 to VCC, 7 to GND), rppd of 20 x 0.5 um
@@ -432,7 +445,7 @@ search's best least slack was -2.994 tolerances with 2 Q1 devices and
      - 100.0 kohm
      - 4 rppd segments of 0.5 x 48.96 um
 
-The V_B2 divider of the bias cell is 8463 over 12220 ohm, a ratio of 0.5909
+The V_B2 divider of the bias cell is 8129 over 12991 ohm, a ratio of 0.6151
 (``doc/bias.rst``). Predicted figures over the band, with the layout
 allowances of ``[layout]`` (the printout calls them before extraction):
 
@@ -446,83 +459,86 @@ allowances of ``[layout]`` (the printout calls them before extraction):
      - fast_cold
    * - S21, lowest
      - 14 dB or more
-     - 18.59 dB
-     - 15.69 dB
-     - 18.49 dB
+     - 17.82 dB
+     - 15.72 dB
+     - 19.87 dB
    * - NF, highest
      - 2.5 dB or less
-     - 1.55 dB
-     - 2.32 dB
+     - 1.54 dB
+     - 2.30 dB
      - 0.93 dB
    * - S11, highest
      - -10 dB or less
-     - -19.64 dB
-     - -13.89 dB
-     - -14.30 dB
+     - -20.01 dB
+     - -14.07 dB
+     - -14.47 dB
    * - IIP3, lowest
      - -10 dBm or more
-     - -6.62 dBm
-     - -6.04 dBm
-     - -8.11 dBm
+     - -6.53 dBm
+     - -6.02 dBm
+     - -8.01 dBm
    * - vce_wake, highest V_CE with the tone
      - 1.5 V or less
+     - 1.07 V
+     - 1.05 V
+     - 1.10 V
+   * - vce_two_tone, Q2 under two tones, highest
+     - 1.5 V or less
+     - 1.24 V
+     - 1.20 V
      - 1.29 V
-     - 1.23 V
-     - 1.32 V
-   * - vce_least, Q2 under two tones
+   * - vce_least, Q2 under two tones, least
      - 0.15 V or more
-     - 0.27 V
-     - 0.37 V
-     - 0.19 V
+     - 0.51 V
+     - 0.57 V
+     - 0.44 V
    * - icc_mc_ends, nominal plus three sigma
      - 6 mA or less
      -
      -
-     - 5.98 mA
+     - 5.99 mA
    * - s21_low, at the core current less three sigma
      - 14 dB or more
      -
-     - 14.81 dB
+     - 14.83 dB
      -
    * - nf_low, at the core current less three sigma
      - 2.5 dB or less
      -
-     - 2.40 dB
+     - 2.39 dB
      -
    * - iip3_low, at the core current less three sigma
      - -10 dBm or more
      -
      -
-     - -9.79 dBm
+     - -9.69 dBm
 
-The printout's mismatch line reads: sigma 5.28% predicted, nominal 5.165 mA
-where highest, 5.983 mA at 3 sigma. Every row is met at every corner, but
+The printout's mismatch line reads: sigma 5.28% predicted, nominal 5.170 mA
+where highest, 5.989 mA at 3 sigma. Every row is met at every corner, but
 not every row with its margin, and the printout says which:
 
 ::
 
-    meets nf at slow_hot only inside its margin: 2.316 dB, 0.184 dB from the limit of 2.5 dB, where the margin is 0.4 dB
-    meets iip3 at fast_cold only inside its margin: -8.112 dBm, 1.888 dBm from the limit of -10 dBm, where the margin is 2 dBm
-    meets icc_mc_ends at fast_cold only inside its margin: 5.983 mA, 0.017 mA from the limit of 6 mA, where the margin is 0.05 mA
-    meets s21_low at slow_hot only inside its margin: 14.811 dB, 0.811 dB from the limit of 14 dB, where the margin is 1.5 dB
-    meets nf_low at slow_hot only inside its margin: 2.402 dB, 0.098 dB from the limit of 2.5 dB, where the margin is 0.4 dB
-    meets iip3_low at fast_cold only inside its margin: -9.789 dBm, 0.211 dBm from the limit of -10 dBm, where the margin is 2 dBm
+    meets nf at slow_hot only inside its margin: 2.302 dB, 0.198 dB from the limit of 2.5 dB, where the margin is 0.4 dB
+    meets iip3 at fast_cold only inside its margin: -8.008 dBm, 1.992 dBm from the limit of -10 dBm, where the margin is 2 dBm
+    meets icc_mc_ends at fast_cold only inside its margin: 5.989 mA, 0.011 mA from the limit of 6 mA, where the margin is 0.05 mA
+    meets s21_low at slow_hot only inside its margin: 14.832 dB, 0.832 dB from the limit of 14 dB, where the margin is 1.5 dB
+    meets nf_low at slow_hot only inside its margin: 2.385 dB, 0.115 dB from the limit of 2.5 dB, where the margin is 0.4 dB
+    meets iip3_low at fast_cold only inside its margin: -9.689 dBm, 0.311 dBm from the limit of -10 dBm, where the margin is 2 dBm
 
-The least slack is -0.605 tolerances, at nf_low at slow_hot. The
-mismatch bound costs current: the core current at tt fell from 3.875 mA
-(the sizing before it) to 3.580 mA, and with it NF at slow_hot rose from
-2.23 to 2.32 dB in the predictions. NF keeps 0.4 dB of margin in
-``[margins]``, so the search spends the supply current's margin on it: the
-supply current with mismatch reaches 5.983 mA at three sigma, 0.017 mA
-from the row, and IIP3 at fast_cold at the core current less three sigma
-keeps 0.21 dB. The predictions at less three sigma take the whole of the
-spread as a fall of the core current, which is how the PTAT cell and the
-replica move it. The highest V_CE with the tone is 1.32 V at fast_cold, and
-Q2's least V_CE under two tones is 0.19 V at fast_cold, 2.375 V and -40 C.
-After extraction NF at slow_hot is 2.47 dB, 0.03 dB inside its row (Figures
-after extraction, the run of 2026-12-23 on this sizing). g_m goes with the
-current over the absolute temperature, and the printout gives it as 0.872
-of tt at slow_hot, where it is lowest, and 1.128 at fast_cold.
+The least slack is -0.571 tolerances, at nf_low at slow_hot. NF keeps
+0.4 dB of margin in ``[margins]``, so the search spends the supply current's
+margin on it: the supply current with mismatch reaches 5.989 mA at three
+sigma, 0.011 mA from the row, and IIP3 at fast_cold at the core current less
+three sigma keeps 0.31 dB. The predictions at less three sigma take the
+whole of the spread as a fall of the core current, which is how the PTAT
+cell and the replica move it. The output match's coupling is 0.246: the load
+takes about four times the tank's loss conductance at Q2's collector, and
+L_d is at the search's 6 nH. The highest V_CE under two tones is 1.29 V at
+fast_cold, the highest with one tone 1.10 V there, and Q2's least V_CE under
+two tones is 0.44 V at fast_cold, 2.375 V and -40 C. g_m goes with the
+current over the absolute temperature, and the printout gives it as 0.872 of
+tt at slow_hot, where it is lowest, and 1.128 at fast_cold.
 
 A row out of reach
 ~~~~~~~~~~~~~~~~~~
@@ -556,7 +572,7 @@ Operating point and V_CE
 ------------------------
 
 Q2's V_CE is not an input. The V_B2 divider's ratio a is set at tt so that
-Q1's V_CE is ``vce_q1`` (0.66 V) under Q2's base current through the
+Q1's V_CE is ``vce_q1`` (0.72 V) under Q2's base current through the
 divider's Thevenin resistance R_th. At each corner and end, with I the core
 current, V_SW the supply less the switch's drop, R_Ld the DC resistance of
 L_d and V_D the drop of QD,
@@ -567,7 +583,7 @@ L_d and V_D the drop of QD,
 
 QD runs at Q2's current density, so V_BE2 - V_D stays within a millivolt and
 V_CE2 is nearly (1 - a) V_SW, less the drop across R_cc and L_d and plus
-Q2's base current through R_th: 0.919 V at tt in the printout of The chosen
+Q2's base current through R_th: 0.860 V at tt in the printout of The chosen
 sizing. Q1's V_CE takes what V_BE2 leaves
 of V_B2, so it falls at -40 C, where V_BE2 rises, and at the low supply.
 
@@ -589,8 +605,10 @@ tone (Collector swing in Equations). At each end:
 - V_CE1 and V_CE2 are the DC values at the full core current.
 - swing is Q2's at 1.845 GHz.
 - 2-tone is Q2's V_CE less twice its largest swing at 1.845 GHz and at the
-  band's ends and centre, the crest of two -30 dBm tones as the ip3 bench
+  band's ends and centre, the trough of two -30 dBm tones as the ip3 bench
   drives them. Its least over the ends is the corner's vce_least.
+- crest is Q2's V_CE plus the same twice the largest swing. Its highest over
+  the ends is the corner's vce_two_tone.
 - peak is the higher of Q1's and Q2's V_CE, each with its swing at
   1.845 GHz, at half and at full core current, since the wake-up passes
   through every current up to the final one. Its highest over the ends is
@@ -607,109 +625,126 @@ sizing:
      - V_CE2
      - swing
      - 2-tone
+     - crest
      - peak
    * - tt
-     - 0.660
-     - 0.919
-     - 0.269
-     - 0.380
-     - 1.187
+     - 0.720
+     - 0.860
+     - 0.136
+     - 0.563
+     - 1.157
+     - 0.997
    * - tt, 2.375 V, -40 C
-     - 0.542
-     - 0.883
-     - 0.304
-     - 0.273
-     - 1.187
+     - 0.599
+     - 0.826
+     - 0.148
+     - 0.506
+     - 1.147
+     - 0.974
    * - tt, 2.375 V, 85 C
-     - 0.624
-     - 0.859
-     - 0.244
-     - 0.368
-     - 1.103
+     - 0.681
+     - 0.804
+     - 0.128
+     - 0.524
+     - 1.083
+     - 0.938
    * - tt, 2.625 V, -40 C
-     - 0.689
-     - 0.985
-     - 0.304
-     - 0.375
-     - 1.289
+     - 0.753
+     - 0.922
+     - 0.148
+     - 0.602
+     - 1.243
+     - 1.070
    * - tt, 2.625 V, 85 C
-     - 0.772
-     - 0.960
-     - 0.245
-     - 0.469
-     - 1.205
-   * - slow_hot
-     - 0.597
-     - 0.888
-     - 0.189
-     - 0.467
-     - 1.076
-   * - slow_hot, 2.375 V, -40 C
-     - 0.532
-     - 0.891
-     - 0.240
-     - 0.374
-     - 1.131
-   * - slow_hot, 2.625 V, -40 C
-     - 0.680
-     - 0.993
-     - 0.240
-     - 0.476
-     - 1.234
-   * - slow_hot, 2.625 V, 85 C
-     - 0.745
-     - 0.990
-     - 0.189
-     - 0.569
+     - 0.835
+     - 0.900
+     - 0.128
+     - 0.620
      - 1.179
+     - 1.034
+   * - slow_hot
+     - 0.654
+     - 0.833
+     - 0.101
+     - 0.606
+     - 1.059
+     - 0.933
+   * - slow_hot, 2.375 V, -40 C
+     - 0.589
+     - 0.835
+     - 0.118
+     - 0.570
+     - 1.100
+     - 0.953
+   * - slow_hot, 2.625 V, -40 C
+     - 0.743
+     - 0.931
+     - 0.118
+     - 0.666
+     - 1.196
+     - 1.049
+   * - slow_hot, 2.625 V, 85 C
+     - 0.808
+     - 0.928
+     - 0.101
+     - 0.702
+     - 1.155
+     - 1.029
    * - fast_cold
-     - 0.696
-     - 0.978
-     - 0.344
-     - 0.289
-     - 1.323
+     - 0.759
+     - 0.916
+     - 0.183
+     - 0.537
+     - 1.295
+     - 1.099
    * - fast_cold, 2.375 V, -40 C
-     - 0.548
-     - 0.876
-     - 0.345
-     - 0.187
-     - 1.221
+     - 0.605
+     - 0.820
+     - 0.183
+     - 0.441
+     - 1.199
+     - 1.003
    * - fast_cold, 2.375 V, 85 C
-     - 0.642
-     - 0.838
-     - 0.290
-     - 0.258
-     - 1.128
+     - 0.699
+     - 0.783
+     - 0.160
+     - 0.448
+     - 1.119
+     - 0.952
    * - fast_cold, 2.625 V, 85 C
-     - 0.790
-     - 0.940
-     - 0.290
-     - 0.360
-     - 1.229
+     - 0.853
+     - 0.879
+     - 0.160
+     - 0.544
+     - 1.215
+     - 1.048
 
 The sizing file holds these columns as the ``[vce.CORNER]`` tables (ends,
-vce1, vce2, swing, least and peak), and the corner's figures as
-``vce_peak_v`` and ``vce_least_v`` in ``[prediction.CORNER]``.
+vce1, vce2, swing, least, crest and peak), and the corner's figures as
+``vce_peak_v``, ``vce_least_v`` and ``vce_two_tone_v`` in
+``[prediction.CORNER]``.
 
 ``tests/test_operating_point.py`` holds the DC model. It checks that the
-divider puts Q1 at 0.66 V at tt with the sizing file's ratio, V_CE2 against
+divider puts Q1 at 0.72 V at tt with the sizing file's ratio, V_CE2 against
 the hand calculation above within 2 mV at the three corners, and the PTAT
 spread against a hand value. It then runs the dc testbench (``benches/dc.sp``
 on the top cell ``lna``, with its bias cell) at all 13 points and holds V_CE
 within 40 mV and the core current within 5%. In its run for this guide on
 the present sizing (2026-12-23) V_CE differed by 9 mV at most (Q1 at
-slow_hot, 2.625 V, 85 C: 0.745 V against 0.736 V) and the core current by
-4.4% at most (slow_hot, 2.375 V, -40 C: 2.600 mA against 2.490 mA). The
-model's current is 1.8 to 4.4% high at every -40 C point.
+slow_hot, 2.625 V, 85 C: 0.808 V against 0.799 V) and the core current by
+4.3% at most (slow_hot, 2.375 V, -40 C: 2.603 mA against 2.496 mA). The
+model's current is 1.6 to 4.3% high at every -40 C point.
 
 ``tests/test_safe_bench.py`` runs the safe bench (``benches/safe.sp``) on
 ``lna`` at tt and holds its safe input level, within 1.5 dB, against the
 level by hand at which the swing at -30 dBm, growing as the square root of
 the power, would take Q2 from its DC V_CE to 1.5 V. In its run for this
-guide on the present sizing the bench's swing at 1.845 GHz was 0.257 V on a
-V_CE2 of 0.921 V, against 0.269 V on 0.919 V predicted, and its safe level
-there was -22.99 dBm against -22.95 dBm by hand. No test holds the sizing's swing or
-its vce_wake figure against a bench.
+guide on the present sizing (2026-12-23) the bench's swing at 1.845 GHz was
+0.128 V on a V_CE2 of 0.862 V, against 0.136 V on 0.860 V predicted, and its
+safe level there was -15.67 dBm against -16.07 dBm by hand. No test holds
+the sizing's swing or its vce_wake figure against a bench. Row vce_two_tone
+holds the bench's V_CE under two tones, which the sizing's crest predicts
+(Held against ngspice, With the real bias).
 
 Held against ngspice
 --------------------
@@ -735,28 +770,28 @@ tests/test_hold.py -s`` on the present sizing, made for this guide on
      - Largest difference
      - Tolerance
    * - S21, 1.71 to 1.98 GHz
-     - 18.59 to 19.82 dB
-     - 18.32 to 19.54 dB
-     - 0.28 dB
+     - 17.82 to 18.99 dB
+     - 17.55 to 18.74 dB
+     - 0.27 dB
      - 1.5 dB
    * - S11, highest
-     - -19.64 dB
-     - -18.59 dB
-     - 1.06 dB
+     - -20.01 dB
+     - -18.93 dB
+     - 1.07 dB
      - 3 dB
    * - NF, 1.71 to 1.98 GHz
-     - 1.34 to 1.55 dB
-     - 1.39 to 1.62 dB
+     - 1.33 to 1.54 dB
+     - 1.38 to 1.61 dB
      - 0.07 dB
      - 0.5 dB
    * - IIP3 at 1.84/1.85 GHz
-     - -5.98 dBm
-     - -4.73 dBm
-     - 1.24 dB
+     - -6.01 dBm
+     - -5.48 dBm
+     - 0.54 dB
      - 3 dB
 
 The IIP3 prediction is not calibrated and lies on the safe side. S21 is
-predicted 0.27 to 0.28 dB high. In an ngspice operating point of the tt
+predicted 0.25 to 0.27 dB high. In an ngspice operating point of the tt
 testbench of an earlier sizing, each Q1 device carried 0.760 mA, against
 0.782 mA in the equations, because the DC drop across L_e lowers Q1's V_BE,
 which the equations leave out; that has not been run again on the present
@@ -823,29 +858,33 @@ the signoff run of 2026-12-23 on the present sizing:
      - fast_cold, bench / predicted
      - Tolerance
    * - S21, lowest
-     - 17.70 / 17.80 dB
-     - 16.94 / 17.10 dB
-     - 17.08 / 17.22 dB
+     - 18.09 / 18.19 dB
+     - 16.03 / 16.17 dB
+     - 19.79 / 19.88 dB
      - 1.5 dB
    * - NF, highest
-     - 1.50 / 1.45 dB
-     - 2.26 / 2.18 dB
-     - 0.90 / 0.87 dB
+     - 1.49 / 1.44 dB
+     - 2.24 / 2.17 dB
+     - 0.89 / 0.87 dB
      - 0.5 dB
    * - S11, highest
-     - -19.08 / -19.46 dB
-     - -13.48 / -13.86 dB
-     - -14.38 / -14.05 dB
+     - -19.14 / -19.55 dB
+     - -13.67 / -14.08 dB
+     - -14.45 / -14.18 dB
      - 3 dB
    * - IIP3, lowest of three pairs
-     - -6.41 / -7.18 dBm
-     - -5.72 / -6.62 dBm
-     - -7.74 / -8.55 dBm
+     - -6.37 / -7.08 dBm
+     - -6.02 / -6.54 dBm
+     - -7.60 / -8.48 dBm
      - 3 dB
 
-With the real bias every prediction lies within 0.16 dB of the benches but
-S11 (within 0.39 dB) and IIP3, which is predicted 0.8 to 0.9 dB low at every
-corner, on the safe side.
+With the real bias every prediction lies within 0.15 dB of the benches but
+S11 (within 0.41 dB) and IIP3, which is predicted 0.5 to 0.9 dB low at every
+corner, on the safe side. The sizing's V_CE under two tones is not held by
+this script. Its crest, 1.24 / 1.20 / 1.29 V at tt, slow_hot and fast_cold
+over each corner's ends (1.157 / 1.059 / 1.295 V at the corner points), lies
+above the ip3 bench's 1.132 / 1.044 / 1.264 V in the same signoff run, on
+the safe side.
 
 Speed
 -----

@@ -33,23 +33,23 @@ present sizing gives:
      - base inductor L_g
      - 12.5
      - 2.1
-     - 196.43
+     - 197.12
      - 4
-     - 6.36 nH, 10.8
+     - 6.39 nH, 10.8
    * - ``le``
      - degeneration L_e
      - 25
      - 2.1
-     - 265.08
+     - 263.64
      - 1
-     - 0.640 nH, 7.6
+     - 0.636 nH, 7.6
    * - ``ld``
      - load L_d
-     - 10
+     - 12.5
      - 2.1
-     - 175.58
+     - 186.28
      - 4
-     - 5.74 nH, 8.8
+     - 6.00 nH, 10.5
 
 The trace widths of the sizing end at 25 um, because the corners of a wider
 trace break the kit's slit rule for TopMetal2 (Slt.c.TM2).
@@ -238,7 +238,7 @@ netgen run on the own netlists (``build/signoff/lna/cells/CELL/given``)
 ends with "Circuits match uniquely" for each. Its pex bar, that the
 netlist holds at least half of the capacitance that Magic finds, cannot be
 met. Magic, given the whole layout, counts the spiral's own metal as wiring
-(145.7 fF for ``lg``), and that capacitance sits inside the inductor model as
+(146.1 fF for ``lg``), and that capacitance sits inside the inductor model as
 its oxide capacitance. The three pex items therefore stand in
 ``signoff/pending`` with reasons that begin with ``tool:``. In their place,
 ``tests/test_spiral.py`` runs Magic on the whole layout and holds the
@@ -253,17 +253,17 @@ run of 2026-12-23 on the present sizing gave:
      - Model oxide (fF)
      - Own netlist wiring (fF)
    * - ``lg``
-     - 145.72
-     - 145.95
+     - 146.09
+     - 146.32
      - 0.054
    * - ``le``
-     - 84.19
-     - 86.43
-     - 0.156
+     - 83.81
+     - 86.05
+     - 0.151
    * - ``ld``
-     - 102.77
-     - 102.70
-     - 0.043
+     - 140.27
+     - 140.51
+     - 0.054
 
 Geometry check
 --------------

@@ -22,6 +22,7 @@ SPACING = 10e6
 # wake-up is taken, since it passes through every current up to the final one
 VCE = specs.VCE_ROW
 LEAST = "vce_least"
+CREST = "vce_two_tone"
 
 # Rows that fall with the core current, held at nominal less the mismatch's sigmas at the corner where
 # each is lowest, and the corner whose highest end sets the supply current over mismatch
@@ -181,7 +182,8 @@ class Sizer:
                              "nf": float(nf.max()), "iip3": float(min(iip3)),
                              "s21_band": cascode.db(s21), "s11_band": cascode.db(s11), "nf_band": nf,
                              "iip3_pairs": iip3, VCE: max(end["peak"] for end in ends),
-                             LEAST: min(end["least"] for end in ends), "ends": ends}
+                             LEAST: min(end["least"] for end in ends), CREST: max(end["crest"] for end in ends),
+                             "ends": ends}
             if name in LOW_ROWS:
                 results[name].update(self.low_figures(sizing, name, setting))
             if name == SUPPLY_CORNER:
@@ -208,8 +210,8 @@ class Sizer:
         """V_CE of Q1 and Q2 at each end of a corner, in DC and with the tone's swing added.
 
         The peak is taken over the wake-up too, with the core current at fractions of its final value.
-        least is Q2's V_CE at the crest of two such tones at the band's ends and centre, as the ip3
-        bench drives it."""
+        crest and least are Q2's V_CE at the crest of two such tones at the band's ends and centre, as the
+        ip3 bench drives it, on the swing's high and low side."""
         setting = setting or self.setting
         ratio = cascode.divider_ratio(sizing, self.table, setting)
         tone = self.spec.tone
@@ -227,19 +229,23 @@ class Sizer:
                                                             tone["power"], fraction))
             point, swing = points[1.0]
             peak = max(max(each["vce2"] + tones["q2"][0], each["vce1"] + tones["q1"][0]) for each, tones in points.values())
+            crest = 2 * float(swing["q2"].max())
             found.append({"end": end.name, "vce1": point["vce1"], "vce2": point["vce2"], "swing": float(swing["q2"][0]),
-                          "least": point["vce2"] - 2 * float(swing["q2"].max()), "peak": float(peak)})
+                          "least": point["vce2"] - crest, "crest": point["vce2"] + crest, "peak": float(peak)})
         return found
 
     def rows(self):
-        """The specification's rows, Q2's least V_CE under two tones, which holds IIP3 off saturation, the
-        supply current over mismatch, and the rows that fall with the current at nominal less its sigmas."""
+        """The specification's rows, Q2's V_CE under two tones at its crest, held as V_CE with one tone is, and
+        at its least, which holds IIP3 off saturation, the supply current over mismatch, and the rows that fall
+        with the current at nominal less its sigmas."""
         least = specs.Row(LEAST, self.spec.tone["least_vce"], "min", 0.0, self.spec.vce.tolerance)
+        crest = dataclasses.replace(self.spec.vce, name=CREST)
         low = {}
         for names in LOW_ROWS.values():
             for name in names:
                 low[f"{name}{LOW}"] = dataclasses.replace(self.spec.rows[name], name=f"{name}{LOW}")
-        return {**self.spec.rows, VCE: self.spec.vce, LEAST: least, specs.SUPPLY_ROW: self.spec.supply, **low}
+        return {**self.spec.rows, VCE: self.spec.vce, CREST: crest, LEAST: least, specs.SUPPLY_ROW: self.spec.supply,
+                **low}
 
     def judged(self, name):
         """Corners at which a row is judged: the mismatch rows at their own, every other at all."""
@@ -509,14 +515,14 @@ def sizing_text(sizer, sizing, figures, command, bias):
         lines += ["", f"[bias.{name}]"]
         lines += [f"{key} = {toml_value(value)}" for key, value in element_table(element, quality).items()]
     lines += ["", "# HBT V_CE at each end of each corner: Q1's and Q2's in DC, Q2's swing at the wake bench's tone,",
-              "# Q2's least V_CE at the crest of two tones of that power, and the highest V_CE of either device",
-              "# through the wake-up with one"]
+              "# Q2's least and highest V_CE at the crest of two tones of that power, and the highest V_CE of",
+              "# either device through the wake-up with one"]
     for corner_name, values in figures.items():
         ends = values["ends"]
         lines += ["", f"[vce.{corner_name}]",
                   f"ends = {toml_value([end['end'] for end in ends])}",
                   *(f"{key} = {toml_value([end[key] for end in ends])}" for key in ("vce1", "vce2", "swing", "least",
-                                                                                      "peak"))]
+                                                                                      "crest", "peak"))]
     for corner_name, values in figures.items():
         lines += ["", f"[prediction.{corner_name}]",
                   f"s21_min_db = {toml_value(values['s21'])}",
@@ -525,6 +531,7 @@ def sizing_text(sizer, sizing, figures, command, bias):
                   f"iip3_min_dbm = {toml_value(values['iip3'])}",
                   f"vce_peak_v = {toml_value(values[VCE])}",
                   f"vce_least_v = {toml_value(values[LEAST])}",
+                  f"vce_two_tone_v = {toml_value(values[CREST])}",
                   f"frequencies = {toml_value(list(sizer.frequencies))}",
                   f"s21_db = {toml_value(list(values['s21_band']))}",
                   f"s11_db = {toml_value(list(values['s11_band']))}",
@@ -579,7 +586,7 @@ def read_sizing(path, cut=False):
 # Command
 
 UNITS = {"s21": ("dB", 1.0), "s11": ("dB", 1.0), "nf": ("dB", 1.0), "iip3": ("dBm", 1.0), VCE: ("V", 1.0),
-         LEAST: ("V", 1.0), specs.SUPPLY_ROW: ("mA", 1e3)}
+         CREST: ("V", 1.0), LEAST: ("V", 1.0), specs.SUPPLY_ROW: ("mA", 1e3)}
 
 
 def unit_of(name):
@@ -648,11 +655,11 @@ def report_lines(sizer, sizing, figures):
         lines.append(f"{corner + ' IIP3 dBm':<20} {pairs}")
     tone = spec.tone
     lines.append(f"HBT V_CE in V at each end, with a {tone['power']:g} dBm tone at {tone['frequency'] / 1e9:g} GHz:")
-    lines.append(f"{'end':<28}{'V_CE1':>8}{'V_CE2':>8}{'swing':>8}{'2-tone':>8}{'peak':>8}")
+    lines.append(f"{'end':<28}{'V_CE1':>8}{'V_CE2':>8}{'swing':>8}{'2-tone':>8}{'crest':>8}{'peak':>8}")
     for corner in corners:
         for end in figures[corner]["ends"]:
             lines.append(f"{end['end']:<28}" + "".join(f"{end[key]:>8.3f}" for key in ("vce1", "vce2", "swing", "least",
-                                                                                          "peak")))
+                                                                                          "crest", "peak")))
     quality = (sizer.centre, spec.spirals["q_temperature"])
     lines.append(f"Q1 {sizing.q1_devices} x npn13G2 Nx=10, Q2 {sizing.q2_devices} x npn13G2 Nx=10, "
                  f"QD {cascode.drop_devices(sizing)} x npn13G2 Nx=10, "

@@ -256,7 +256,7 @@ def test_intercept_without_degeneration_is_the_textbook_value():
 
 def test_score_picks_the_worst_in_either_order(sizer):
     good = {"s21": 20.0, "nf": 1.0, "s11": -20.0, "iip3": 0.0, "vce_wake": 1.2, "vce_least": 0.4,
-            "icc_mc_ends": 5.0e-3, "s21_low": 20.0, "nf_low": 1.0, "iip3_low": 0.0}
+            "vce_two_tone": 1.2, "icc_mc_ends": 5.0e-3, "s21_low": 20.0, "nf_low": 1.0, "iip3_low": 0.0}
 
     def scored(**corners):
         """Every corner good but those given."""
@@ -269,17 +269,27 @@ def test_score_picks_the_worst_in_either_order(sizer):
     assert scored(tt=bad_nf, slow_hot=bad_s21)[1:] == ("s21", "slow_hot")
     assert scored(tt=bad_s21, slow_hot=bad_nf)[1:] == ("s21", "tt")
 
-    # V_CE with the tone, and Q2's least V_CE under two tones, each just past its bound
+    # V_CE with the tone, and Q2's V_CE at the crest of two tones at both sides, each just past its bound
     vce = sizer.spec.vce
     over = dict(good, vce_wake=vce.limit - vce.margin + 0.01)
     under = dict(good, vce_least=sizer.spec.tone["least_vce"] - 0.01)
+    crest = dict(good, vce_two_tone=vce.limit - vce.margin + 0.01)
     assert scored(slow_hot=over)[1:] == ("vce_wake", "slow_hot")
     assert scored(tt=over)[1:] == ("vce_wake", "tt")
     assert scored(slow_hot=under)[1:] == ("vce_least", "slow_hot")
     assert scored(tt=under)[1:] == ("vce_least", "tt")
+    assert scored(fast_cold=crest)[1:] == ("vce_two_tone", "fast_cold")
+    assert scored(tt=crest)[1:] == ("vce_two_tone", "tt")
     assert scored(tt=over)[0] == pytest.approx(-0.01 / vce.tolerance)
-    inside = dict(good, vce_wake=vce.limit - vce.margin - 0.01)
+    assert scored(tt=crest)[0] == pytest.approx(-0.01 / vce.tolerance)
+    inside = dict(good, vce_wake=vce.limit - vce.margin - 0.01, vce_two_tone=vce.limit - vce.margin - 0.01)
     assert scored(tt=inside)[0] > 0
+
+    # one tone's peak against two tones' crest, in both orders
+    both = dict(good, vce_wake=vce.limit - vce.margin + 0.01, vce_two_tone=vce.limit - vce.margin + 0.02)
+    assert scored(tt=both)[1:] == ("vce_two_tone", "tt")
+    both = dict(good, vce_wake=vce.limit - vce.margin + 0.02, vce_two_tone=vce.limit - vce.margin + 0.01)
+    assert scored(tt=both)[1:] == ("vce_wake", "tt")
 
     # the mismatch rows count only at their own corners: a low figure elsewhere is not judged
     assert scored(tt=dict(good, icc_mc_ends=7e-3, nf_low=3.0))[0] > 0

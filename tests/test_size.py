@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import shutil
+import tomllib
 
 import pytest
 
@@ -262,3 +263,14 @@ def test_a_row_inside_its_margin_keeps_its_plain_slack(scored):
     slack, name, corner = sizer.score(figures)
     assert (name, corner) == ("nf", "slow_hot")
     assert slack == pytest.approx((2.1 - 2.48) / 0.5)
+
+
+def test_two_tone_crest_and_least_lie_either_side_of_the_dc_point():
+    committed = tomllib.loads((ROOT / "spec" / "cascode_sizing.toml").read_text())["vce"]
+    for corner, table in committed.items():
+        for end, vce2, swing, least, crest in zip(table["ends"], table["vce2"], table["swing"], table["least"],
+                                                  table["crest"]):
+            print(f"{end:<26} V_CE2 {vce2:.3f} V, two tones from {least:.3f} to {crest:.3f} V, one tone's swing "
+                  f"{swing:.3f} V")
+            assert crest - vce2 == pytest.approx(vce2 - least, abs=1e-5), end
+            assert crest - vce2 >= 2 * swing - 1e-5, end

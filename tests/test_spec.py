@@ -191,7 +191,7 @@ REFUSALS = [
             "least_vce must be a number"),
     refusal("tone at no frequency", lambda text: replace(text, "frequency = 1.845e9", "frequency = 0.0"),
             "frequency = 0.0 must be above 0"),
-    refusal("vce_q2 no longer an input", lambda text: replace(text, "vce_q1 = 0.66", "vce_q1 = 0.66\nvce_q2 = 1.25"),
+    refusal("vce_q2 no longer an input", lambda text: replace(text, "vce_q1 = 0.72", "vce_q1 = 0.72\nvce_q2 = 1.25"),
             r"\[operating_point\]: unknown key vce_q2"),
     refusal("missing mismatch", lambda text: drop_table(text, "mismatch"), r"no \[mismatch\] table"),
     refusal("mismatch other missing", lambda text: replace(text, "other = 0.028\n", ""), "other is missing"),

@@ -63,7 +63,7 @@ The kit has no model for its inductor device, and Magic cannot extract it. `mode
 
 The specification is `signoff/lna.limits.toml`, an exact copy of the locked file, which `signoff/lna.toml` includes. `signoff/lna.toml` adds the cells, the project's own rows and the planted faults. Every row that cannot be met yet, every cell of the plan that is not drawn yet and every planted fault that is not built yet has a line in `signoff/pending` with its reason. The pex items of the three spiral cells are there as well, with reasons that begin with `tool:`. signoff's pex wants the extracted netlist to hold at least half the capacitance that Magic finds, and Magic counts the spiral's metal as wiring, where the project's model holds it as the device's oxide capacitance. A test compares the two instead (`doc/spirals.rst`). `cascode` passes that check, since its own wiring is more than half of what Magic finds.
 
-The benches are plain ngspice decks under `benches/`, and signoff runs them on the schematic of `lna` until its layout exists. `benches/dc.sp` (enabled) and `benches/pd.sp` (EN low) print the supply current, the highest HBT V_CE and the highest voltage between two terminals of any sg13_lv device. `benches/m1_off.sp` and `benches/ref_off.sp` hold two states of the wake-up in DC: M1's gate at 0 V, and the reference at zero current. `benches/wake.sp` wakes the block from power-down with a -30 dBm tone at its input and disables it again, and its post script `benches/wake.py` prints the gain error 1 us after EN rises, the core current at that time and the timing of the precharge. `benches/safe.sp` raises a tone at 1.71, 1.845 and 1.98 GHz from -36 to -12 dBm on the enabled block, and `benches/safe.py` prints the highest input level at which every HBT stays under 1.5 V, a datasheet figure outside the rows that `signoff sim signoff/lna.toml safe --schematic --corner CORNER` gives, since signoff's run leaves out a bench that no row uses. The two post scripts and `benches/p1db.py` share one tone fit, `benches/tone.py`. `make probes` (`python -m howtune.probes`) writes the device probes of these benches, of `benches/p1db.sp` and of `benches/ip3.sp` from the netlist of `lna`, and a test fails when a device has none. The RF benches `benches/sp.sp`, `stab.sp`, `noise.sp`, `ip3.sp` and `p1db.sp` measure S-parameters over the band (with a Touchstone file of each run), Rollett K from 10 MHz to 20 GHz, NF from a 290 K source, the lowest IIP3 of three tone pairs with the highest HBT V_CE over the two tones' window (row vce_two_tone of `signoff/lna.toml`), and the lowest OP1dB of three frequencies (`doc/rf.rst`). After signoff, CI holds the predictions of `howtune size` at tt against them (`scripts/hold_predictions.py`). CI's steps and their budget are in `doc/ci.rst`. signoff runs every bench with `rshunt=1e12` and `gmin=1e-15` (`[spice]` of `signoff/lna.toml`), because ngspice's stepping otherwise failed at some points: with the default gmin the operating point of `lna` at slow_hot found no solution on the present sizing. The bias cell, its hand values, the comparison of references and its figures are in `doc/bias.rst`, with the mismatch study of its supply current: `python scripts/mismatch_study.py --point tt --samples 300` runs the dc bench with mismatch on each matched group of the bias chain alone and gives each group's share of the supply current's variance, and `studies/runs.sh OUT CORES` runs the 300-sample and 16-sample runs of `studies/mismatch.toml` with `signoff sim`. Neither is in CI.
+The benches are plain ngspice decks under `benches/`, and signoff runs them on the schematic of `lna` until its layout exists. `benches/dc.sp` (enabled) and `benches/pd.sp` (EN low) print the supply current, the highest HBT V_CE and the highest voltage between two terminals of any sg13_lv device. `benches/m1_off.sp` and `benches/ref_off.sp` hold two states of the wake-up in DC: M1's gate at 0 V, and the reference at zero current. `benches/wake.sp` wakes the block from power-down with a -30 dBm tone at its input and disables it again, and its post script `benches/wake.py` prints the gain error 1 us after EN rises, the core current at that time and the timing of the precharge. `benches/safe.sp` raises a tone at 1.71, 1.845 and 1.98 GHz from -36 to -6 dBm on the enabled block, and `benches/safe.py` prints the highest input level at which every HBT stays under 1.5 V, a datasheet figure outside the rows that `signoff sim signoff/lna.toml safe --schematic --corner CORNER` gives, since signoff's run leaves out a bench that no row uses. The two post scripts and `benches/p1db.py` share one tone fit, `benches/tone.py`. `make probes` (`python -m howtune.probes`) writes the device probes of these benches, of `benches/p1db.sp` and of `benches/ip3.sp` from the netlist of `lna`, and a test fails when a device has none. The RF benches `benches/sp.sp`, `stab.sp`, `noise.sp`, `ip3.sp` and `p1db.sp` measure S-parameters over the band (with a Touchstone file of each run), Rollett K from 10 MHz to 20 GHz, NF from a 290 K source, the lowest IIP3 of three tone pairs with the highest HBT V_CE over the two tones' window (row vce_two_tone of `signoff/lna.toml`), and the lowest OP1dB of three frequencies (`doc/rf.rst`). After signoff, CI holds the predictions of `howtune size` at tt against them (`scripts/hold_predictions.py`). CI's steps and their budget are in `doc/ci.rst`. signoff runs every bench with `rshunt=1e12` and `gmin=1e-15` (`[spice]` of `signoff/lna.toml`), because ngspice's stepping otherwise failed at some points: with the default gmin the operating point of `lna` at slow_hot found no solution on the present sizing. The bias cell, its hand values, the comparison of references and its figures are in `doc/bias.rst`, with the mismatch study of its supply current: `python scripts/mismatch_study.py --point tt --samples 300` runs the dc bench with mismatch on each matched group of the bias chain alone and gives each group's share of the supply current's variance, and `studies/runs.sh OUT CORES` runs the 300-sample and 16-sample runs of `studies/mismatch.toml` with `signoff sim`. Neither is in CI.
 
 The project's own rows run the wake and power-down figures at both supply ends and both temperature ends of every corner, where the specification's rows run only at the three corners, and judge the held states. The fault `q2_base_collector_short` (`tests/faults/`) shorts Q2's base to its collector in the layout of `cascode`, which LVS must catch. The faults that edit the sizing file, the schematics and the bias cell's device list (`le_cut_turn`, `mirror_ratio_s21`, `mirror_ratio_s11` and `precharge_removed`) are written by `scripts/fault_patches.py`, which must run again after `howtune size`; a test fails when a committed patch differs from the one it writes.
 
@@ -75,7 +75,7 @@ The sizing reads the npn13G2's small-signal parameters from `tests/cases/npn13G2
 
 ## Sizing
 
-`howtune size cascode --band 1.71e9,1.98e9 --spec spec/lna.toml` reads the sizing inputs in `spec/lna.toml`, the rows and corners of `signoff/lna.limits.toml` and the characterisation table. It chooses Q1's device count and current, C_ex, R_b, L_g, L_e and L_d as inductor2 geometries, and the output match, with the wiring of the drawn layout as allowances (`[layout]` in `spec/lna.toml`, `doc/layout.rst`), by a bounded search over the nodal equations of the signal path (S-parameters, noise, and IIP3 by a Volterra series). It prints the predicted S21, S11, NF and IIP3 over the band at tt, slow_hot and fast_cold, and writes `spec/cascode_sizing.toml`, the xschem schematic and symbol `xschem/cascode.sch` and `xschem/cascode.sym`, and the netlist `build/netlist/cascode.spice`. From the sized core current it also sizes the bias cell (R_ptat, the replica's N R_b, the V_B2 divider, the split of C_zero and the delays of the precharge one-shots) and writes `xschem/bias.sch`, `xschem/bias.sym` and `build/netlist/bias.spice`. The core current at tt is held so that the supply current stays under 6 mA where the dc bench finds it highest, with the bias current and the spread that `spec/lna.toml` takes from that bench, and so that it stays there over mismatch: the sizing predicts the supply current's sigma from the PTAT cell's and the replica's device counts (row icc_mc_ends, at nominal plus three sigma), and checks S21 and NF at slow_hot and IIP3 at fast_cold at the core current less three sigma. It also computes the DC operating point of Q1 and Q2 at every corner and at both supply and temperature ends of each, adds Q2's swing at the wake bench's -30 dBm tone, and holds two more figures as constraints of the search: the highest V_CE with the tone (row vce_wake, with 0.1 V of margin) and Q2's V_CE at the crest of two such tones, at least 0.15 V so that IIP3 stays off saturation. R_b is kept at 5 kohm or less, since Q1's base network charges through it on wake-up. A test simulates that netlist in ngspice at tt and holds the predictions to S21 within 1.5 dB, NF within 0.5 dB, S11 within 3 dB and IIP3 within 3 dB. The ports of `cascode` are RFIN, RFOUT, VCC, VB1 (the base feed through R_b), VB2 (Q2's base) and GND. When the best design that it finds misses a row's limit, it names each such row in the row's own units, writes nothing into the project and exits 1; with `--out` it writes that design there and still exits 1. A row met only inside its margin is named too, with exit 0. The equations, the search, the chosen sizing, its comparison with ngspice and its speed against a brute-force ngspice grid (`scripts/benchmark_size.py`, run by hand) are in `doc/sizing.rst`.
+`howtune size cascode --band 1.71e9,1.98e9 --spec spec/lna.toml` reads the sizing inputs in `spec/lna.toml`, the rows and corners of `signoff/lna.limits.toml` and the characterisation table. It chooses Q1's device count and current, C_ex, R_b, L_g, L_e and L_d as inductor2 geometries, and the output match, with the wiring of the drawn layout as allowances (`[layout]` in `spec/lna.toml`, `doc/layout.rst`), by a bounded search over the nodal equations of the signal path (S-parameters, noise, and IIP3 by a Volterra series). It prints the predicted S21, S11, NF and IIP3 over the band at tt, slow_hot and fast_cold, and writes `spec/cascode_sizing.toml`, the xschem schematic and symbol `xschem/cascode.sch` and `xschem/cascode.sym`, and the netlist `build/netlist/cascode.spice`. From the sized core current it also sizes the bias cell (R_ptat, the replica's N R_b, the V_B2 divider, the split of C_zero and the delays of the precharge one-shots) and writes `xschem/bias.sch`, `xschem/bias.sym` and `build/netlist/bias.spice`. The core current at tt is held so that the supply current stays under 6 mA where the dc bench finds it highest, with the bias current and the spread that `spec/lna.toml` takes from that bench, and so that it stays there over mismatch: the sizing predicts the supply current's sigma from the PTAT cell's and the replica's device counts (row icc_mc_ends, at nominal plus three sigma), and checks S21 and NF at slow_hot and IIP3 at fast_cold at the core current less three sigma. It also computes the DC operating point of Q1 and Q2 at every corner and at both supply and temperature ends of each, adds Q2's swing at the wake bench's -30 dBm tone, and holds more figures as constraints of the search: the highest V_CE with the tone (row vce_wake, with 0.1 V of margin), and Q2's V_CE under two such tones as the ip3 bench applies them, at most 1.4 V on their crest (row vce_two_tone) and at least 0.15 V on their trough so that IIP3 stays off saturation. R_b is kept at 5 kohm or less, since Q1's base network charges through it on wake-up. A test simulates that netlist in ngspice at tt and holds the predictions to S21 within 1.5 dB, NF within 0.5 dB, S11 within 3 dB and IIP3 within 3 dB. The ports of `cascode` are RFIN, RFOUT, VCC, VB1 (the base feed through R_b), VB2 (Q2's base) and GND. When the best design that it finds misses a row's limit, it names each such row in the row's own units, writes nothing into the project and exits 1; with `--out` it writes that design there and still exits 1. A row met only inside its margin is named too, with exit 0. The equations, the search, the chosen sizing, its comparison with ngspice and its speed against a brute-force ngspice grid (`scripts/benchmark_size.py`, run by hand) are in `doc/sizing.rst`.
 
 ## Command line
 
