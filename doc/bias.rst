@@ -21,7 +21,7 @@ Ports
      - 2.5 V, range 2.375 to 2.625 V
    * - EN
      - in
-     - enable, 0 V off, VCC on
+     - enable, 0 V off, VCC on; raise it only after VCC is within its range
    * - GND
      - supply
      - ground and substrate
@@ -737,6 +737,10 @@ with each HBT's V_CE printed.
 
 Wake-up
 -------
+
+The wake-up figures hold when EN rises after VCC has settled. With EN tied to
+VCC, or raised with it, the gain is not within 1 dB of its final value 1 us
+later at -40 C.
 
 ``benches/wake.sp`` starts the block powered down with every node at 0 V,
 raises EN at 20 ns and drops it 1.03 us later, and ends the run 200 ns after

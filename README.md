@@ -15,7 +15,7 @@ The signal path `cascode` and the bias cell `bias` are laid out, each with its c
 | `bias` | supply switch, PTAT reference with its start-up, LV mirror with its filter and cascode, replica, V_B2 divider and the precharge |
 | `lna` | `cascode` and `bias`, schematic only |
 
-The sizes of every leaf cell are those of `spec/cascode_sizing.toml`. The ports of `lna` are RFIN and RFOUT (50 ohm, DC blocked), VCC (2.375 to 2.625 V), GND and EN (0 V off, VCC on). The ports of `cascode` are RFIN, RFOUT, VCC, VB1 (the base feed through R_b), VB2 (Q2's base) and GND, labelled on TopMetal2. The ports of `bias` are VCC, EN and GND, and VSW (the switched supply), VB1 and VB2. The ports of the leaf cells are in `doc/layout.rst`.
+The sizes of every leaf cell are those of `spec/cascode_sizing.toml`. The ports of `lna` are RFIN and RFOUT (50 ohm, DC blocked), VCC (2.375 to 2.625 V), GND and EN (0 V off, VCC on), raised only after VCC is within its range. The ports of `cascode` are RFIN, RFOUT, VCC, VB1 (the base feed through R_b), VB2 (Q2's base) and GND, labelled on TopMetal2. The ports of `bias` are VCC, EN and GND, and VSW (the switched supply), VB1 and VB2. The ports of the leaf cells are in `doc/layout.rst`.
 
 ## Setting up
 
