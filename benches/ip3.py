@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from howtune import probes
+from howtune import ngspice, probes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -261,7 +261,9 @@ def hbt_names(deck=BENCH_DECK):
 def read_peaks(log, names, pairs=BENCH_PAIRS):
     """Highest V_CE of each HBT over each pair's window, from the lines that the deck echoed, as {pair: values}.
 
-    Each pair must be echoed once, in the deck's order, with one finite value for each HBT of its probes."""
+    Each pair must be echoed once, in the deck's order, with one finite value for each HBT of its probes.
+    A log that reports an error or a failed analysis is refused, since the probe vector starts at 1 V for
+    every device and keeps that value where a probe line failed."""
     log = pathlib.Path(log)
     try:
         text = log.read_text()
@@ -270,6 +272,9 @@ def read_peaks(log, names, pairs=BENCH_PAIRS):
     expected = [f"{f1 / 1e6:.0f}" for f1, _, _ in pairs]
     peaks = {}
     for number, line in enumerate(text.splitlines(), 1):
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or any(sign in lowered for sign in ngspice.FAILURES):
+            raise Ip3Error(f"{log}:{number}: ngspice reported a failure: {line.strip()[:80]!r}")
         match = VCE_LINE.match(line.strip())
         if not match:
             continue

@@ -290,6 +290,8 @@ def test_greater_of_two_hbts_is_taken_in_both_orders(tmp_path, first, second):
     ("garbled", "not a row of numbers"),
     ("not finite", "not finite"),
     ("without its pair", "without its pair"),
+    ("a failed probe", "ngspice reported a failure"),
+    ("a failed transient", "ngspice reported a failure"),
 ])
 def test_missing_and_garbled_v_ce_lines_fail(tmp_path, case, message):
     write_pairs(tmp_path, cubic_pairs())
@@ -308,6 +310,10 @@ def test_missing_and_garbled_v_ce_lines_fail(tmp_path, case, message):
         "garbled": head + [low, middle.replace(" 1 ", " 1#0 ", 1), high],
         "not finite": head + [low, middle.replace(" 1 ", " nan ", 1), high],
         "without its pair": head + [low, "ip3-vce", high],
+        "a failed probe": head + [low, 'Error: RHS "vecmax(v(xdut.xcascode.c2) - v(xdut.xcascode.mid))" invalid',
+                                  middle, high],
+        "a failed transient": head + [low, "doAnalyses: TRAN:  Timestep too small; time = 1.85e-13",
+                                      "tran simulation(s) aborted", middle, high],
     }
     if edits[case] is None:
         log.unlink()
