@@ -10,15 +10,12 @@ prints ``signoff/pending``. It fails when the tests fail, when signoff fails
 outside ``signoff/pending``, when a prediction at tt misses, or when a row of
 the extracted signal path misses or its run fails.
 
-The table gives two runs of ``.ci/run`` on clean clones of main, on
-2026-12-23. The 8-core column is the run at 0a36c05 (this change: the bias
-chain resized for the supply current over mismatch, the 30 samples of row
-icc_mc_ends, and the wake bench's run without the tone at steps of at most
-0.5 ns); for its first 27 minutes a study of three ngspice runs at a time
-shared the machine. The 2-core column is the run under ``taskset -c 0,1``
-at a2efac2, which differs from 0a36c05 only in the guides. On 2 cores CI
-took 75 minutes, over the hour (63 minutes at 58e8912 before this change):
-the budget on 2 cores is not met.
+The table gives two runs of ``.ci/run`` on clean clones of main beside the
+locked files, with an empty HOME, on 2026-12-23, on the tree of cd03fe8
+(Q2's V_CE under the ip3 bench's two tones, row vce_two_tone, and the safe
+bench's sweep to -6 dBm). The 2-core column is the run under ``taskset -c
+0,1``. On 2 cores CI took 74 minutes, over the hour
+(75 minutes on the change before): the budget on 2 cores is not met.
 
 .. list-table::
    :header-rows: 1
@@ -28,44 +25,44 @@ the budget on 2 cores is not met.
      - 8 cores
      - Budget on 2 cores
    * - system packages and Python environment
-     - 44 s
-     - 36 s
+     - 48 s
+     - 30 s
      - 2 min
    * - layouts, netlists and the own extraction
-     - 42 s
-     - 39 s
+     - 43 s
+     - 30 s
      - 1 min
-   * - ``make test`` (1033 tests and 5 known misses)
-     - 547 s
-     - 541 s
+   * - ``make test`` (1057 tests and 5 known misses)
+     - 625 s
+     - 457 s
      - 9 min
    * - signoff: drc, lvs, pex (18 cells)
-     - 650 s
-     - 34 s
+     - 552 s
+     - 21 s
      - 9 min
    * - signoff: the benches at every corner, end and sample
-     - 3234 s
-     - 1130 s
+     - 3103 s
+     - 866 s
      - 45 min
    * - signoff: six faults
-     - 424 s
-     - 349 s
+     - 441 s
+     - 412 s
      - 7 min
    * - signoff in all (its checks overlap)
-     - 3659 s
-     - 1480 s
+     - 3544 s
+     - 1278 s
      - 52 min
    * - ``make extraction`` (30 ngspice runs on 3 workers)
-     - 211 s
-     - 156 s
+     - 208 s
+     - 176 s
      - 4 min
    * - all
-     - 4503 s (75 min)
-     - 2252 s (38 min)
+     - 4469 s (74 min)
+     - 1971 s (33 min)
      - 65 min
 
-The tests run on one core whatever the machine gives, so they take the same
-time on both. On 2 cores signoff's checks run side by side, so drc, lvs and
+The tests run mostly on one core, so they take 457 s on 8 cores and 625 s on
+2, where the ngspice runs inside them share the cores. On 2 cores signoff's checks run side by side, so drc, lvs and
 pex wait for the benches. The benches' time is mostly a few long transients,
 each on one core:
 
@@ -77,19 +74,23 @@ each on one core:
      - One core for each run
    * - wake
      - 15 (three corners, twelve ends), and 3 for the fault precharge_removed
-     - about 85 s
+     - 98 to 123 s
    * - ip3
      - 3
-     - about 6 minutes
+     - 7 to 8 minutes
    * - p1db
      - 3
-     - 9 to 13 minutes
+     - 11 to 12.5 minutes
    * - safe (outside ``signoff run``, by ``signoff sim``)
      - 3
-     - about 2.5 minutes
+     - 2 to 2.7 minutes
    * - dc, pd, m1_off, ref_off, sp, stab, noise
      - 3 to 42 each
      - under 5 s
+
+The times of ip3, p1db and wake are those of the 8-core run above, each run
+sharing the machine with the others, and those of safe are runs of ``signoff
+sim`` of the same day with three at a time.
 
 The longest single run is p1db at fast_cold, so on 8 cores or more signoff
 cannot end much under a quarter of an hour.

@@ -502,9 +502,9 @@ signoff run of 2026-12-22 on the present sizing gives the coverage figures.
      - The ip3 bench's two -30 dBm tones took Q2's V_CE to 1.65 V at
        fast_cold.
      - medium
-     - The output match loads Q2 harder, Q1's V_CE is 0.72 V, and the
-       sizing holds the crest at 1.4 V.
-     - Row vce_two_tone: 1.264 V at fast_cold.
+     - The output match loads Q2 harder, Q1's V_CE is 0.72 V, the sizing
+       holds the crest at 1.4 V.
+     - Row vce_two_tone: 1.264 V.
    * - V4
      - The divider's middle tap, the gate of the start-up pull-down MSD,
        moved from 0.375 to 0.296 of VSW. MSD draws 6.5 nA at slow_hot,

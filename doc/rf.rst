@@ -164,7 +164,7 @@ Stability
 ---------
 
 The first run of the stab bench found K of -13.2 at 74 MHz at tt and -36.7
-at 83 MHz at fast_cold, with |S11| above 1 there (slow_hot stayed stable).
+at 83 MHz at fast_cold, with S11 above 0 dB there (slow_hot stayed stable).
 QR's base then carried N R_b of 240 kohm, so QR looked inductive from VB1, and
 with Q1's base network it rang near 70 MHz: a 1 ns kick on VB1 died by
 only 1.4 times in 50 ns at fast_cold. A capacitor from VB1 to ground of
@@ -181,10 +181,11 @@ The noise source
 The noise bench cannot be told the corner's temperature, so it takes the
 source resistor's own contribution out of the output noise and puts 4 k
 290 K R times the power gain in its place. ``tests/test_ip3_bench.py``
-checks this once at 85 C: the resistor held at 290 K by ``dtemp`` gives
-3.993 nV/sqrt(Hz) at the output, equal to sqrt(4 k 290 K 50 ohm |G|^2)
-with |G|^2 = 19.911, and the NF of both ways is 2.243 dB, against 2.813 dB
-with the source left at 85 C.
+checks this once at 85 C, at slow_hot: the resistor held at 290 K by
+``dtemp`` gives 3.248 nV/sqrt(Hz) at the output at 1.71 GHz, equal to
+sqrt(4 k 290 K 50 ohm G^2) with G^2 = 13.175, G the gain from the source.
+The NF of both ways is 2.241 dB, against 2.811 dB with the source left at
+85 C (its run of 2026-12-23 on the present sizing).
 
 Two-tone runs
 -------------
@@ -193,4 +194,8 @@ Each pair runs 300 ns at a 4 ps step with ``reltol=1e-5`` and keeps the last
 100 ns, one period of the spacing. Halving the step moved IIP3 by 0.0015 dB.
 After 100 ns of settling instead of 200 ns, IIP3 read up to 0.07 dB high,
 because the bias of the whole ``lna`` still moves. A run of the three pairs
-takes about 6 minutes of one core.
+took 7 to 8 minutes of one core in the 8-core CI run of 2026-12-23 (CI and
+its budget). Over the same window the probes take the highest V_CE of every
+HBT, and ``benches/ip3.py`` refuses the run when ngspice's log reports an
+error or a failed analysis, since a probe that fails keeps its starting value
+of 1 V.
