@@ -55,12 +55,25 @@ def load_library():
 
     # The library warns through KLayout's logger, on the process's stdout, once for each of its
     # modules when psutil is missing, which it does not need here. Those lines are dropped.
-    with quiet_psutil():
+    # It also writes each module, preprocessed, to the temporary folder under a fixed name and
+    # loads it from there, so builds that run side by side race on /tmp; each import gets its own.
+    with quiet_psutil(), private_tempdir():
         import sg13g2_pycell_lib  # noqa: F401
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
         raise RuntimeError(f"the kit's PCell library did not register {LIBRARY}")
     return library
+
+
+@contextlib.contextmanager
+def private_tempdir():
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="howtune_pycell_") as folder:
+        tempfile.tempdir = folder
+        try:
+            yield
+        finally:
+            tempfile.tempdir = saved
 
 
 @contextlib.contextmanager

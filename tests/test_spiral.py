@@ -1,6 +1,7 @@
 # Spiral cells, their own extraction and the geometry check
 
 import csv
+import os
 import shutil
 import subprocess
 import sys
@@ -332,3 +333,26 @@ def test_two_spirals_in_one_cell_come_back_as_two_devices(tmp_path):
     assert sorted(words[1:5] for words in devices) == [["A", "MID", "GND", "inductor"], ["MID", "B", "GND", "inductor"]]
     widths = {words[1]: words[5] for words in devices}
     assert widths == {"A": f"w={SPIRALS['lg'][0]:g}u", "MID": f"w={SPIRALS['ld'][0]:g}u"}
+
+
+def test_kit_library_keeps_its_preprocessed_modules_out_of_the_shared_temporary_folder(tmp_path):
+    # side-by-side builds raced on the kit's fixed names in /tmp (a fault's build found no rfnmos_code)
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    script = ("import sys, tempfile\n"
+              "opened = []\n"
+              "sys.addaudithook(lambda event, args: opened.append(str(args[0])) if event == 'open' else None)\n"
+              "from layout import spiral\n"
+              "spiral.load_library()\n"
+              "import os\n"
+              f"print(sum(os.path.dirname(path) == {str(shared)!r} and path.endswith('_pre.py') for path in opened), "
+              "sum(path.endswith('_pre.py') for path in opened), tempfile.gettempdir())\n")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=ROOT,
+                          env=dict(os.environ, TMPDIR=str(shared)))
+    assert done.returncode == 0, done.stderr
+    in_shared, preprocessed, after = done.stdout.split()
+    print(f"{preprocessed} preprocessed modules opened, {in_shared} of them in the shared folder itself; "
+          f"temporary folder after: {after}")
+    assert int(preprocessed) > 0
+    assert int(in_shared) == 0
+    assert after == str(shared)
