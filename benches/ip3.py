@@ -272,8 +272,7 @@ def read_peaks(log, names, pairs=BENCH_PAIRS):
     expected = [f"{f1 / 1e6:.0f}" for f1, _, _ in pairs]
     peaks = {}
     for number, line in enumerate(text.splitlines(), 1):
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or any(sign in lowered for sign in ngspice.FAILURES):
+        if ngspice.reports_failure(line):
             raise Ip3Error(f"{log}:{number}: ngspice reported a failure: {line.strip()[:80]!r}")
         match = VCE_LINE.match(line.strip())
         if not match:

@@ -54,10 +54,15 @@ def run(deck, folder, name="deck.sp"):
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {folder / name} (exit {result.returncode}): {last_lines(output)}")
     for line in output.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith("error") or any(sign in lowered for sign in FAILURES):
+        if reports_failure(line):
             raise SimulationError(f"ngspice reported a failure on {folder / name}: {line.strip()}")
     return output
+
+
+def reports_failure(line):
+    """Whether a line of ngspice's output reports an error or an analysis that did not converge."""
+    lowered = line.strip().lower()
+    return lowered.startswith("error") or any(sign in lowered for sign in FAILURES)
 
 
 def last_lines(text, count=3):

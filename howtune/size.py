@@ -229,9 +229,9 @@ class Sizer:
                                                             tone["power"], fraction))
             point, swing = points[1.0]
             peak = max(max(each["vce2"] + tones["q2"][0], each["vce1"] + tones["q1"][0]) for each, tones in points.values())
-            crest = 2 * float(swing["q2"].max())
+            two_tones = 2 * float(swing["q2"].max())
             found.append({"end": end.name, "vce1": point["vce1"], "vce2": point["vce2"], "swing": float(swing["q2"][0]),
-                          "least": point["vce2"] - crest, "crest": point["vce2"] + crest, "peak": float(peak)})
+                          "least": point["vce2"] - two_tones, "crest": point["vce2"] + two_tones, "peak": float(peak)})
         return found
 
     def rows(self):
