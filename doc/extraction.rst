@@ -125,15 +125,15 @@ Figures
 
 The sizing holds the layout's wiring as allowances (``[layout]`` in
 ``spec/lna.toml``), so the schematic alone is tuned for capacitance that it
-does not have. The wiring of the drawn cell takes 0.14 to 0.50 dB off the
+does not have. The wiring of the drawn cell takes 0.13 to 0.50 dB off the
 least S21, 0.50 dB at slow_hot, to 15.08 dB. NF rises by 0.09 to 0.17 dB with
 the wiring resistance at the input, 0.17 dB at slow_hot, to 2.45 dB, where
 the sizing predicts 2.30 dB with its allowances. That is why the sizing
 keeps 0.4 dB of margin on NF: with 0.3 dB and the mismatch bound on the
 current, an earlier sizing read 2.53 dB at slow_hot after extraction, 0.03 dB
 over the row. The run is that of the present sizing (3.584 mA at tt, Q1's
-V_CE of 0.72 V, Sizing the cascode, The chosen sizing), on 2026-12-23. The
-table below is the run that the documents quote.
+V_CE of 0.72 V, Sizing the cascode, The chosen sizing) and layout, on
+2026-12-24. The table below is the run that the documents quote.
 
 .. include:: extraction_figures.rst
 
@@ -143,18 +143,20 @@ V_CE under two tones
 Row vce_two_tone runs the ip3 bench on the top cell ``lna``, on its
 schematic until ``lna`` is laid out. The same bench was also run by hand,
 outside signoff and CI, on ``lna`` with ``cascode`` as its own extraction
-(``build/pex/cascode.spice``, with wire resistance) and ``bias`` as
-``signoff extract signoff/lna.toml bias`` writes it, with probes written by
-``python -m howtune.probes --netlist`` on that netlist, so that each HBT's
-V_CE is taken at its own pins. Runs of 2026-12-23 on the present sizing,
-highest V_CE of any HBT over the window, Q2's in every run:
+(``build/pex/cascode.spice``, with wire resistance) and ``bias`` as its
+schematic, with probes written by ``python -m howtune.probes --netlist`` on
+that netlist, so that each HBT's V_CE is taken at its own pins (``signoff sim
+signoff/lna.toml ip3 --schematic --corner CORNER`` in a copy of the tree whose
+``build/netlist/lna.spice`` holds that netlist). Runs of 2026-12-24 on the
+present sizing and layout, highest V_CE of any HBT over the window, Q2's in
+every run:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Schematic (signoff run)
-     - Extracted
+     - Extracted ``cascode``
    * - tt
      - 1.132 V
      - 1.124 V
@@ -165,8 +167,8 @@ highest V_CE of any HBT over the window, Q2's in every run:
      - 1.264 V
      - 1.263 V
 
-Every figure is that of the pair at 1.71/1.72 GHz. At fast_cold the pair at
-1.84/1.85 GHz stopped at its first time step (timestep too small, at a QA
-device of the extracted bias cell), so that pair ran with the bias cell's
-schematic and the extracted ``cascode`` and gave 1.243 V. The limit is
-1.5 V.
+Every figure is that of the pair at 1.71/1.72 GHz. The limit is 1.5 V. With
+``bias`` as ``signoff extract signoff/lna.toml bias`` writes it as well, the
+same runs of 2026-12-24 gave no figure: at slow_hot ngspice stopped on its
+first time step (timestep too small, at an HBT of the extracted bias cell),
+and at tt and fast_cold it had not finished after signoff's 20 minutes.

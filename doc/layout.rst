@@ -76,6 +76,7 @@ Cells
 signoff runs drc, lvs and pex on each cell on its own (``qd_array``
 included), and on ``cascode``. All pass but the pex of the three spiral cells
 (section Spirals in sign-off).
+
 ``tests/test_cells.py`` draws the cells again from a changed sizing file (four
 Q1 devices, ten C_in units, an L_g of three turns and 200 um; three and five QD
 devices) and checks that the layout and the netlists follow, and that a cut
@@ -83,6 +84,19 @@ L_e is drawn as a short. A sizing file without ``qd``, or with a ``qd`` that is
 not a whole number of 1 or more, is refused. The test finds in the drawn
 layout the most QD devices that fit their place in ``cascode``, and checks
 that this many are drawn and one more is refused.
+
+The kit's KLayout deck, which signoff's drc runs, writes Mn.e (0.24 um on
+Metal2 to Metal5 beside a line wider than 0.39 um, over a run of more than
+1.0 um) as a separation between the metal and its wide part, with KLayout's
+shielding on, and M1.e (0.22 um beside Metal1 wider than 0.3 um) the same way.
+Where two wide lines face each other, that separation reports nothing: the
+kit's ``run_drc.py`` with table ``metaln``, deep and flat, passes an HBT array
+whose base drops on Metal2 stop 0.235 um under the wide emitter strip, and the
+same separation with shielding off reports each drop. The drops stop 0.24 um
+under the strip (``hbt.base_drop_top`` in ``layout/hbt.py``) and still enclose
+the base strip's vias. In place of the two rules, ``tests/test_wide_space.py``
+runs the separation without shielding on every cell that ``make gds`` draws,
+``cascode`` and ``bias`` included, and fails on any pair closer than the rule.
 
 Floorplan
 ---------
@@ -176,11 +190,11 @@ finds one emitter and exchanges le and we, so ``layout/extract.py`` extracts
    1e15 ohm, so that ngspice finds an operating point.
 
 ``signoff`` takes the result as the cell's ``extracted`` netlist. It matched
-the schematic and holds 1109 fF of wiring and 132 resistors, more than half
+the schematic and holds 1108 fF of wiring and 132 resistors, more than half
 of what Magic finds in the whole layout, where Magic counts the spirals' own
-metal (the model's oxide capacitance) as wiring (``signoff run`` of
-2026-12-23 on the present sizing, pex of cascode, figure cascode.wiring_fF =
-1109). The figures
+metal (the model's oxide capacitance) as wiring (``signoff run --only
+drc,lvs,pex`` of 2026-12-24 on the present layout, figure cascode.wiring_fF =
+1107.9). The figures
 below come from the drawing on the sizing before R_b was held at 5 kohm,
 whose cascode held 1087 fF.
 

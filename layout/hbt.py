@@ -150,6 +150,11 @@ def strip_vias(cell, left, bottom, right, top):
     vias.cut_array(cell, cut, left + endcap, bottom + STRIP_VIA_SIDE, right - endcap, top - STRIP_VIA_SIDE, size, space)
 
 
+def base_drop_top():
+    """Top of the Metal2 that carries a device's base strip down: Mn.e's space under the emitter strip."""
+    return tech.snap(EMITTER_STRIP[1] - tech.METALN_WIDE_SPACE)
+
+
 # bus geometry of an array
 BUS_CLEARANCE = 0.6
 BUS_HEIGHT = 1.2
@@ -186,13 +191,16 @@ def npn13g2_array(layout, name, nx, count):
         tech.box(cell, "Metal2", x + left, bottom, x + right, collector_bus[3])
     tech.box(cell, "Metal2", *collector_bus)
 
-    # base: Metal2 down from each device's strip to a bus below the tie
+    # base: Metal2 down from each device's strip to a bus below the tie. The drop and the emitter strip
+    # are both wider than 0.39 um and run side by side over the device's width, so the drop stops
+    # Mn.e's space below the emitter strip, still enclosing the strip's vias.
     base_bus = (tie[0], tech.snap(psd_bottom - BUS_CLEARANCE - BUS_HEIGHT), tie[2], tech.snap(psd_bottom - BUS_CLEARANCE))
     left, bottom, right, top = base_strip(nx)
+    drop_top = base_drop_top()
     for index in range(count):
         x = pitch * index
         strip_vias(cell, x + left, bottom, x + right, top)
-        tech.box(cell, "Metal2", x + left, base_bus[1], x + right, top)
+        tech.box(cell, "Metal2", x + left, base_bus[1], x + right, drop_top)
     tech.box(cell, "Metal2", *base_bus)
 
     # emitter: one Metal2 strip through all devices, strapped on Metal3

@@ -86,9 +86,16 @@ GATE_ENDCAP = 0.18
 CONT_GATE_SPACE = 0.11
 CONT_POLY_ENCLOSURE = 0.07
 
-# Metal1 spacing next to a line wider than 0.3 um (M1.e), and least area (M1.d)
+# Metal1 spacing next to a line wider than 0.3 um over a parallel run of more than 1.0 um (M1.e),
+# and least area (M1.d)
+METAL1_WIDE_LINE = 0.30
 METAL1_WIDE_SPACE = 0.22
 METAL1_AREA = 0.09
+
+# Metal2 to Metal5 spacing next to a line wider than 0.39 um over a parallel run of more than 1.0 um (Mn.e)
+METALN_WIDE_LINE = 0.39
+METALN_WIDE_SPACE = 0.24
+WIDE_SPACE_RUN = 1.0
 
 # PMOS in NWell, thick oxide: pSD.i1, pSD.d1, NW.c1, NW.e1
 PSD_THICK_PFET_ENCLOSURE = 0.40
