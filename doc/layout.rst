@@ -93,7 +93,7 @@ Where two wide lines face each other, that separation reports nothing: the
 kit's ``run_drc.py`` with table ``metaln``, deep and flat, passes an HBT array
 whose base drops on Metal2 stop 0.235 um under the wide emitter strip, and the
 same separation with shielding off reports each drop. The drops stop 0.24 um
-under the strip (``hbt.base_drop_top`` in ``layout/hbt.py``) and still enclose
+under the strip (``BASE_DROP_TOP`` in ``layout/hbt.py``) and still enclose
 the base strip's vias. In place of the two rules, ``tests/test_wide_space.py``
 runs the separation without shielding on every cell that ``make gds`` draws,
 ``cascode`` and ``bias`` included, and fails on any pair closer than the rule.

@@ -37,6 +37,8 @@ STRIP_VIA_SIDE = 0.025
 COLLECTOR_STRIP = {1: (0.925, 1.01, 1.25), "many": (0.925, 1.02, 1.46)}
 BASE_STRIP = (0.975, -1.26, -1.02)
 EMITTER_STRIP = (0.925, -0.785, 0.77)
+# top of an array's Metal2 drop from the base strip: Mn.e's space under the emitter strip
+BASE_DROP_TOP = tech.snap(EMITTER_STRIP[1] - tech.METALN_WIDE_SPACE)
 EMITTER_PIN_OVERHANG = 0.745
 TRANS_BOX = (2.45, -2.43, 2.88)
 
@@ -150,11 +152,6 @@ def strip_vias(cell, left, bottom, right, top):
     vias.cut_array(cell, cut, left + endcap, bottom + STRIP_VIA_SIDE, right - endcap, top - STRIP_VIA_SIDE, size, space)
 
 
-def base_drop_top():
-    """Top of the Metal2 that carries a device's base strip down: Mn.e's space under the emitter strip."""
-    return tech.snap(EMITTER_STRIP[1] - tech.METALN_WIDE_SPACE)
-
-
 # bus geometry of an array
 BUS_CLEARANCE = 0.6
 BUS_HEIGHT = 1.2
@@ -196,11 +193,10 @@ def npn13g2_array(layout, name, nx, count):
     # Mn.e's space below the emitter strip, still enclosing the strip's vias.
     base_bus = (tie[0], tech.snap(psd_bottom - BUS_CLEARANCE - BUS_HEIGHT), tie[2], tech.snap(psd_bottom - BUS_CLEARANCE))
     left, bottom, right, top = base_strip(nx)
-    drop_top = base_drop_top()
     for index in range(count):
         x = pitch * index
         strip_vias(cell, x + left, bottom, x + right, top)
-        tech.box(cell, "Metal2", x + left, base_bus[1], x + right, drop_top)
+        tech.box(cell, "Metal2", x + left, base_bus[1], x + right, BASE_DROP_TOP)
     tech.box(cell, "Metal2", *base_bus)
 
     # emitter: one Metal2 strip through all devices, strapped on Metal3

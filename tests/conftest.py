@@ -17,6 +17,21 @@ def layout():
     return tech.new_layout()
 
 
+LAYOUTS = {}
+
+
+def read_gds(name, folder=None):
+    """Top cell of a built GDS; the layout is kept so that the cell stays valid."""
+    path = (folder or ROOT / "build" / "gds") / f"{name}.gds"
+    assert path.is_file(), f"{path} is missing: run make gds"
+    layout = LAYOUTS.setdefault(str(path), db.Layout())
+    if layout.cell(name) is None:
+        layout.read(str(path))
+    cell = layout.cell(name)
+    assert cell is not None, f"{path} has no cell {name}"
+    return cell
+
+
 def region(cell, name):
     """Merged shapes of one layer in a cell and all below it."""
     return db.Region(cell.begin_shapes_rec(tech.layer(cell.layout(), name))).merged()

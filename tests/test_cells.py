@@ -7,7 +7,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, region
+from conftest import ROOT, read_gds, region
 from howtune import leaves
 from layout import cascode, cells, extract, hbt, tech
 
@@ -34,19 +34,6 @@ def read_subcircuits(path):
         else:
             raise AssertionError(f"{path}: line outside a subcircuit: {line}")
     return circuits
-
-
-LAYOUTS = {}
-
-
-def read_gds(name, folder=None):
-    """Top cell of a built GDS; the layout is kept so that the cell stays valid."""
-    path = (folder or ROOT / "build" / "gds") / f"{name}.gds"
-    assert path.is_file(), f"{path} is missing: run make gds"
-    layout = LAYOUTS.setdefault(str(path), db.Layout())
-    if layout.cell(name) is None:
-        layout.read(str(path))
-    return layout.cell(name)
 
 
 def top_labels(cell):

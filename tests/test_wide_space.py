@@ -8,7 +8,7 @@
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import read_gds
 from howtune import leaves
 from layout import tech
 
@@ -40,11 +40,6 @@ def two_lines(layout, metal, first, second, gap, run):
     return cell
 
 
-@pytest.fixture()
-def layout():
-    return db.Layout()
-
-
 @pytest.mark.parametrize("metal, wide_line, space", RULES)
 @pytest.mark.parametrize("order", ["wide below", "wide above"])
 def test_space_just_under_the_rule_is_found(layout, metal, wide_line, space, order):
@@ -73,37 +68,25 @@ def test_only_a_run_longer_than_the_rule_counts(layout, run, found):
     assert (not errors.is_empty()) == found
 
 
-def read_cell(name):
-    path = ROOT / "build" / "gds" / f"{name}.gds"
-    assert path.is_file(), f"{path} is missing: run make gds"
-    layout = db.Layout()
-    layout.read(str(path))
-    cell = layout.cell(name)
-    assert cell is not None, f"{path} has no cell {name}"
-    return layout, cell
-
-
-def test_missing_cell_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr("test_wide_space.ROOT", tmp_path)
+def test_missing_cell_fails(tmp_path):
     with pytest.raises(AssertionError, match="is missing"):
-        read_cell("q1_array")
+        read_gds("q1_array", tmp_path)
 
 
-def test_garbled_cell_fails(tmp_path, monkeypatch):
-    (tmp_path / "build" / "gds").mkdir(parents=True)
-    (tmp_path / "build" / "gds" / "q1_array.gds").write_text("not a layout\n")
-    monkeypatch.setattr("test_wide_space.ROOT", tmp_path)
+def test_garbled_cell_fails(tmp_path):
+    (tmp_path / "q1_array.gds").write_text("not a layout\n")
     with pytest.raises(RuntimeError):
-        read_cell("q1_array")
+        read_gds("q1_array", tmp_path)
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_drawn_cells_keep_the_space_beside_wide_lines(name):
-    layout, cell = read_cell(name)
+    cell = read_gds(name)
+    dbu = cell.layout().dbu
     found = {}
     for metal, wide_line, space in RULES:
         errors = wide_space_errors(cell, metal, wide_line, space)
         if not errors.is_empty():
-            found[metal] = [(pair.first.p1.x * layout.dbu, pair.first.p1.y * layout.dbu) for pair in errors.each()][:3]
+            found[metal] = [(pair.first.p1.x * dbu, pair.first.p1.y * dbu) for pair in errors.each()][:3]
     print(f"{name}: {found or 'none closer than the rule'}")
     assert not found
